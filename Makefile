@@ -1,0 +1,27 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/sense_channel.toml
+
+.PHONY: setup main test signoff tables clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+# channel at the typical corner, figures printed
+main: setup
+	$(SIGNOFF) sim $(CONFIG) track --corner typical
+	$(SIGNOFF) sim $(CONFIG) gain --corner typical --at vdd=3.3,temp=27
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+tables:
+	$(PYTHON) -m pointsense.gmid --out tables
+
+clean:
+	rm -rf build

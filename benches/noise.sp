@@ -1,0 +1,23 @@
+noise: input-referred noise density at the sense pins
+.include benches/fixture.spice
+.include cells/sense_channel.spice
+
+* vsense is the input that the noise is referred to
+vdd vdd 0 {vdd}
+vret ret 0 0
+ipa ret pa 0
+xshunt pa ret sensepx sensen bench_shunt
+vsense sensepx sensep dc 0 ac 1
+xrefs vcmref iref vdd 0 bench_refs
+xdut sensep sensen outp outn vcmref iref vdd 0 sense_channel
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outp,outn) vsense dec 20 500 2meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,39 @@
+startup: supply ramp from zero, references arriving with the supply
+.include benches/fixture.spice
+.include cells/sense_channel.spice
+.param supply_ramp=1u
+.param idd_quiescent=0.9m
+
+* the iref source follows the supply so that the mirror never forces its diode below ground
+vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
+vmeter vdd vddchannel 0
+vret ret 0 0
+ipa ret pa 0
+xshunt pa ret sensep sensen bench_shunt
+vcm vcmsrc 0 1.5
+rcm vcmsrc vcmref 10k
+iset irefdiode 0 pwl(0 0 {supply_ramp} 10u)
+xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.tran 10n {supply_ramp + 60u} 0 0.2u
+.csparam ramp_end = {supply_ramp}
+.csparam idd_quiescent = {idd_quiescent}
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+run
+let vocm = (v(outp) + v(outn)) / 2 - v(vcmref)
+let vod = v(outp) - v(outn)
+let idd = i(vmeter)
+wrdata startup.txt vocm vod idd
+setplot const
+let index = vector(1)
+setscale index
+wrdata startup_params.txt ramp_end idd_quiescent
+.endc
+.end

@@ -1,0 +1,60 @@
+* sense_gain_network
+
+.subckt sense_gain_network sensep sensen sump sumn outp outn vss
+
+* INPUT RESISTORS
+* w = 2 um and l = 77.11 um give 10.00 kohm at res_typ with the 35 ohm heads; every unit is this size
+xrinp sensep sump vss rppd w=2u l=77.11u b=0
+xrinn sensen sumn vss rppd w=2u l=77.11u b=0
+
+* FEEDBACK STRING, SUMP TO OUTN
+xrfp1 sump rfp1 vss rppd w=2u l=77.11u b=0
+xrfp2 rfp1 rfp2 vss rppd w=2u l=77.11u b=0
+xrfp3 rfp2 rfp3 vss rppd w=2u l=77.11u b=0
+xrfp4 rfp3 rfp4 vss rppd w=2u l=77.11u b=0
+xrfp5 rfp4 rfp5 vss rppd w=2u l=77.11u b=0
+xrfp6 rfp5 rfp6 vss rppd w=2u l=77.11u b=0
+xrfp7 rfp6 rfp7 vss rppd w=2u l=77.11u b=0
+xrfp8 rfp7 rfp8 vss rppd w=2u l=77.11u b=0
+xrfp9 rfp8 rfp9 vss rppd w=2u l=77.11u b=0
+xrfp10 rfp9 outn vss rppd w=2u l=77.11u b=0
+
+* FEEDBACK STRING, SUMN TO OUTP
+xrfn1 sumn rfn1 vss rppd w=2u l=77.11u b=0
+xrfn2 rfn1 rfn2 vss rppd w=2u l=77.11u b=0
+xrfn3 rfn2 rfn3 vss rppd w=2u l=77.11u b=0
+xrfn4 rfn3 rfn4 vss rppd w=2u l=77.11u b=0
+xrfn5 rfn4 rfn5 vss rppd w=2u l=77.11u b=0
+xrfn6 rfn5 rfn6 vss rppd w=2u l=77.11u b=0
+xrfn7 rfn6 rfn7 vss rppd w=2u l=77.11u b=0
+xrfn8 rfn7 rfn8 vss rppd w=2u l=77.11u b=0
+xrfn9 rfn8 rfn9 vss rppd w=2u l=77.11u b=0
+xrfn10 rfn9 outp vss rppd w=2u l=77.11u b=0
+
+* DUMMIES
+* Both ends go to vss rather than to the string end, so their 18 fF does not load
+* a summing node or an output and no current can flow in them.
+xdinp1 vss vss vss rppd w=2u l=77.11u b=0
+xdinp2 vss vss vss rppd w=2u l=77.11u b=0
+xdinn1 vss vss vss rppd w=2u l=77.11u b=0
+xdinn2 vss vss vss rppd w=2u l=77.11u b=0
+xdfp1 vss vss vss rppd w=2u l=77.11u b=0
+xdfp2 vss vss vss rppd w=2u l=77.11u b=0
+xdfn1 vss vss vss rppd w=2u l=77.11u b=0
+xdfn2 vss vss vss rppd w=2u l=77.11u b=0
+
+* FEEDBACK CAPACITORS
+* 6 um x 6 um is 55 fF, sized for the 181 fF spread along Rf and the summing-node load.
+* No single Cf keeps the feedback factor flat past about 60 MHz, where it rises towards
+* Cf / (Cf + C_sum), so loop benches must use this cell and never an ideal divider.
+* The bottom plate (MINUS) goes to the output, where its substrate capacitance is harmless.
+xcfp sump outn cap_cmim w=6u l=6u
+xcfn sumn outp cap_cmim w=6u l=6u
+
+* WIRE LOADS
+xwsump sump vss cparasitic c=10f    ; 100 um of Metal2 to the core inputs
+xwsumn sumn vss cparasitic c=10f    ; 100 um of Metal2 to the core inputs
+xwoutp outp vss cparasitic c=20f    ; 200 um along the string to the outputs
+xwoutn outn vss cparasitic c=20f    ; 200 um along the string to the outputs
+
+.ends sense_gain_network

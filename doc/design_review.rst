@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corner.
+Each finding below is stated in our own words, with the fix that the design carries and the bench,
+row or run that covers it. Where coverage is still missing, the entry says so and the item is on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Slow corner, 3.0 V. The quad NMOS sources sit 1.1 to 1.26 V above the substrate, so body
+       effect raises their threshold by about 0.27 V and a two-PMOS lift leaves the quad starved.
+     - The second level shift is an NMOS diode whose source sits near the quad common source, so
+       both NMOS devices see the same body effect. The quad PMOS sits in its own n-well tied to its
+       common source.
+     - ``headroom.margin_mv``, ``supply.idd_ma`` and ``gain.gain_vv`` at every corner. The row for
+       quiescent current over input common mode is not written yet (pending).
+   * - DR2
+     - serious
+     - Fast corner, bcs passives, 105 C. rhigh falls to 0.625 of nominal, a 1 Mohm common-mode
+       sense loads the outputs and the gain error reaches 2.09%.
+     - Common-mode sense resistors of 2 Mohm, quiescent current held within 10%, quad gm/ID of at
+       least 16 at 105 C.
+     - ``gain.gain_vv`` at every corner including fast at 105 C and sf with bcs passives;
+       ``supply.idd_ma``.
+   * - DR3
+     - serious
+     - Output at 1.9 V. A cascode gate taken from the quad common source or from a plain mirror
+       diode drops the output stack into triode, so the end-point gain falls by 2.1 to 2.2%.
+     - Self-biased cascodes from split mirror diodes with a series rppd. The quad common source
+       never biases a cascode.
+     - ``gain.gain_vv`` (end points at 1.1 and 1.9 V) and ``headroom.margin_mv``.
+   * - DR4
+     - serious
+     - Fast corner, 105 C, summing node at 0.09 V. A diode level-shifted for the slow corner puts
+       the quad PMOS drain at 0.88 V, in triode.
+     - The NMOS mirror input node is held at or below 0.45 V at fast, 105 C and above VDSAT plus
+       50 mV at slow.
+     - ``headroom.margin_mv`` at every corner and both temperature ends.
+   * - DR5
+     - serious
+     - fs and sf corners. Two PMOS lifts against one NMOS and one PMOS in the quad let the quiescent
+       current follow the threshold difference, up 1.6 times at fs and down to 0.64 at sf.
+     - A complementary loop (PMOS lift and NMOS shift against NMOS and PMOS quad devices), and the
+       sf and fs corners in sign-off with opposite passives.
+     - Every row at the sf and fs corners of ``signoff/sense_channel.toml``.
+   * - DR6
+     - serious
+     - 3.0 V, -40 to 105 C. Mirror poles limited by their offset share and the distributed
+       capacitance of the Rf string leave a phase margin of 44 to 55 degrees.
+     - Cf sized from the distributed string (about 55 fF), mirrors sized for phase margin first,
+       K lowered before any output capacitance is added.
+     - ``loop.dm_pm_deg`` at every corner and both ends of supply and temperature. The Cf +-10%
+       sweep outside CI is not run yet (pending).
+   * - DR7
+     - serious
+     - 1 ms supply ramp. A start-up time measured from the ramp start or end, or against the run's
+       own final values, passes a stuck channel or fails a healthy one.
+     - The figure is the time from the end of the ramp to the last violation of three absolute
+       checks (output common mode, differential output, supply current), clipped at zero, and no
+       figure when they never pass.
+     - ``startup.start_us`` at every corner, both temperature ends, ramps of 1 us and 1 ms. The
+       late-iref and late-vcmref rows are not written yet (pending).
+   * - DR8
+     - serious
+     - Headroom held only at the slow corner and lowest common mode, from device saturation voltages
+       that extraction renumbers away.
+     - The headroom figure is the common-mode margin beyond each end of the input range before the
+       end-point gain falls 0.5%, from node voltages alone, at 3.0 V.
+     - ``headroom.margin_mv``.
+   * - DR9
+     - minor
+     - Each output's push and pull come from one branch and balance, so a common-mode control on
+       the lifts or quad has no effect.
+     - ``cmc`` acts on the output stage only: a fixed push per side and a pull set by the CMFB
+       current, at least 0 to 50 uA per side.
+     - ``track.vocm_error_mv`` and ``startup.start_us``.
+   * - DR10
+     - minor
+     - Typical, 30 samples. Leaving out the noise gain, the fixed width and length offsets and the
+       resistor mismatch puts sigma at 1.54 mV.
+     - Lifts, shifts and quad at W*L of at least 80 um2 and L of at least 2 um, sigma held at or
+       below 1.35 mV.
+     - ``offset.offset_mv`` over 30 samples. The 300-sample run outside CI is not run yet (pending).
+   * - DR11
+     - minor
+     - CI time. About 200 runs and a 1 ms ramp at a fine step do not fit the first estimate.
+     - Every bench is timed once and tabled, and the 1 ms ramp's step is capped at 0.2 us.
+     - The bench time table in the README and the CI log.
+   * - SR1
+     - serious
+     - Fast corner, 105 C, 3.0 V. The gain bench drives a ground-return shunt whose common mode
+       stays near 0 V, so a gain 0.4% lower at -50 mV (inside the input range) passes the gain row
+       and the headroom row alike.
+     - The gain bench holds the input common mode apart from the differential input and takes the
+       end-point gain at -50, 0 and +100 mV, printing the one furthest from 10 as ``gain_vv``.
+     - ``gain.gain_vv`` at every corner.

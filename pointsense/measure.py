@@ -1,0 +1,282 @@
+from collections import namedtuple
+import numbers
+
+import numpy as np
+
+HeadroomMargin = namedtuple("HeadroomMargin", "margin lower_bound")
+
+
+# INPUT CHECKS
+
+def _real_array(name, values, minimum_length=1):
+    try:
+        array = np.asarray(values)
+    except Exception as error:
+        raise ValueError(f"{name}: not an array ({error})") from error
+    if array.dtype == bool or not np.issubdtype(array.dtype, np.number) \
+            or np.issubdtype(array.dtype, np.complexfloating):
+        raise ValueError(f"{name}: must be real numbers, got {array.dtype}")
+    if array.ndim != 1:
+        raise ValueError(f"{name}: must be one-dimensional, got shape {array.shape}")
+    if len(array) < minimum_length:
+        raise ValueError(f"{name}: needs at least {minimum_length} points, got {len(array)}")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or inf")
+    return array
+
+
+def _complex_array(name, values):
+    try:
+        array = np.asarray(values)
+    except Exception as error:
+        raise ValueError(f"{name}: not an array ({error})") from error
+    if array.dtype == bool or not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"{name}: must be numbers, got {array.dtype}")
+    if array.ndim != 1 or len(array) == 0:
+        raise ValueError(f"{name}: must be a non-empty one-dimensional array")
+    array = array.astype(complex)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or inf")
+    return array
+
+
+def _scalar(name, value):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name}: must be a real number, got {value!r}")
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name}: must be finite")
+    return value
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"lengths differ: {lengths}")
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name}: must be strictly increasing")
+
+
+# LOOP GAIN
+
+def loop_gain_middlebrook(tv, ti):
+    """Loop gain from Middlebrook's voltage and current injections.
+
+    tv and ti are the two return ratios at the same frequencies, signed so
+    that each is positive real at low frequency in a negative-feedback loop.
+    """
+    tv = _complex_array("tv", tv)
+    ti = _complex_array("ti", ti)
+    _same_length(tv=tv, ti=ti)
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise ValueError("tv + ti + 2 is zero")
+    return (tv * ti - 1) / denominator
+
+
+def phase_margin(freq, T):
+    """Phase margin in degrees and the unity-gain frequency.
+
+    The first downward crossing of |T| = 1 is found by interpolating
+    log |T| against log f. The phase is unwrapped from the lowest frequency.
+    """
+    freq = _real_array("freq", freq, minimum_length=2)
+    loop_gain = _complex_array("T", T)
+    _same_length(freq=freq, T=loop_gain)
+    if freq[0] <= 0:
+        raise ValueError("freq: must be positive")
+    _increasing("freq", freq)
+
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise ValueError("T: holds zeros")
+    crossings = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if len(crossings) == 0:
+        raise ValueError("|T| never falls through 1 in the data")
+    index = crossings[0]
+
+    log_magnitude = np.log(magnitude[index:index + 2])
+    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    log_freq = np.log(freq[index:index + 2])
+    f_cross = float(np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])))
+
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180.0 + phase_cross), f_cross
+
+
+# TIME RESPONSE
+
+def settling_time(t, v, t_start, v_final, band):
+    """Time from t_start until v last leaves v_final +- band."""
+    t = _real_array("t", t, minimum_length=2)
+    v = _real_array("v", v, minimum_length=2)
+    _same_length(t=t, v=v)
+    _increasing("t", t)
+    t_start = _scalar("t_start", t_start)
+    v_final = _scalar("v_final", v_final)
+    band = _scalar("band", band)
+    if band <= 0:
+        raise ValueError("band: must be positive")
+    if not t[0] <= t_start <= t[-1]:
+        raise ValueError(f"t_start {t_start} is outside the data ({t[0]} to {t[-1]})")
+
+    error = v - v_final
+    outside = (np.abs(error) > band) & (t >= t_start)
+    if outside[-1]:
+        raise ValueError("not settled: the last sample is outside the band")
+    if not np.any(outside):
+        return 0.0
+
+    last = np.flatnonzero(outside)[-1]
+    edge = v_final + band if error[last] > 0 else v_final - band
+    fraction = (v[last] - edge) / (v[last] - v[last + 1])
+    t_exit = t[last] + fraction * (t[last + 1] - t[last])
+    return float(t_exit - t_start)
+
+
+def startup_time(t, ok, t_ramp_end):
+    """Time after t_ramp_end at which every check passes for good, clipped at zero.
+
+    The last failure is taken to end at the first passing sample after it.
+    """
+    t = _real_array("t", t, minimum_length=1)
+    ok = np.asarray(ok)
+    if ok.dtype != bool or ok.ndim != 1:
+        raise ValueError("ok: must be a one-dimensional boolean array")
+    _same_length(t=t, ok=ok)
+    _increasing("t", t)
+    t_ramp_end = _scalar("t_ramp_end", t_ramp_end)
+    if t[-1] < t_ramp_end:
+        raise ValueError(f"the data end at {t[-1]}, before the ramp ends at {t_ramp_end}")
+    if not ok[-1]:
+        raise ValueError("never settles: the checks fail at the last sample")
+
+    failing = np.flatnonzero(~ok)
+    if len(failing) == 0:
+        return 0.0
+    t_recovered = t[failing[-1] + 1]
+    return float(max(0.0, t_recovered - t_ramp_end))
+
+
+# NOISE
+
+def _log_interpolate(x, xs, ys):
+    index = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    x0, x1 = xs[index], xs[index + 1]
+    y0, y1 = ys[index], ys[index + 1]
+    if y0 > 0 and y1 > 0:
+        fraction = np.log(x / x0) / np.log(x1 / x0)
+        return float(np.exp(np.log(y0) + fraction * np.log(y1 / y0)))
+    return float(y0 + (x - x0) / (x1 - x0) * (y1 - y0))
+
+
+def integrate_noise(freq, density, f_lo, f_hi):
+    """RMS of a noise density (per root hertz) between f_lo and f_hi."""
+    freq = _real_array("freq", freq, minimum_length=2)
+    density = _real_array("density", density, minimum_length=2)
+    _same_length(freq=freq, density=density)
+    _increasing("freq", freq)
+    if freq[0] <= 0:
+        raise ValueError("freq: must be positive")
+    if np.any(density < 0):
+        raise ValueError("density: must not be negative")
+    f_lo = _scalar("f_lo", f_lo)
+    f_hi = _scalar("f_hi", f_hi)
+    if not f_lo < f_hi:
+        raise ValueError("f_lo must be below f_hi")
+    if f_lo < freq[0] or f_hi > freq[-1]:
+        raise ValueError(f"data ({freq[0]} to {freq[-1]} Hz) do not cover {f_lo} to {f_hi} Hz")
+
+    inside = (freq > f_lo) & (freq < f_hi)
+    band_freq = np.concatenate(([f_lo], freq[inside], [f_hi]))
+    band_density = np.concatenate(([_log_interpolate(f_lo, freq, density)],
+                                   density[inside],
+                                   [_log_interpolate(f_hi, freq, density)]))
+    power = band_density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band_freq))))
+
+
+# GAIN
+
+def endpoint_gain(v_in_lo, v_out_lo, v_in_hi, v_out_hi):
+    """Slope between two operating points."""
+    v_in_lo = _scalar("v_in_lo", v_in_lo)
+    v_out_lo = _scalar("v_out_lo", v_out_lo)
+    v_in_hi = _scalar("v_in_hi", v_in_hi)
+    v_out_hi = _scalar("v_out_hi", v_out_hi)
+    if v_in_hi == v_in_lo:
+        raise ValueError("the two input points are equal")
+    return (v_out_hi - v_out_lo) / (v_in_hi - v_in_lo)
+
+
+def furthest_from(values, target):
+    """The value furthest from target; the first one wins a tie."""
+    values = _real_array("values", values, minimum_length=1)
+    target = _scalar("target", target)
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def _failure_edge(cm, gain, threshold, failing, inward):
+    """Common mode where the gain crosses threshold, walking inward from a failing point.
+
+    A failure that reaches into the range gives an edge inside it, so the
+    margin comes out negative rather than zero.
+    """
+    passing = failing + inward
+    while 0 <= passing < len(cm) and gain[passing] < threshold:
+        passing += inward
+    if not 0 <= passing < len(cm):
+        raise ValueError("the gain is below the threshold at every point")
+    failing = passing - inward
+    fraction = (gain[passing] - threshold) / (gain[passing] - gain[failing])
+    return cm[passing] + fraction * (cm[failing] - cm[passing])
+
+
+def headroom_margin(cm, gain, gain_ref, cm_low, cm_high, drop=0.005):
+    """Input common-mode margin beyond [cm_low, cm_high] before the gain drops.
+
+    Returns (margin, lower_bound). A side with no failure in the sweep counts
+    with its reach, and lower_bound is then set if that side sets the margin.
+    """
+    cm = _real_array("cm", cm, minimum_length=2)
+    gain = _real_array("gain", gain, minimum_length=2)
+    _same_length(cm=cm, gain=gain)
+    _increasing("cm", cm)
+    gain_ref = _scalar("gain_ref", gain_ref)
+    cm_low = _scalar("cm_low", cm_low)
+    cm_high = _scalar("cm_high", cm_high)
+    drop = _scalar("drop", drop)
+    if gain_ref <= 0:
+        raise ValueError("gain_ref: must be positive")
+    if not 0 < drop < 1:
+        raise ValueError("drop: must lie between 0 and 1")
+    if not cm_low < cm_high:
+        raise ValueError("cm_low must be below cm_high")
+    if cm[0] >= cm_low or cm[-1] <= cm_high:
+        raise ValueError("the sweep must reach beyond cm_low and cm_high")
+    threshold = gain_ref * (1 - drop)
+
+    # LOW SIDE, WALKING DOWN
+    low_margin, low_open = cm_low - cm[0], True
+    for index in np.flatnonzero(cm < cm_low)[::-1]:
+        if gain[index] < threshold:
+            edge = _failure_edge(cm, gain, threshold, index, +1)
+            low_margin, low_open = cm_low - edge, False
+            break
+
+    # HIGH SIDE, WALKING UP
+    high_margin, high_open = cm[-1] - cm_high, True
+    for index in np.flatnonzero(cm > cm_high):
+        if gain[index] < threshold:
+            edge = _failure_edge(cm, gain, threshold, index, -1)
+            high_margin, high_open = edge - cm_high, False
+            break
+
+    margin = min(low_margin, high_margin)
+    lower_bound = (low_open and low_margin == margin) or (high_open and high_margin == margin)
+    return HeadroomMargin(float(margin), bool(lower_bound))

@@ -1,0 +1,170 @@
+"""Figures of the channel's benches, from the files that each deck writes in its run folder."""
+
+import os
+import sys
+
+import numpy as np
+
+from pointsense import measure
+from pointsense.wrdata import read_wrdata
+
+NOMINAL_GAIN = 10.0
+FULL_SCALE_V = 0.8  # output at the +-80 mV end points
+STEP_BAND_V = 1e-3  # 0.1% of the 1 V step
+CM_RANGE_V = (-0.05, 0.1)
+STARTUP_VOCM_V = 0.05
+STARTUP_VOD_V = 0.02
+EDGE_TOLERANCE_V = 1e-5
+
+
+def plateau_ends(time, stimulus, tolerance=EDGE_TOLERANCE_V):
+    """Indices of the last sample of every flat stretch of a piecewise-constant stimulus.
+
+    A stretch ends where the next sample moves by more than the tolerance. The last
+    sample of the record closes the last stretch.
+    """
+    time = np.asarray(time, dtype=float)
+    stimulus = np.asarray(stimulus, dtype=float)
+    if time.ndim != 1 or time.shape != stimulus.shape or time.size < 3:
+        raise ValueError("stimulus and time must be equal 1-D records of at least 3 samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    moving = np.abs(np.diff(stimulus)) > tolerance
+    ends = [index for index in range(1, len(moving)) if moving[index] and not moving[index - 1]]
+    if moving[0]:
+        raise ValueError("the record starts on an edge")
+    ends.append(len(time) - 1)
+    return np.array(ends)
+
+
+def gain(folder):
+    data = read_wrdata(os.path.join(folder, "gain.txt"))
+    vcm, vsense, vout = data["vcm"], data["vsense"], data["vout"]
+    if len(vcm) % 2:
+        raise ValueError("gain.txt must hold pairs of end points")
+    gains = []
+    for index in range(0, len(vcm), 2):
+        if vcm[index] != vcm[index + 1]:
+            raise ValueError(f"end points at {vcm[index]} and {vcm[index + 1]} V do not share a common mode")
+        value = measure.endpoint_gain(vsense[index], vout[index], vsense[index + 1], vout[index + 1])
+        gains.append(value)
+        print(f"gain_at_cm_{vcm[index] * 1000:+.0f}mv = {value:.6g}")
+    print(f"gain_vv = {measure.furthest_from(gains, NOMINAL_GAIN):.6g}")
+
+
+def loop(folder):
+    for mode in ("dm", "cm"):
+        voltage = read_wrdata(os.path.join(folder, f"loop_{mode}_v.txt"))
+        current = read_wrdata(os.path.join(folder, f"loop_{mode}_i.txt"))
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise ValueError(f"loop_{mode}: the two injections have different frequencies")
+        ratio = measure.loop_gain_middlebrook(voltage["tv"], current["ti"])
+        margin, crossover = measure.phase_margin(voltage["frequency"], ratio)
+        print(f"{mode}_dc_loop_gain_db = {20 * np.log10(abs(ratio[0])):.4g}")
+        print(f"{mode}_crossover_mhz = {crossover / 1e6:.4g}")
+        print(f"{mode}_pm_deg = {margin:.4g}")
+
+
+def step(folder):
+    data = read_wrdata(os.path.join(folder, "step.txt"))
+    time, vod, vshunt = data["time"], data["vod"], data["vshunt"]
+    ends = plateau_ends(time, vshunt)
+    if len(ends) != 3:
+        raise ValueError(f"step.txt holds {len(ends) - 1} input edges, the bench makes 2")
+    times = []
+    for start, stop in zip(ends[:-1], ends[1:]):
+        window = slice(start, stop + 1)
+        t_window, v_window = time[window], vod[window]
+        tail = t_window >= t_window[-1] - 0.5e-6
+        final = float(np.mean(v_window[tail]))
+        size = final - vod[start]
+        if abs(abs(size) - 1.0) > 0.05:
+            raise ValueError(f"output step is {size:.3f} V, not 1 V")
+        times.append(measure.settling_time(t_window, v_window, time[start], final, STEP_BAND_V))
+    print(f"settle_rise_ns = {times[0] * 1e9:.4g}")
+    print(f"settle_fall_ns = {times[1] * 1e9:.4g}")
+    print(f"settle_ns = {max(times) * 1e9:.4g}")
+
+
+def offset(folder):
+    data = read_wrdata(os.path.join(folder, "offset.txt"))
+    vsense, vout = data["vsense"], data["vout"]
+    if len(vsense) != 3:
+        raise ValueError("offset.txt must hold three points")
+    slope = measure.endpoint_gain(vsense[0], vout[0], vsense[2], vout[2])
+    print(f"offset_mv = {(vout[1] / slope - vsense[1]) * 1000:.5g}")
+
+
+def noise(folder):
+    data = read_wrdata(os.path.join(folder, "noise.txt"))
+    rms = measure.integrate_noise(data["frequency"], data["inoise_spectrum"], 1e3, 1e6)
+    print(f"noise_uvrms = {rms * 1e6:.4g}")
+
+
+def headroom(folder):
+    data = read_wrdata(os.path.join(folder, "headroom.txt"))
+    vcm, vsense, vout = data["vcm"], data["vsense"], data["vout"]
+    if len(vcm) % 2 or len(vcm) < 4:
+        raise ValueError("headroom.txt must hold pairs of end points")
+    cm = vcm[0::2]
+    if not np.array_equal(cm, vcm[1::2]):
+        raise ValueError("end points do not share their common modes")
+    gains = np.array([measure.endpoint_gain(vsense[k], vout[k], vsense[k + 1], vout[k + 1])
+                      for k in range(0, len(vcm), 2)])
+    reference = np.flatnonzero(np.abs(cm) < 1e-9)
+    if len(reference) != 1:
+        raise ValueError("headroom.txt has no point at 0 V common mode")
+    gain_ref = gains[reference[0]]
+    margin, bound = measure.headroom_margin(cm, gains, gain_ref, *CM_RANGE_V)
+    if bound:
+        print("note: the gain did not fall 0.5% within the sweep, so the margin is the sweep's reach")
+    print(f"gain_ref_vv = {gain_ref:.6g}")
+    print(f"margin_mv = {margin * 1000:.4g}")
+
+
+def startup(folder):
+    data = read_wrdata(os.path.join(folder, "startup.txt"))
+    params = read_wrdata(os.path.join(folder, "startup_params.txt"))
+    ramp_end = float(params["ramp_end"][0])
+    threshold = 0.5 * float(params["idd_quiescent"][0])
+    ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V) & (np.abs(data["vod"]) < STARTUP_VOD_V)
+          & (data["idd"] > threshold))
+    print(f"start_us = {measure.startup_time(data['time'], ok, ramp_end) * 1e6:.4g}")
+
+
+def track(folder):
+    data = read_wrdata(os.path.join(folder, "track.txt"))
+    ends = plateau_ends(data["time"], data["vshunt"])
+    if len(ends) != 10:
+        raise ValueError(f"track.txt holds {len(ends)} levels, the staircase has 10")
+    vshunt, vod, vocm = data["vshunt"][ends], data["vod"][ends], data["vocm"][ends]
+    if np.max(vshunt) < 0.079 or np.min(vshunt) > -0.079:
+        raise ValueError("the staircase does not reach +-80 mV")
+    error = np.abs(vod - NOMINAL_GAIN * vshunt) / FULL_SCALE_V * 100
+    print(f"levels = {len(ends)}")
+    print(f"error_pct = {np.max(error):.4g}")
+    print(f"vocm_error_mv = {np.max(np.abs(vocm)) * 1000:.4g}")
+
+
+BENCHES = {"gain": gain, "loop": loop, "step": step, "offset": offset, "noise": noise,
+           "headroom": headroom, "startup": startup, "track": track}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pointsense.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except (ValueError, KeyError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
