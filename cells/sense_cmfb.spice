@@ -4,22 +4,25 @@
 XRP outp sense vss rhigh w=0.5u l=61.2u b=9         ; 2 Mohm, keeps the outputs lightly loaded
 XRN outn sense vss rhigh w=0.5u l=61.2u b=9
 * The bypass is kept small and XCS divides it down by about half above
-* 1 MHz. This holds the loop's crossover under 9 MHz, so the core's cmc
-* mirror pole can sit as low as 30 MHz, while the DC gain keeps its value.
+* 1 MHz. This holds the loop's crossover under 9 MHz and leaves room for
+* a slow cmc mirror in the core, while the DC gain keeps its full value.
 XCP outp sense cap_cmim w=10u l=10u                 ; 0.15 pF
 XCN outn sense cap_cmim w=10u l=10u
 XCS sense vss cap_cmim w=14u l=14u                  ; 0.29 pF
 XWS sense vss cparasitic c=10f
 
 * TAIL AND OFFSET CURRENTS
-XMB ibcmfb ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u   ; 10 uA unit, low VDSAT for the tail at 3.0 V
-XMT1 tail ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u
-XMT2 tail ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u
-XMS cmc ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u
+XMB ibcmfb ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u ng=2 ; 10 uA unit, low VDSAT for the tail at 3.0 V
+XMT1 tail ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XMT2 tail ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XMS cmc ibcmfb vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
 * ERROR AMPLIFIER
-XM1 dump sense tail tail sg13_hv_pmos w=100u l=1u   ; own well on the tail to save headroom
-XM2 cmc vcmref tail tail sg13_hv_pmos w=100u l=1u
+* XMK takes the sense-side current back out of cmc and XMS adds 10 uA, so
+* cmc carries 10 uA + I(XM2) - I(XM1). That doubles the transconductance of
+* the pair for no extra tail current. cmc spans 0 to 30 uA.
+XM1 dump sense tail tail sg13_hv_pmos w=200u l=1u ng=10 ; weak inversion for gm, own well on the tail
+XM2 cmc vcmref tail tail sg13_hv_pmos w=200u l=1u ng=10
 XMD dump dump vss vss sg13_hv_nmos w=8u l=2u
 XMK cmc dump vss vss sg13_hv_nmos w=8u l=2u
 
