@@ -27,11 +27,11 @@ xquad_pb x_b sump cs_b cs_b sg13_hv_pmos w=400u l=2u ng=40
 * PUSH MIRRORS, K = 6
 * The 9.4 kohm drop (0.5 V at I_Q) below each diode biases the output cascode.
 xmirp_a gate_pa gate_pa vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-xres_pa gate_pa top_a vdd rppd w=1u l=36u b=0
+xres_pa gate_pa top_a vss rppd w=1u l=36u b=0
 xoutp_a drain_pa gate_pa vdd vdd sg13_hv_pmos w=120u l=1u ng=12
 xcasp_a outp top_a drain_pa vdd sg13_hv_pmos w=120u l=0.5u ng=12
 xmirp_b gate_pb gate_pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-xres_pb gate_pb top_b vdd rppd w=1u l=36u b=0
+xres_pb gate_pb top_b vss rppd w=1u l=36u b=0
 xoutp_b drain_pb gate_pb vdd vdd sg13_hv_pmos w=120u l=1u ng=12
 xcasp_b outn top_b drain_pb vdd sg13_hv_pmos w=120u l=0.5u ng=12
 

@@ -44,12 +44,13 @@ xdfn1 vss vss vss rppd w=2u l=77.11u b=0
 xdfn2 vss vss vss rppd w=2u l=77.11u b=0
 
 * FEEDBACK CAPACITORS
-* 6 um x 6 um is 55 fF, sized for the 181 fF spread along Rf and the summing-node load.
-* No single Cf keeps the feedback factor flat past about 60 MHz, where it rises towards
-* Cf / (Cf + C_sum), so loop benches must use this cell and never an ideal divider.
+* 14 um x 14 um is about 300 fF. The compensated-divider rule gives about 270 fF for the
+* core's 2.3 pF on each summing node and the 181 fF spread along Rf.
+* No single Cf keeps the feedback factor flat past the Rf string's own corner, so loop
+* benches must use this cell and never an ideal divider.
 * The bottom plate (MINUS) goes to the output, where its substrate capacitance is harmless.
-xcfp sump outn cap_cmim w=6u l=6u
-xcfn sumn outp cap_cmim w=6u l=6u
+xcfp sump outn cap_cmim w=14u l=14u
+xcfn sumn outp cap_cmim w=14u l=14u
 
 * WIRE LOADS
 xwsump sump vss cparasitic c=10f    ; 100 um of Metal2 to the core inputs
