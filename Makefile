@@ -10,7 +10,7 @@ setup:
 # channel at the typical corner, figures printed
 main: setup
 	$(SIGNOFF) sim $(CONFIG) track --corner typical
-	$(SIGNOFF) sim $(CONFIG) gain --corner typical --at vdd=3.3,temp=27
+	$(SIGNOFF) sim $(CONFIG) gain --corner typical --at vdd=3.3 --at temp=27
 
 test: setup
 	$(PYTHON) -m pytest -q tests

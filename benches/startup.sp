@@ -2,7 +2,7 @@ startup: supply ramp from zero, references arriving with the supply
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 .param supply_ramp=1u
-.param idd_quiescent=0.9m
+.param idd_quiescent=0.94m
 
 * the iref source follows the supply so that the mirror never forces its diode below ground
 vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})

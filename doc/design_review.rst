@@ -31,7 +31,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - Common-mode sense resistors of 2 Mohm, quiescent current held within 10%, quad gm/ID of at
        least 16 at 105 C.
      - ``gain.gain_vv`` at every corner including fast at 105 C and sf with bcs passives;
-       ``supply.idd_ma``.
+       ``supply.idd_ma``. The hv PMOS reaches a gm/ID of about 10, not 16, so the worst gain is
+       9.807 at sf, 105 C, 3.0 V: met, with a thin margin.
    * - DR3
      - serious
      - Output at 1.9 V. A cascode gate taken from the quad common source or from a plain mirror
@@ -57,8 +58,9 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - serious
      - 3.0 V, -40 to 105 C. Mirror poles limited by their offset share and the distributed
        capacitance of the Rf string leave a phase margin of 44 to 55 degrees.
-     - Cf sized from the distributed string (about 55 fF), mirrors sized for phase margin first,
-       K lowered before any output capacitance is added.
+     - Cf sized by the compensated-divider rule from the distributed string and the real summing
+       node. The core puts about 2.3 pF there, so Cf is about 300 fF rather than the planned
+       55 fF. Mirrors sized for phase margin first.
      - ``loop.dm_pm_deg`` at every corner and both ends of supply and temperature. The Cf +-10%
        sweep outside CI is not run yet (pending).
    * - DR7
