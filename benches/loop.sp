@@ -1,23 +1,13 @@
 loop: differential and common-mode loop gain by double injection at the core outputs
 .include benches/fixture.spice
-
-* channel wired as in sense_channel, with the core outputs brought out through probes
-.subckt probed_channel sensep sensen outp outn coreoutp coreoutn vcmref iref vdd vss
-xnet sensep sensen sump sumn outp outn vss sense_gain_network
-xcore sump sumn coreoutp coreoutn cmc ibcore vdd vss sense_amp_core
-xcmfb outp outn vcmref cmc ibcmfb vdd vss sense_cmfb
-xbias iref ibcore ibcmfb vdd vss sense_bias
-xwcmc cmc vss cparasitic c=30f
-xwibcore ibcore vss cparasitic c=40f
-xwibcmfb ibcmfb vss cparasitic c=40f
-.ends probed_channel
+.include cells/sense_channel.spice
 
 vdd vdd 0 {vdd}
 vret ret 0 0
 ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
-xdut sensep sensen outp outn ap an vcmref iref vdd 0 probed_channel
+xdut sensep sensen outp outn ap an vcmref iref vdd 0 sense_channel_open
 cloadp outp 0 5p
 cloadn outn 0 5p
 
