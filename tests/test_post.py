@@ -125,3 +125,120 @@ def test_main_fails_without_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "gain"]) != 0
     assert post.main(["post", "nothing"]) != 0
+
+
+# STEP
+def write_step(folder, tau_rise, tau_fall):
+    time = np.arange(0, 15e-6, 2e-9)
+    vshunt = np.where((time >= 5e-6) & (time < 10e-6), 0.05, -0.05)
+    vod = np.full_like(time, -0.5)
+    rise = (time >= 5e-6) & (time < 10e-6)
+    fall = time >= 10e-6
+    vod[rise] = 0.5 - np.exp(-(time[rise] - 5e-6) / tau_rise)
+    vod[fall] = -0.5 + np.exp(-(time[fall] - 10e-6) / tau_fall)
+    rows = "".join(f" {t} {a} {b}\n" for t, a, b in zip(time, vshunt, vod))
+    (folder / "step.txt").write_text(" time vshunt vod\n" + rows)
+
+
+def test_step_settling_worst_edge(tmp_path, capsys):
+    # 0.1% of a 1 V step after ln(1000) time constants
+    write_step(tmp_path, 20e-9, 40e-9)
+    post.step(str(tmp_path))
+    result = figures(capsys)
+    assert result["settle_rise_ns"] == pytest.approx(20 * np.log(1000), rel=0.02)
+    assert result["settle_ns"] == pytest.approx(40 * np.log(1000), rel=0.02)
+    write_step(tmp_path, 40e-9, 20e-9)
+    post.step(str(tmp_path))
+    assert figures(capsys)["settle_ns"] == pytest.approx(40 * np.log(1000), rel=0.02)
+
+
+def test_step_wrong_size_fails(tmp_path):
+    time = np.arange(0, 15e-6, 10e-9)
+    vshunt = np.where((time >= 5e-6) & (time < 10e-6), 0.05, -0.05)
+    rows = "".join(f" {t} {a} {5 * a}\n" for t, a in zip(time, vshunt))
+    (tmp_path / "step.txt").write_text(" time vshunt vod\n" + rows)
+    with pytest.raises(ValueError):
+        post.step(str(tmp_path))
+
+
+# LOOP
+def write_loop(folder, mode, tv, ti, freq):
+    for kind, values, name in (("v", tv, "tv"), ("i", ti, "ti")):
+        rows = "".join(f" {f} {z.real} {z.imag}\n" for f, z in zip(freq, values))
+        (folder / f"loop_{mode}_{kind}.txt").write_text(f" frequency {name} {name}\n" + rows)
+
+
+def test_loop_single_pole_margins(tmp_path, capsys):
+    # an ideal voltage-driven loop: ti is very large, so T equals tv
+    freq = np.logspace(3, 9, 121)
+    loop_dm = 100 / (1 + 1j * freq / 1e5) / (1 + 1j * freq / 1e8)
+    loop_cm = 50 / (1 + 1j * freq / 1e5)
+    write_loop(tmp_path, "dm", loop_dm, np.full_like(loop_dm, 1e12), freq)
+    write_loop(tmp_path, "cm", loop_cm, np.full_like(loop_cm, 1e12), freq)
+    post.loop(str(tmp_path))
+    result = figures(capsys)
+    fine = np.logspace(6.5, 7.5, 200001)
+    exact = 100 / (1 + 1j * fine / 1e5) / (1 + 1j * fine / 1e8)
+    index = np.argmin(np.abs(np.abs(exact) - 1))
+    assert result["dm_crossover_mhz"] == pytest.approx(fine[index] / 1e6, rel=0.01)
+    assert result["dm_pm_deg"] == pytest.approx(180 + np.degrees(np.angle(exact[index])), abs=0.2)
+    assert result["cm_pm_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(2499))), abs=0.2)
+
+
+def test_loop_mismatched_frequencies_fail(tmp_path):
+    freq = np.logspace(3, 9, 61)
+    values = 100 / (1 + 1j * freq / 1e5)
+    write_loop(tmp_path, "dm", values, values, freq)
+    write_loop(tmp_path, "cm", values, values, freq)
+    (tmp_path / "loop_dm_i.txt").write_text(" frequency ti ti\n" + "".join(
+        f" {2 * f} {z.real} {z.imag}\n" for f, z in zip(freq, values)))
+    with pytest.raises(ValueError):
+        post.loop(str(tmp_path))
+
+
+# NOISE
+def test_noise_white_density(tmp_path, capsys):
+    freq = np.logspace(np.log10(500), np.log10(2e6), 81)
+    rows = "".join(f" {f} 20e-9\n" for f in freq)
+    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows)
+    post.noise(str(tmp_path))
+    assert figures(capsys)["noise_uvrms"] == pytest.approx(20e-3 * np.sqrt(1e6 - 1e3), rel=1e-3)
+
+
+def test_noise_short_band_fails(tmp_path):
+    freq = np.logspace(4, 6.5, 41)
+    rows = "".join(f" {f} 20e-9\n" for f in freq)
+    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows)
+    with pytest.raises(ValueError):
+        post.noise(str(tmp_path))
+
+
+# HEADROOM
+def write_headroom(folder, gain_at):
+    rows = []
+    for step in range(71):
+        cm = round(-0.3 + 0.01 * step, 4)
+        for vsense in (-0.08, 0.08):
+            rows.append(f" {len(rows)} {cm} {vsense} {gain_at(cm) * vsense}\n")
+    (folder / "headroom.txt").write_text(" index vcm vsense vout\n" + "".join(rows))
+
+
+def test_headroom_low_side_limits(tmp_path, capsys):
+    # gain falls 1% per 10 mV below -150 mV, so 0.5% is crossed at -155 mV
+    write_headroom(tmp_path, lambda cm: 10 * (1 - max(0.0, -0.15 - cm)))
+    post.headroom(str(tmp_path))
+    assert figures(capsys)["margin_mv"] == pytest.approx(105, abs=1)
+
+
+def test_headroom_high_side_limits(tmp_path, capsys):
+    write_headroom(tmp_path, lambda cm: 10 * (1 - max(0.0, cm - 0.2)))
+    post.headroom(str(tmp_path))
+    assert figures(capsys)["margin_mv"] == pytest.approx(105, abs=1)
+
+
+def test_headroom_without_zero_point_fails(tmp_path):
+    rows = "".join(f" {k} {cm} {v} {10 * v}\n" for k, (cm, v) in enumerate(
+        [(-0.3, -0.08), (-0.3, 0.08), (0.4, -0.08), (0.4, 0.08)]))
+    (tmp_path / "headroom.txt").write_text(" index vcm vsense vout\n" + rows)
+    with pytest.raises(ValueError):
+        post.headroom(str(tmp_path))
