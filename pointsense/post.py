@@ -37,18 +37,23 @@ def plateau_ends(time, stimulus, tolerance=EDGE_TOLERANCE_V):
     return np.array(ends)
 
 
-def gain(folder):
-    data = read_wrdata(os.path.join(folder, "gain.txt"))
+def pair_gains(data):
+    """End-point gain at each common mode of a file of paired +-80 mV operating points."""
     vcm, vsense, vout = data["vcm"], data["vsense"], data["vout"]
-    if len(vcm) % 2:
-        raise ValueError("gain.txt must hold pairs of end points")
-    gains = []
-    for index in range(0, len(vcm), 2):
-        if vcm[index] != vcm[index + 1]:
-            raise ValueError(f"end points at {vcm[index]} and {vcm[index + 1]} V do not share a common mode")
-        value = measure.endpoint_gain(vsense[index], vout[index], vsense[index + 1], vout[index + 1])
-        gains.append(value)
-        print(f"gain_at_cm_{vcm[index] * 1000:+.0f}mv = {value:.6g}")
+    if len(vcm) % 2 or len(vcm) < 2:
+        raise ValueError("the file must hold pairs of end points")
+    cm = vcm[0::2]
+    if not np.array_equal(cm, vcm[1::2]):
+        raise ValueError("end points do not share their common modes")
+    gains = np.array([measure.endpoint_gain(vsense[k], vout[k], vsense[k + 1], vout[k + 1])
+                      for k in range(0, len(vcm), 2)])
+    return cm, gains
+
+
+def gain(folder):
+    cm, gains = pair_gains(read_wrdata(os.path.join(folder, "gain.txt")))
+    for level, value in zip(cm, gains):
+        print(f"gain_at_cm_{level * 1000:+.0f}mv = {value:.6g}")
     print(f"gain_vv = {measure.furthest_from(gains, NOMINAL_GAIN):.6g}")
 
 
@@ -102,15 +107,7 @@ def noise(folder):
 
 
 def headroom(folder):
-    data = read_wrdata(os.path.join(folder, "headroom.txt"))
-    vcm, vsense, vout = data["vcm"], data["vsense"], data["vout"]
-    if len(vcm) % 2 or len(vcm) < 4:
-        raise ValueError("headroom.txt must hold pairs of end points")
-    cm = vcm[0::2]
-    if not np.array_equal(cm, vcm[1::2]):
-        raise ValueError("end points do not share their common modes")
-    gains = np.array([measure.endpoint_gain(vsense[k], vout[k], vsense[k + 1], vout[k + 1])
-                      for k in range(0, len(vcm), 2)])
+    cm, gains = pair_gains(read_wrdata(os.path.join(folder, "headroom.txt")))
     reference = np.flatnonzero(np.abs(cm) < 1e-9)
     if len(reference) != 1:
         raise ValueError("headroom.txt has no point at 0 V common mode")
