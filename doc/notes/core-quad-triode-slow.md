@@ -4,3 +4,5 @@ After the push-mirror drop was raised to 0.5 V with a 10/1 diode, the open-loop 
 
 - Cause: the larger drop pulled the quad NMOS drain (the push-mirror input) down toward its gate minus threshold.
 - Fix: the push-mirror diode was widened to 20/1, which lowers its source-gate voltage and gives the quad NMOS drain its margin back.
+
+Run: ngspice at ss, -40 C, 3.0 V on the same scratch testbench of sense_amp_core; the testbench is not kept in the repository.
