@@ -12,17 +12,20 @@ xsrc_fvf_b gate_nb ibcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
 * LIFT AND SHIFT
 * Lift runs 40 uA (its source plus the shift) at the quad PMOS density, shift at the quad NMOS density.
-xlift_p vss sump lift_p lift_p sg13_hv_pmos w=320u l=2u ng=32
-xlift_n vss sumn lift_n lift_n sg13_hv_pmos w=320u l=2u ng=32
-xshift_p shift_p shift_p lift_p vss sg13_hv_nmos w=60u l=2u ng=6
-xshift_n shift_n shift_n lift_n vss sg13_hv_nmos w=60u l=2u ng=6
+* Lift, shift and quad share L = 1 um, so the loop's threshold terms track and W/L alone sets I_Q.
+xlift_p vss sump lift_p lift_p sg13_hv_pmos w=640u l=1u ng=64
+xlift_n vss sumn lift_n lift_n sg13_hv_pmos w=640u l=1u ng=64
+xshift_p shift_p shift_p lift_p vss sg13_hv_nmos w=120u l=1u ng=12
+xshift_n shift_n shift_n lift_n vss sg13_hv_nmos w=120u l=1u ng=12
 
 * CROSS-COUPLED QUAD
 * The PMOS wells sit on the common-source nodes. I_Q = 53 uA.
-xquad_na top_a shift_p cs_a vss sg13_hv_nmos w=200u l=2u ng=20
-xquad_pa x_a sumn cs_a cs_a sg13_hv_pmos w=400u l=2u ng=40
-xquad_nb top_b shift_n cs_b vss sg13_hv_nmos w=200u l=2u ng=20
-xquad_pb x_b sump cs_b cs_b sg13_hv_pmos w=400u l=2u ng=40
+* Half the L of the first cut at the same gate area quarters the current density,
+* which raises gm/ID and the loop gain by about 3.4 dB.
+xquad_na top_a shift_p cs_a vss sg13_hv_nmos w=400u l=1u ng=40
+xquad_pa x_a sumn cs_a cs_a sg13_hv_pmos w=800u l=1u ng=80
+xquad_nb top_b shift_n cs_b vss sg13_hv_nmos w=400u l=1u ng=40
+xquad_pb x_b sump cs_b cs_b sg13_hv_pmos w=800u l=1u ng=80
 
 * PUSH MIRRORS, K = 6
 * The 9.4 kohm drop (0.5 V at I_Q) below each diode biases the output cascode.
@@ -61,6 +64,12 @@ xcmc_p drain_nb cmc vss vss sg13_hv_nmos w=30u l=2u ng=6        ; 3x cmc
 xcmc_n drain_na cmc vss vss sg13_hv_nmos w=30u l=2u ng=6
 xpush_p drain_pa ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8    ; 40 uA
 xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+
+* OUTPUT LOAD
+* About 6.3 pF beside the 5 pF of the ADC holds the crossover at 11 to 16 MHz, where the
+* doubled quad drain capacitance leaves 60 degrees. Drawn over the core in MIM.
+xcoutp outp vss cap_cmim w=65u l=65u
+xcoutn outn vss cap_cmim w=65u l=65u
 
 * WIRE LOADS
 xwsump sump vss cparasitic c=40f

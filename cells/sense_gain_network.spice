@@ -44,13 +44,14 @@ xdfn1 vss vss vss rppd w=2u l=77.11u b=0
 xdfn2 vss vss vss rppd w=2u l=77.11u b=0
 
 * FEEDBACK CAPACITORS
-* 14 um x 14 um is about 300 fF. The compensated-divider rule gives about 270 fF for the
-* core's 2.3 pF on each summing node and the 181 fF spread along Rf.
+* 15 um x 15 um is about 340 fF. The compensated-divider rule gives about 240 fF for the
+* core's 2.0 pF on each summing node and the 181 fF spread along Rf. The extra lead
+* gives 4 to 6 degrees more margin with the core's output load in place.
 * No single Cf keeps the feedback factor flat past the Rf string's own corner, so loop
 * benches must use this cell and never an ideal divider.
 * The bottom plate (MINUS) goes to the output, where its substrate capacitance is harmless.
-xcfp sump outn cap_cmim w=14u l=14u
-xcfn sumn outp cap_cmim w=14u l=14u
+xcfp sump outn cap_cmim w=15u l=15u
+xcfn sumn outp cap_cmim w=15u l=15u
 
 * WIRE LOADS
 xwsump sump vss cparasitic c=10f    ; 100 um of Metal2 to the core inputs
