@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables clean
+.PHONY: setup main test signoff tables layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -15,10 +15,16 @@ main: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+layout:
+	$(PYTHON) layout/sense_amp_core.py
+
+layout-png: layout
+	klayout -zz -r layout/render.py
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables

@@ -62,16 +62,4 @@ xcmc_n drain_na cmc vss vss sg13_hv_nmos w=30u l=2u ng=6
 xpush_p drain_pa ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8    ; 40 uA
 xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 
-* WIRE LOADS
-xwsump sump vss cparasitic c=40f
-xwsumn sumn vss cparasitic c=40f
-xwoutp outp vss cparasitic c=50f
-xwoutn outn vss cparasitic c=50f
-xwgate_pa gate_pa vss cparasitic c=20f
-xwgate_pb gate_pb vss cparasitic c=20f
-xwgate_na gate_na vss cparasitic c=20f
-xwgate_nb gate_nb vss cparasitic c=20f
-xwcasn casn vss cparasitic c=20f
-xwibcore ibcore vss cparasitic c=30f
-
 .ends sense_amp_core
