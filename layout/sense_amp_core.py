@@ -195,12 +195,12 @@ cmc_group = chain([("xcmc_n", devices["xcmc_n"]["ng"]), ("xcmc", devices["xcmc"]
                    ("xcmc_p", devices["xcmc_p"]["ng"])])
 
 ROWS = [
-    ("w", [half_well("xlift_p", 0), half_well("xlift_n", 0)]),
     ("w", [half_well("xlift_n", 1), half_well("xlift_p", 1)]),
-    ("w", [half_well("xquad_pa", 0), half_well("xquad_pb", 0)]),
+    ("w", [half_well("xlift_p", 0), half_well("xlift_n", 0)]),
     ("w", [half_well("xquad_pb", 1), half_well("xquad_pa", 1)]),
-    ("n", quad_n("ABBA")),
+    ("w", [half_well("xquad_pa", 0), half_well("xquad_pb", 0)]),
     ("n", quad_n("BAAB")),
+    ("n", quad_n("ABBA")),
     ("n", pair(single("xshift_p"), around("xoutn_a", "xmirn_a"), single("xcasd"))),
     ("n", pair(single("xcasn_a"), single("xfvf_a"), cmc_group)),
     ("r", None),
