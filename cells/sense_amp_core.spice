@@ -71,16 +71,4 @@ xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 xcoutp outp vss cap_cmim w=65u l=65u
 xcoutn outn vss cap_cmim w=65u l=65u
 
-* WIRE LOADS
-xwsump sump vss cparasitic c=40f
-xwsumn sumn vss cparasitic c=40f
-xwoutp outp vss cparasitic c=50f
-xwoutn outn vss cparasitic c=50f
-xwgate_pa gate_pa vss cparasitic c=20f
-xwgate_pb gate_pb vss cparasitic c=20f
-xwgate_na gate_na vss cparasitic c=20f
-xwgate_nb gate_nb vss cparasitic c=20f
-xwcasn casn vss cparasitic c=20f
-xwibcore ibcore vss cparasitic c=30f
-
 .ends sense_amp_core
