@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables clean
+.PHONY: setup main test signoff tables crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -19,6 +19,10 @@ signoff: setup
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# outside CI: blocks at the crossings, Cf +-10%, 300 offset samples
+crossings: setup
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) crossings/run
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables

@@ -1,8 +1,18 @@
-startup: supply ramp from zero, references arriving with the supply
+startup: supply ramp from zero, references with the supply or after it
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 .param supply_ramp=1u
 .param idd_quiescent=0.94m
+.param iref_delay=0 vcmref_delay=0 reference_ramp=1u
+
+* LATE REFERENCES
+* A delay holds its reference at zero until that long after the supply ramp, then ramps it
+* over reference_ramp. The clock then starts at the last arrival. With both delays at zero
+* the waveforms are exactly those of the plain start-up.
+.param iref_start={supply_ramp + iref_delay}
+.param vcmref_start={supply_ramp + vcmref_delay}
+.param late_delay={max(iref_delay, vcmref_delay)}
+.param clock_start={late_delay > 0 ? supply_ramp + late_delay + reference_ramp : supply_ramp}
 
 * the iref source follows the supply so that the mirror never forces its diode below ground
 vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
@@ -10,17 +20,18 @@ vmeter vdd vddchannel 0
 vret ret 0 0
 ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
-vcm vcmsrc 0 1.5
+vcm vcmsrc 0 pwl(0 {vcmref_delay > 0 ? 0 : 1.5} {vcmref_start} {vcmref_delay > 0 ? 0 : 1.5}
++ {vcmref_start + reference_ramp} 1.5)
 rcm vcmsrc vcmref 10k
-iset irefdiode 0 pwl(0 0 {supply_ramp} 10u)
+iset irefdiode 0 pwl(0 0 {iref_start} {iref_delay > 0 ? 0 : 10u} {iref_start + reference_ramp} 10u)
 xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-.tran 10n {supply_ramp + 60u} 0 0.2u
-.csparam ramp_end = {supply_ramp}
+.tran 10n {clock_start + 60u} 0 0.2u
+.csparam ramp_end = {clock_start}
 .csparam idd_quiescent = {idd_quiescent}
 .control
 set wr_singlescale

@@ -15,6 +15,7 @@ CM_RANGE_V = (-0.05, 0.1)
 STARTUP_VOCM_V = 0.05
 STARTUP_VOD_V = 0.02
 EDGE_TOLERANCE_V = 1e-5
+IDLE_WINDOW_S = 5e-6  # end of each plateau that is averaged
 
 
 def plateau_ends(time, stimulus, tolerance=EDGE_TOLERANCE_V):
@@ -129,6 +130,37 @@ def startup(folder):
     print(f"start_us = {measure.startup_time(data['time'], ok, ramp_end) * 1e6:.4g}")
 
 
+def plateau_mean(time, values, end, window):
+    """Time-weighted mean of values over the window that closes at sample end."""
+    start = np.searchsorted(time, time[end] - window)
+    if start >= end:
+        raise ValueError("the averaging window holds fewer than two samples")
+    span = slice(start, end + 1)
+    return float(np.trapezoid(values[span], time[span]) / (time[end] - time[start]))
+
+
+def quiescent(folder):
+    data = read_wrdata(os.path.join(folder, "quiescent.txt"))
+    time, vcm, vocm, idd = data["time"], data["vcm"], data["vocm"], data["idd"]
+    ends = plateau_ends(time, vcm)
+    if len(ends) != 3:
+        raise ValueError(f"quiescent.txt holds {len(ends)} common modes, the bench sets 3")
+    if np.any(np.abs(vocm[ends]) > STARTUP_VOCM_V):
+        raise ValueError("output common mode is off vcmref, so the channel is not in its idle state")
+    levels = vcm[ends]
+    currents = np.array([plateau_mean(time, idd, end, IDLE_WINDOW_S) for end in ends])
+    reference = np.flatnonzero(np.abs(levels) < 1e-6)
+    if len(reference) != 1:
+        raise ValueError("quiescent.txt has no plateau at 0 V common mode")
+    idd_ref = currents[reference[0]]
+    if idd_ref <= 0:
+        raise ValueError("supply current at 0 V common mode is not positive")
+    for level, value in zip(levels, currents):
+        print(f"idd_at_cm_{level * 1000:+.0f}mv_ua = {value * 1e6:.5g}")
+    change = np.abs(currents - idd_ref) / idd_ref * 100
+    print(f"change_pct = {np.max(change):.4g}")
+
+
 def track(folder):
     data = read_wrdata(os.path.join(folder, "track.txt"))
     ends = plateau_ends(data["time"], data["vshunt"])
@@ -144,7 +176,7 @@ def track(folder):
 
 
 BENCHES = {"gain": gain, "loop": loop, "step": step, "offset": offset, "noise": noise,
-           "headroom": headroom, "startup": startup, "track": track}
+           "headroom": headroom, "startup": startup, "track": track, "quiescent": quiescent}
 
 
 def main(argv):

@@ -242,3 +242,59 @@ def test_headroom_without_zero_point_fails(tmp_path):
     (tmp_path / "headroom.txt").write_text(" index vcm vsense vout\n" + rows)
     with pytest.raises(ValueError):
         post.headroom(str(tmp_path))
+
+
+# QUIESCENT
+def write_quiescent(folder, currents, vocm=0.004, levels=(0.0, -0.05, 0.1)):
+    time = np.arange(0, 60e-6, 50e-9)
+    plateau = np.minimum((time // 20e-6).astype(int), 2)
+    vcm = np.array(levels)[plateau]
+    idd = np.array(currents)[plateau]
+    rows = "".join(f" {t} {a} {vocm} {b}\n" for t, a, b in zip(time, vcm, idd))
+    (folder / "quiescent.txt").write_text(" time vcm vocm idd\n" + rows)
+
+
+def test_quiescent_change_against_zero(tmp_path, capsys):
+    write_quiescent(tmp_path, [1.0e-3, 1.05e-3, 0.98e-3])
+    post.quiescent(str(tmp_path))
+    result = figures(capsys)
+    assert result["change_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert result["idd_at_cm_-50mv_ua"] == pytest.approx(1050)
+
+
+def test_quiescent_larger_change_in_either_order(tmp_path, capsys):
+    write_quiescent(tmp_path, [1.0e-3, 0.97e-3, 1.08e-3])
+    post.quiescent(str(tmp_path))
+    assert figures(capsys)["change_pct"] == pytest.approx(8.0, rel=1e-3)
+    write_quiescent(tmp_path, [1.0e-3, 1.08e-3, 0.97e-3])
+    post.quiescent(str(tmp_path))
+    assert figures(capsys)["change_pct"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_quiescent_averages_the_plateau_end(tmp_path, capsys):
+    # a slow tail after each edge must not reach the last 5 us
+    time = np.arange(0, 60e-6, 50e-9)
+    plateau = np.minimum((time // 20e-6).astype(int), 2)
+    vcm = np.array([0.0, -0.05, 0.1])[plateau]
+    idd = np.array([1e-3, 0.9e-3, 1e-3])[plateau] + 0.5e-3 * np.exp(-(time % 20e-6) / 1e-6)
+    rows = "".join(f" {t} {a} 0 {b}\n" for t, a, b in zip(time, vcm, idd))
+    (tmp_path / "quiescent.txt").write_text(" time vcm vocm idd\n" + rows)
+    post.quiescent(str(tmp_path))
+    assert figures(capsys)["change_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_quiescent_stuck_channel_fails(tmp_path):
+    write_quiescent(tmp_path, [1.0e-3, 1.0e-3, 1.0e-3], vocm=-1.5)
+    with pytest.raises(ValueError):
+        post.quiescent(str(tmp_path))
+
+
+def test_quiescent_bad_records_fail(tmp_path):
+    with pytest.raises(ValueError):
+        post.quiescent(str(tmp_path))
+    write_quiescent(tmp_path, [1e-3, 1e-3, 1e-3], levels=(0.01, -0.05, 0.1))
+    with pytest.raises(ValueError):
+        post.quiescent(str(tmp_path))
+    (tmp_path / "quiescent.txt").write_text(" time vcm vocm idd\n 0 0 0 1e-3\n 1e-6 0 0 x\n")
+    with pytest.raises(ValueError):
+        post.quiescent(str(tmp_path))
