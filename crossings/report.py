@@ -197,8 +197,9 @@ def build(folder):
         "",
         "## Cf scaled by 10%",
         "",
-        "`crossings/cf_variants.py` writes copies of the gain network with both Cf scaled in capacitance "
-        "by 1.1 and 0.9 at the same aspect ratio, and `-D network=...` points the configuration at them. "
+        "`python3 -m crossings.cf_variants --out build/crossings` writes copies of the gain network with "
+        "both Cf scaled in capacitance by 1.1 and 0.9 at the same aspect ratio (from the kit's cmim plate "
+        "and edge capacitance), and `-D network=...` points the configuration at them. "
         "Each figure is the worst over 3.0 and 3.6 V and -40 and 105 C.",
         "",
         "| Row | Limit | " + " | ".join(label for _, label in VARIANTS) + " |",

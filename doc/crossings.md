@@ -53,7 +53,7 @@ Made by `signoff run crossings/sense_channel.toml --only spec -j 3 --out build/c
 
 ## Cf scaled by 10%
 
-`crossings/cf_variants.py` writes copies of the gain network with both Cf scaled in capacitance by 1.1 and 0.9 at the same aspect ratio, and `-D network=...` points the configuration at them. Each figure is the worst over 3.0 and 3.6 V and -40 and 105 C.
+`python3 -m crossings.cf_variants --out build/crossings` writes copies of the gain network with both Cf scaled in capacitance by 1.1 and 0.9 at the same aspect ratio (from the kit's cmim plate and edge capacitance), and `-D network=...` points the configuration at them. Each figure is the worst over 3.0 and 3.6 V and -40 and 105 C.
 
 | Row | Limit | Cf -10% | Cf nominal | Cf +10% |
 |---|---|---|---|---|
