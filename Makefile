@@ -2,13 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables layout layout-png clean
+.PHONY: setup main test signoff tables layout layout-png crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # channel at the typical corner, figures printed
-main: setup
+main: setup layout
 	$(SIGNOFF) sim $(CONFIG) track --corner typical
 	$(SIGNOFF) sim $(CONFIG) gain --corner typical --at vdd=3.3 --at temp=27
 
@@ -25,6 +25,10 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/render.py
+
+# outside CI: blocks at the crossings, Cf +-10%, 300 offset samples
+crossings: setup layout
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) crossings/run
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables
