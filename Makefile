@@ -20,7 +20,7 @@ signoff: setup layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-layout:
+layout: setup
 	$(PYTHON) layout/sense_amp_core.py
 
 layout-png: layout
