@@ -7,32 +7,35 @@ vret ret 0 0
 ipa ret pa 0
 xbench pa ret outp outn vdd 0 bench_channel
 
-* 10 mV steps from -300 to +400 mV, the +-80 mV end points at each
+* -300 to +400 mV common mode in 10 mV steps, one DC sweep for each end point
+* The sweeps carry each solution to the next point, which an op per point does not.
 .control
 set wr_singlescale
 set wr_vecnames
+alter ipa dc = -1.6
+dc vret -0.26 0.44 0.01
+let vsense_low = v(pa) - v(ret)
+let vout_low = v(outp) - v(outn)
+alter ipa dc = 1.6
+dc vret -0.34 0.36 0.01
+let vsense_high = v(pa) - v(ret)
+let vout_high = v(outp) - v(outn)
+
+setplot const
 let npoint = 142
 let vcm = vector(npoint)
 let vsense = vector(npoint)
 let vout = vector(npoint)
-let k = 0
 let step = 0
 while step < 71
-  let cm = -0.3 + 0.01 * step
-  foreach vdiff -0.08 0.08
-    let iset = $vdiff / 0.05
-    let vbase = cm - $vdiff / 2
-    alter ipa dc = $&iset
-    alter vret dc = $&vbase
-    op
-    let vcm[k] = cm
-    let vsense[k] = v(pa) - v(ret)
-    let vout[k] = v(outp) - v(outn)
-    let k = k + 1
-  end
+  let vcm[2 * step] = -0.3 + 0.01 * step
+  let vcm[2 * step + 1] = -0.3 + 0.01 * step
+  let vsense[2 * step] = dc1.vsense_low[step]
+  let vout[2 * step] = dc1.vout_low[step]
+  let vsense[2 * step + 1] = dc2.vsense_high[step]
+  let vout[2 * step + 1] = dc2.vout_high[step]
   let step = step + 1
 end
-setplot const
 let index = vector(npoint)
 setscale index
 wrdata headroom.txt vcm vsense vout

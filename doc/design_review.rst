@@ -2,6 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it at the worst corner.
+Its revised parts (the gain budget, the project rows, the layout of the core and the model) were
+reviewed again after the first core had run at every corner; those findings are LR1 to LR5.
 Each finding below is stated in our own words, with the fix that the design carries and the bench,
 row or run that covers it. Where coverage is still missing, the entry says so and the item is on
 ``signoff/pending``.
@@ -22,8 +24,9 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The second level shift is an NMOS diode whose source sits near the quad common source, so
        both NMOS devices see the same body effect. The quad PMOS sits in its own n-well tied to its
        common source.
-     - ``headroom.margin_mv``, ``supply.idd_ma`` and ``gain.gain_vv`` at every corner. The row for
-       quiescent current over input common mode is not written yet (pending).
+     - ``headroom.margin_mv``, ``supply.idd_ma`` and ``gain.gain_vv`` at every corner, and the
+       project row ``quiescent_common_mode`` (idle supply current at -50 and +100 mV input common
+       mode against 0 mV, at most 10%, every corner at both supply and temperature ends).
    * - DR2
      - serious
      - Fast corner, bcs passives, 105 C. rhigh falls to 0.625 of nominal, a 1 Mohm common-mode
@@ -61,8 +64,9 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - Cf sized by the compensated-divider rule from the distributed string and the real summing
        node. The core puts about 2.3 pF there, so Cf is about 300 fF rather than the planned
        55 fF. Mirrors sized for phase margin first.
-     - ``loop.dm_pm_deg`` at every corner and both ends of supply and temperature. The Cf +-10%
-       sweep outside CI is not run yet (pending).
+     - ``loop.dm_pm_deg`` at every corner and both ends of supply and temperature, on the
+       extracted core. The Cf +-10% runs at slow and fast are in ``make crossings`` and recorded
+       in the crossings record.
    * - DR7
      - serious
      - 1 ms supply ramp. A start-up time measured from the ramp start or end, or against the run's
@@ -70,8 +74,9 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The figure is the time from the end of the ramp to the last violation of three absolute
        checks (output common mode, differential output, supply current), clipped at zero, and no
        figure when they never pass.
-     - ``startup.start_us`` at every corner, both temperature ends, ramps of 1 us and 1 ms. The
-       late-iref and late-vcmref rows are not written yet (pending).
+     - ``startup.start_us`` at every corner, both temperature ends, ramps of 1 us and 1 ms, and
+       the project rows ``late_iref`` and ``late_vcmref`` (each reference 10 us after a 1 us
+       ramp, timed from its arrival).
    * - DR8
      - serious
      - Headroom held only at the slow corner and lowest common mode, from device saturation voltages
@@ -90,9 +95,10 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - minor
      - Typical, 30 samples. Leaving out the noise gain, the fixed width and length offsets and the
        resistor mismatch puts sigma at 1.54 mV.
-     - Lifts, shifts and quad at W*L of at least 80 um2 and L of at least 2 um, sigma held at or
-       below 1.35 mV.
-     - ``offset.offset_mv`` over 30 samples. The 300-sample run outside CI is not run yet (pending).
+     - Lifts, shifts and quad at W*L of at least 80 um2, sigma held at or below 1.35 mV. L is
+       1 um since the gain margin was raised, which the offset budget allows while sigma holds.
+     - ``offset.offset_mv`` over 30 samples at typical, the project row ``offset_corners`` over
+       30 samples at every corner, and the 300-sample run at typical in ``make crossings``.
    * - DR11
      - minor
      - CI time. About 200 runs and a 1 ms ramp at a fine step do not fit the first estimate.
@@ -106,3 +112,46 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The gain bench holds the input common mode apart from the differential input and takes the
        end-point gain at -50, 0 and +100 mV, printing the one furthest from 10 as ``gain_vv``.
      - ``gain.gain_vv`` at every corner.
+   * - LR1
+     - serious
+     - Worst corner, extracted. The output is the only high-impedance node, so the crossover is
+       the loop gain times the output pole. More loop gain at the same load moves the crossover
+       up and costs margin, and halving L also shrinks the summing-node capacitance that Cf was
+       sized for.
+     - Loop gain and phase margin are budgeted together. The core's output carries a 6.3 pF MIM
+       load that holds the crossover, Cf was resized with L, and the schematic keeps at least
+       57 degrees.
+     - ``loop.dm_pm_deg`` and ``step.settle_ns`` on the extracted core at every corner, and the
+       project row ``gain_mismatch``.
+   * - LR2
+     - serious
+     - The core alone at any corner. Push minus pull moves with I_Q and only the gain network
+       loads the output common mode, so a core bench with no common-mode control rails its
+       outputs and fails a sound core.
+     - The core's own bench closes the loop through the gain network, the CMFB and the bias
+       schematics and reads the gain as output over summing-node error. No ideal amplifier holds
+       the output common mode.
+     - ``core_gain.a_dm`` in ``signoff/sense_amp_core.toml``. The model's block runs come with
+       the model (pending).
+   * - LR3
+     - serious
+     - sf, 105 C, 3.0 V. A single small-signal loop gain predicts a higher gain than the bench's
+       end-point slope across the 2 ohm leads at three input common modes, and the locked model
+       row never runs at that point.
+     - The model solves the loop at the end points and common modes as the gain bench does, and a
+       project row holds the agreement at the supply and temperature ends.
+     - Comes with the model (pending).
+   * - LR4
+     - minor
+     - Extracted core. The kit's Magic extraction holds no n-well capacitance, so the signal wells'
+       capacitance to substrate is missing from the extracted netlist.
+     - One loop run on a copy of the core schematic with each drawn signal well as a junction to
+       vss, recorded in the design notes, and a 'tool:' row in ``signoff/pending``.
+     - ``loop_wells.dm_pm_deg`` in the crossings configuration; ``signoff/pending``.
+   * - LR5
+     - minor
+     - sf corner. A core row at an open-loop gain of 700 allows a channel gain below the 9.85 aimed
+       for, and a core configuration without sf never sees the lowest gain.
+     - The core's row is at least 800, and its configuration holds sf and both ends of supply and
+       temperature.
+     - ``core_gain.a_dm`` at typical, slow, fast and sf, at 3.0 and 3.6 V and -40 and 105 C.
