@@ -1,0 +1,69 @@
+loop_wells: the loop bench on the core schematic with its signal n-wells to substrate
+.include benches/fixture.spice
+.include cells/sense_channel.spice
+.include benches/sense_amp_core_wells.spice
+
+* Magic's extraction of the kit holds no n-well capacitance, so this channel takes the
+* schematic core with the drawn wells as junctions to vss.
+.subckt sense_channel_wells sensep sensen outp outn coreoutp coreoutn vcmref iref vdd vss
+xnet sensep sensen sump sumn outp outn vss sense_gain_network
+xcore sump sumn coreoutp coreoutn cmc ibcore vdd vss sense_amp_core_wells
+xcmfb outp outn vcmref cmc ibcmfb vdd vss sense_cmfb
+xbias iref ibcore ibcmfb vdd vss sense_bias
+xwcmc cmc vss cparasitic c=30f
+xwibcore ibcore vss cparasitic c=40f
+xwibcmfb ibcmfb vss cparasitic c=40f
+.ends sense_channel_wells
+
+vdd vdd 0 {vdd}
+vret ret 0 0
+ipa ret pa 0
+xshunt pa ret sensep sensen bench_shunt
+xrefs vcmref iref vdd 0 bench_refs
+xdut sensep sensen outp outn ap an vcmref iref vdd 0 sense_channel_wells
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+* injection: a = core side, b = load side
+vzp outp ap dc 0 ac 0
+vzn outn an dc 0 ac 0
+izp 0 outp dc 0 ac 0
+izn 0 outn dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* differential voltage, then differential current
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = -0.5
+ac dec 20 1k 1g
+let tv = -(v(ap) - v(an)) / (v(outp) - v(outn))
+wrdata loop_dm_v.txt tv
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = -0.5
+ac dec 20 1k 1g
+let iab = -(i(vzp) - i(vzn))
+let ti = -iab / (iab + 1)
+wrdata loop_dm_i.txt ti
+
+* common mode, same pair of runs
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = 0.5
+ac dec 20 1k 1g
+let tv = -(v(ap) + v(an)) / (v(outp) + v(outn))
+wrdata loop_cm_v.txt tv
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = 0.5
+ac dec 20 1k 1g
+let iab = -(i(vzp) + i(vzn))
+let ti = -iab / (iab + 1)
+wrdata loop_cm_i.txt ti
+.endc
+.end
