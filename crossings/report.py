@@ -232,6 +232,14 @@ def build(folder):
                     f"against the specification's 6 mV. Made by `{runs['nominal'][2]}`.")
     else:
         text.append("Not measured.")
+    schematic = read_values(os.path.join(folder, "offset_schematic", "spec", "values.csv")).get("offset_300", [])
+    if not schematic:
+        raise ValueError("the 300-sample offset run on the core schematic has no offset_300 figures")
+    low, high = min(value for _, value, _ in schematic), max(value for _, value, _ in schematic)
+    text += ["", f"On the core's schematic, where the specification holds the offset, mean - 3 sigma is "
+             f"{low:.3g} mV and mean + 3 sigma {high:.3g} mV. The extracted core draws the kit's fixed "
+             "width and length mismatch once for every finger, so that part of the mismatch averages over the fingers and the "
+             f"extracted figure is lower. Made by `{read_command(os.path.join(folder, 'offset_schematic.cmd'))}`."]
 
     text += ["", "## Failures", ""]
     if failures:
