@@ -2,7 +2,7 @@
 
 A fully differential current-sense channel on IHP SG13G2 (sg13_hv devices). It senses the low-side shunt in a power amplifier's ground return and drives the housekeeping ADC at a 1.5 V output common mode, with a closed-loop gain of 10 V/V held within 2% from 3.0 to 3.6 V and from -40 to 105 C. Full scale is +-80 mV at the sense pins, or 1.6 Vpp differential at the outputs.
 
-The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. No cascode bias line and no compensation capacitor are needed inside the core.
+The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID, and a 6.3 pF MIM load on each output, drawn over the core, holds the loop's crossover at 11 to 16 MHz. No cascode bias line and no compensation capacitor are needed inside the core.
 
 ```
             Rin             Rf, Cf
@@ -19,8 +19,8 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 | Cell | Contents |
 |---|---|
-| `sense_gain_network` | identical 10 kohm rppd units (2 um wide), Rin one unit, Rf ten units, a dummy at each string end, a 300 fF cmim across each Rf |
-| `sense_amp_core` | lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs |
+| `sense_gain_network` | identical 10 kohm rppd units (2 um wide), Rin one unit, Rf ten units, a dummy at each string end, a 340 fF cmim across each Rf |
+| `sense_amp_core` | lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs, a 6.3 pF cmim from each output to vss; drawn by `layout/sense_amp_core.py` |
 | `sense_cmfb` | two 2 Mohm rhigh sense resistors with cmim bypass, one PMOS pair with current subtraction into cmc |
 | `sense_bias` | stacked NMOS cascode mirror from iref to ibcore and ibcmfb |
 | `sense_channel` | the four cells wired together (benches include it) |
@@ -35,65 +35,97 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/sense_channel.toml` on schematic netlists (kit models, junction areas and cparasitic wire loads, no layout yet). The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
+The channel's figures are from one run of `signoff run signoff/sense_channel.toml` at this commit. The core in that run is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic`, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
 
-| Row | Limit | Typical corner | Worst corner |
+| Row | Limit | Netlist | Typical corner | Worst corner |
+|---|---|---|---|---|
+| Closed-loop gain, end points of +-80 mV at -50, 0 and +100 mV common mode | 9.8 to 10.2 V/V | extracted core | 9.879 to 9.915 | 9.866 (sf, 105 C, 3.0 V) |
+| Differential phase margin | >= 55 deg | extracted core | 60.9 to 64.1 | 60.3 (fast, -40 C, 3.6 V) |
+| Common-mode phase margin | >= 55 deg | extracted core | 73.8 to 77.3 | 68.8 (sf, 105 C, 3.0 V) |
+| 1 V step settling to 0.1% | <= 1000 ns | extracted core | 233 to 246 | 304 (slow, 105 C, 3.0 V) |
+| Input offset, abs mean + 3 sigma, 30 samples | <= 6 mV | schematic | 3.40 | 3.45 (fast, project row) |
+| Input offset, as above | <= 6 mV | extracted core | 2.00 | 2.04 (fs, project row) |
+| Input noise, 1 kHz to 1 MHz, 105 C | <= 60 uVrms | schematic / extracted core | 24.9 / 24.9 | 26.0 / 25.9 (slow) |
+| Supply current, 3.3 V, 27 C | <= 1.2 mA | schematic / extracted core | 0.946 / 0.946 | 0.959 / 0.959 (fast) |
+| Headroom beyond the common-mode range, 3.0 V | >= 50 mV | extracted core | >= 250 (sweep reach) | >= 250 (sweep reach) |
+| Start-up after the supply ramp (1 us and 1 ms) | <= 20 us | extracted core | 0 to 1.50 | 2.06 (slow, -40 C, 1 us ramp) |
+| Staircase error, typical (function_typical) | <= 2% of full scale | extracted core | 1.01 | typical only |
+| Staircase error (function) | <= 2% of full scale | extracted core | 0.85 to 1.21 | 1.34 (sf, 105 C, 3.0 V) |
+| Output common-mode error | <= 50 mV | extracted core | 1.4 to 17.9 | 26.7 (sf, 105 C, 3.0 V) |
+| Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | extracted core | 74.8 | typical only |
+| Model gain error against the transistors | <= 0.2 pp | | not measured | model not built |
+| THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | | not measured | model not built |
+
+The project's own rows sit beside them in the same configuration and run:
+
+| Row | Limit | Netlist | Worst |
 |---|---|---|---|
-| Closed-loop gain, end points of +-80 mV at -50, 0 and +100 mV common mode | 9.8 to 10.2 V/V | 9.826 to 9.870 | 9.807 (sf, 105 C, 3.0 V) |
-| Differential phase margin | >= 55 deg | 60.2 to 61.3 | 59.1 (fast, -40 C, 3.0 V) |
-| Common-mode phase margin | >= 55 deg | 72.1 to 72.5 | 68.9 (sf, 105 C, 3.0 V) |
-| 1 V step settling to 0.1% | <= 1000 ns | 182 to 184 | 235 (slow, 105 C, 3.0 V) |
-| Input offset, abs mean + 3 sigma, 30 samples | <= 6 mV | 4.40 | typical only |
-| Input noise, 1 kHz to 1 MHz, 105 C | <= 60 uVrms | 27.4 | 28.4 (slow) |
-| Supply current, 3.3 V, 27 C | <= 1.2 mA | 0.939 | 0.944 (fast) |
-| Headroom beyond the common-mode range, 3.0 V | >= 50 mV | >= 250 (sweep reach) | 226 (slow, -40 C) |
-| Start-up after the supply ramp (1 us and 1 ms) | <= 20 us | 0 to 1.30 | 1.80 (slow, -40 C, 1 us ramp) |
-| Staircase error, typical (function_typical) | <= 2% of full scale | 1.49 | typical only |
-| Staircase error (function) | <= 2% of full scale | 1.30 to 1.73 | 1.92 (sf, 105 C, 3.0 V) |
-| Output common-mode error | <= 50 mV | 2.7 to 19.2 | 28.7 (sf, 105 C, 3.0 V) |
-| Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | 78.2 | typical only |
-| Model gain error against the transistors | <= 0.2 pp | not measured | model not built |
-| THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | not measured | model not built |
+| gain_mismatch: gain, mean - 3 sigma of 30 samples at sf and fast, 105 C, 3.0 V | 9.8 to 10.2 V/V | extracted core | 9.847 (sf) |
+| offset_corners: offset, 30 samples at every corner | <= 6 mV | extracted core | 2.04 mV (fs) |
+| quiescent_common_mode: idle supply current at -50 and +100 mV input common mode against 0 mV | <= 10% | extracted core | 0.96% (slow, -40 C, 3.0 V) |
+| late_iref: start-up, iref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.99 us (slow, -40 C) |
+| late_vcmref: start-up, vcmref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.39 us (fs, -40 C) |
 
-The gain and staircase margins are thin at sf and fast, 105 C (0.07% of gain and 0.08% of full scale). They come from an open-loop gain of about 600 at the hot corners, where the hv PMOS in the quad reaches a gm/ID of only about 10. Open items, including the model, the core's layout and the extracted figures, are listed in `signoff/pending`, which CI prints.
+The offset is lower on the extracted core because the kit draws its fixed width and length mismatch once per device instance, and the extracted netlist has one instance per finger (design note "Offset lower on the extracted core than on the schematic"). The kit's extraction holds no n-well capacitance, so the four signal wells are missing from the extracted core; a loop run on a schematic copy of the core with the drawn wells shows 0.5 degrees less margin (design note "Signal-well capacitance missing from the extracted core"), and the gap stays on the pending list.
+
+The core's own configuration, `signoff run signoff/sense_amp_core.toml`, ends `SIGNOFF PASS`: zero DRC errors in the kit's deck, an LVS match of its 41 devices and 8 ports, and an open-loop differential gain of at least 800 with the gain network, CMFB, bias and 5 pF as loads (831 at sf, 105 C, 3.0 V, the lowest of typical, slow, fast and sf at 3.0 and 3.6 V and -40 and 105 C). Its planted layout fault (the split wells tied to the drains) is caught by LVS. The crossings of process, passives, supply and temperature that the corners leave out, Cf at +-10% and a 300-sample offset run are recorded in doc/crossings.md (`make crossings`, outside CI).
+
+Open items, including the model, its rows and fault, and the datasheet, are listed in `signoff/pending`, which CI prints.
+
+### Layout of the core
+
+![sense_amp_core layout](doc/img/sense_amp_core_layout.png)
+
+The core is 148.6 um x 216.6 um. From the bottom: the lifts and the quad PMOS, each split into two halves in four signal wells set as a cross quad with their own ties and p+ rings, the quad NMOS as one common-centroid array (ABBA over BAAB, a dummy at each end), the shift diodes and mirrors interdigitated per side with the sides mirrored, the vdd-well PMOS, the rppd cascode-bias resistors with dummies, and the two output cmim over the top rows. sump and sumn enter at the bottom edge and outp and outn leave at the top. `make layout-png` redraws the picture.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine kind, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine kind, and ngspice 45, KLayout (its Python module in `$PYTHON_EXE`, for the kit's rppd and cmim PCells) and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk comes from PyPI through `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make main    # installs the Python packages, then simulates the channel at typical and prints its figures
-make test    # installs the Python packages, then runs the unit tests
+make main      # installs the Python packages, draws the core, then simulates the channel at typical and prints its figures
+make test      # installs the Python packages, then runs the unit tests
+make layout    # writes build/gds/sense_amp_core.gds and prints the signal wells' areas
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does after the tests. `make tables` regenerates the gm/ID tables in `tables/` from the kit with ngspice. One bench at one corner runs with `signoff sim signoff/sense_channel.toml BENCH --corner typical`.
+`make signoff` draws the core and runs `signoff run` on every configuration in `signoff/`, as CI does after the tests. signoff builds nothing, so `make layout` must run before it. `make crossings` runs the crossings configuration outside CI and rewrites doc/crossings.md. `make layout-png` redraws the picture of the core, and `make tables` regenerates the gm/ID tables in `tables/` from the kit with ngspice. One bench at one corner runs with `signoff sim signoff/sense_channel.toml BENCH --corner typical`.
+
+The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
 ### Bench times
 
-One ngspice run of each bench at the typical corner, on one thread (re-run of the run decks that `signoff run` wrote, on an 8-core machine). A whole `signoff run` makes about 190 runs and takes about 1.6 minutes on 8 cores.
+One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution.
 
-| Bench | Runs | One run |
+| Bench | Runs in CI | One run |
 |---|---|---|
-| gain | 30 | 1.3 s |
-| loop | 20 | 1.0 s |
-| step | 20 | 4.6 s |
-| offset | 30 | 0.8 s |
-| noise | 5 | 0.4 s |
-| supply | 5 | 0.7 s |
-| headroom | 10 | 34 s |
-| startup, 1 us ramp | 10 | 1.2 s |
-| startup, 1 ms ramp | 10 | 4.5 s |
-| track | 21 | 3.2 s |
-| psrr | 30 | 0.7 s |
+| gain (rows gain and gain_mismatch) | 90 | 10 s |
+| loop | 20 | 56 s |
+| step | 20 | 66 s |
+| offset (rows offset and offset_corners) | 180 | 6.3 s |
+| noise | 5 | 2.9 s |
+| supply | 5 | 6.6 s |
+| headroom | 10 | 11 s |
+| startup, 1 us ramp | 10 | 6.8 s |
+| startup, 1 ms ramp | 10 | 37 s |
+| startup, late iref or vcmref | 40 | 9.1 s |
+| quiescent | 20 | 16 s |
+| track | 21 | 33 s |
+| psrr | 30 | 6.3 s |
+| core_gain (core configuration) | 16 | 5.1 s |
+| DRC of the core (kit deck, one thread) | 1 | 8 to 10 s |
+| LVS of the core (Magic and Netgen) | 1 | 2 to 3 s |
+| extraction of the core (capacitance) | 1 | 2 to 3 s |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | hand-written SPICE of the four cells and the top level |
-| `benches/` | ngspice decks, one per bench, and the bench sense network (`fixture.spice`) |
+| `layout/` | the core's gdstk script (`sense_amp_core.py`) and its picture script (`render.py`) |
+| `crossings/` | the crossings configuration, its run script, the Cf variant writer and the generator of doc/crossings.md |
+| `benches/` | ngspice decks, one per bench, the bench sense network (`fixture.spice`) and the core schematic copy with its drawn wells (`sense_amp_core_wells.spice`) |
 | `pointsense/` | measurement code (`measure.py`, `post.py`, `wrdata.py`) and the gm/ID table generator (`gmid.py`) |
 | `tables/` | gm/ID tables, generated by `pointsense/gmid.py` |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `signoff/` | the channel's sign-off configuration, the core's own configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review table and design notes |
+| `doc/` | the design review table, design notes, the crossings record and the picture of the core |

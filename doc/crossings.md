@@ -43,13 +43,14 @@ Made by `signoff run crossings/sense_channel.toml --only spec -j 3 --out build/c
 | Row | Limit | ss_bcs_hot | ff_wcs_cold | ff_low_hot | sf_cold | sf_hot | fs_cold | fs_hot | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | network_ratio (%) | <= 0.01 | 0.0005151 | 0.0005152 | 0.0005151 | 0.0005149 | 0.0005151 | 0.0005152 | 0.0005153 | met |
-| core_gain (V/V) | >= 800 | - | - | - | - | - | - | - | **error** |
+| core_gain (V/V) | >= 800 | 806.5 | 1497 | 845 | 1140 | 831.1 | 1362 | 1005 | met |
 | cmfb_pull_high (uA) | >= 50 | 52.12 | 62.94 | 52.75 | 62.56 | 52.59 | 62.1 | 52.28 | met |
 | cmfb_pull_floor (uA) | <= 0.5 | 0.0001279 | 8.364e-09 | 0.0006987 | 1.265e-09 | 0.000192 | 4.125e-09 | 0.0004493 | met |
 | bias_core (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0037 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
 | bias_cmfb (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0037 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
-| gain (V/V) | >= 9.8 and <= 10.2 | 9.801 | 9.885 | 9.811 | 9.851 | 9.807 | 9.876 | 9.841 | met |
-| supply_current (mA) | <= 1.2 | 0.9256 | 0.9516 | 0.9381 | 0.926 | 0.9335 | 0.9216 | 0.9333 | met |
+| phase_margin_wells (deg) | >= 55 | - | - | - | - | - | - | - | **missing** |
+| gain (V/V) | >= 9.8 and <= 10.2 | 9.862 | 9.925 | 9.868 | 9.901 | 9.866 | 9.917 | 9.889 | met |
+| supply_current (mA) | <= 1.2 | 0.9279 | 0.9717 | 0.9477 | 0.9217 | 0.9401 | 0.9113 | 0.9355 | met |
 
 ## Cf scaled by 10%
 
@@ -57,9 +58,9 @@ Made by `signoff run crossings/sense_channel.toml --only spec -j 3 --out build/c
 
 | Row | Limit | Cf -10% | Cf nominal | Cf +10% |
 |---|---|---|---|---|
-| phase_margin (deg) | >= 55 | 57.32 (fast temp=105 vdd=3.0) | 59.09 (fast temp=-40 vdd=3.0) | 59.27 (slow temp=-40 vdd=3.6) |
-| cm_phase_margin (deg) | >= 55 | 69.05 (fast temp=105 vdd=3.0) | 69.13 (fast temp=105 vdd=3.0) | 69.21 (fast temp=105 vdd=3.0) |
-| settling (ns) | <= 1000 | 201.7 (slow temp=105 vdd=3.0) | 235.2 (slow temp=105 vdd=3.0) | 266.4 (slow temp=105 vdd=3.0) |
+| phase_margin (deg) | >= 55 | 60.04 (fast temp=-40 vdd=3.6) | 60.26 (fast temp=-40 vdd=3.6) | 59.86 (slow temp=-40 vdd=3.6) |
+| cm_phase_margin (deg) | >= 55 | 69 (fast temp=105 vdd=3.0) | 69 (fast temp=105 vdd=3.0) | 69 (fast temp=105 vdd=3.0) |
+| settling (ns) | <= 1000 | 268.2 (slow temp=105 vdd=3.0) | 303.8 (slow temp=105 vdd=3.0) | 337.9 (slow temp=105 vdd=3.0) |
 
 Made by:
 
@@ -69,8 +70,8 @@ Made by:
 
 ## Offset over 300 samples
 
-Mean - 3 sigma is -3.79 mV and mean + 3 sigma 3.83 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/sense_channel.toml --only spec -j 3 --out build/crossings/nominal`.
+Mean - 3 sigma is -2.46 mV and mean + 3 sigma 2.49 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/sense_channel.toml --only spec -j 3 --out build/crossings/nominal`.
 
 ## Failures
 
-- core_gain: deck of bench core_gain: there is no file benches/core_gain.sp
+- pending/model_agreement: nothing fails under the pending row sense_channel:spec:model_agreement: remove the row
