@@ -15,4 +15,4 @@ Fix: a 65 um x 65 um cmim from each output to vss (about 6.3 pF, drawn over the 
 
 Result, schematic, all five corners at 3.0 and 3.6 V and -40 and 105 C: differential margin 60.5 to 66 degrees (worst fast, -40 C, 3.6 V), common-mode margin at least 69.4 degrees, settling at most 299 ns (slow, 105 C, 3.0 V), worst gain 9.866 V/V. The offset row reads 3.40 mV, the supply current at most 0.959 mA.
 
-Runs: `signoff sim signoff/sense_channel.toml gain loop step`, `signoff sim signoff/sense_channel.toml gain --corner sf,fast --samples 30 --at vdd=3.0 --at temp=105`, and `signoff sim signoff/sense_channel.toml headroom startup track offset noise supply psrr`, on the schematic netlists of this commit. The Cf comparison is the loop bench with only the cmim size in sense_gain_network changed.
+Runs: `signoff sim signoff/sense_channel.toml gain loop step`, `signoff sim signoff/sense_channel.toml gain --corner sf,fast --samples 30 --at vdd=3.0 --at temp=105`, and `signoff sim signoff/sense_channel.toml headroom startup track offset noise supply psrr`, on the schematic netlists with their estimated wire loads, before the core was drawn. The Cf comparison is the loop bench with only the cmim size in sense_gain_network changed.
