@@ -92,6 +92,12 @@ def worst(points, spec):
     return min(points, key=margin)
 
 
+def spread(points):
+    """Lowest and highest value of a row's points."""
+    values = [value for _, value, _ in points]
+    return min(values), max(values)
+
+
 def corner_table(config):
     lines = ["| Corner | Transistors | Passives | Supply | Temperature |", "|---|---|---|---|---|"]
     for corner in config["corner"]:
@@ -227,15 +233,19 @@ def build(folder):
     offset = runs["nominal"][0].get("offset_300", [])
     text += ["", "## Offset over 300 samples", ""]
     if offset:
-        low, high = min(value for _, value, _ in offset), max(value for _, value, _ in offset)
+        low, high = spread(offset)
         text.append(f"Mean - 3 sigma is {low:.3g} mV and mean + 3 sigma {high:.3g} mV at typical, "
                     f"against the specification's 6 mV. Made by `{runs['nominal'][2]}`.")
     else:
         text.append("Not measured.")
-    schematic = read_values(os.path.join(folder, "offset_schematic", "spec", "values.csv")).get("offset_300", [])
+    schematic_folder = os.path.join(folder, "offset_schematic", "spec")
+    schematic = read_values(os.path.join(schematic_folder, "values.csv")).get("offset_300", [])
     if not schematic:
         raise ValueError("the 300-sample offset run on the core schematic has no offset_300 figures")
-    low, high = min(value for _, value, _ in schematic), max(value for _, value, _ in schematic)
+    status = read_statuses(os.path.join(schematic_folder, "table.md"), abouts).get("offset_300", "not run")
+    if not status.startswith("met"):
+        failures.append(("offset_300 on the core schematic", status))
+    low, high = spread(schematic)
     text += ["", f"On the core's schematic, where the specification holds the offset, mean - 3 sigma is "
              f"{low:.3g} mV and mean + 3 sigma {high:.3g} mV. The extracted core draws the kit's fixed "
              "width and length mismatch once for every finger, so that part of the mismatch averages over the fingers and the "

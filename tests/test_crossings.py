@@ -74,3 +74,9 @@ def test_statuses_bad_table_fails(tmp_path):
         report.read_statuses(path, {"phase_margin": "Loop"})
     with pytest.raises(ValueError):
         report.read_report(tmp_path / "report.json")
+
+
+def test_spread_either_order():
+    points = [("typical", -3.01, "mV"), ("typical", 3.0, "mV")]
+    assert report.spread(points) == (-3.01, 3.0)
+    assert report.spread(points[::-1]) == (-3.01, 3.0)
