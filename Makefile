@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables layout layout-png crossings clean
+.PHONY: setup main test signoff tables layout layout-png crossings datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -29,6 +29,10 @@ layout-png: layout
 # outside CI: blocks at the crossings, Cf +-10%, 300 offset samples
 crossings: setup layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) crossings/run
+
+# datasheet plots into doc/img, needs a finished signoff run and make crossings
+datasheet: setup
+	$(PYTHON) -m pointsense.plots --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --out doc/img
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables

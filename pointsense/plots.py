@@ -1,0 +1,430 @@
+"""The datasheet's plots, from a finished signoff run of the channel and the 300-sample offset run.
+
+    python3 -m pointsense.plots --run build/signoff/sense_channel \
+        --offsets build/crossings/offset_schematic --out doc/img
+
+Every plot reads the files that the benches wrote in their run folders, RUN/spec/BENCH/FOLDER.
+A missing folder, file or column, a figure that does not parse or a plot with nothing to draw
+stops the script with a one-line message, and no plot is written.
+"""
+
+import argparse
+from collections import namedtuple
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot
+from matplotlib.lines import Line2D
+from matplotlib.ticker import NullFormatter, ScalarFormatter
+import numpy as np
+
+from pointsense import measure
+from pointsense.post import NOMINAL_GAIN, pair_gains, plateau_ends
+from pointsense.wrdata import read_wrdata
+
+CORNERS = ("typical", "slow", "fast", "sf", "fs")
+TYPICAL_POINT = {"vdd": 3.3, "temp": 27.0}  # the typical corner's own point in the limits file
+GAIN_LIMITS = (9.8, 10.2)  # V/V, row gain
+OFFSET_LIMIT_MV = 6.0  # row offset, +-
+NOISE_BAND_HZ = (1e3, 1e6)  # row noise
+OFFSET_SAMPLES = 300
+FIGURE_SIZE = (5.0, 3.2)  # inches
+DPI = 100
+COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
+STYLES = ("-", "--", ":", "-.")  # supplies, lowest first
+LIGHT = "0.6"
+
+VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*")
+
+Run = namedtuple("Run", "path corner params")
+
+
+# READING THE RUNS
+
+def parse_folder(name):
+    """Corner and parameters of a run folder's name, such as sf_temp_105_vdd_3.0_sample_7.
+
+    Returns (corner, {parameter: value as written}). A parameter's name may hold
+    underscores (supply_ramp_1u); its value is one number with an optional unit
+    suffix (-40, 3.0, 1u). The mismatch sample is the parameter sample.
+    """
+    corner = next((corner for corner in sorted(CORNERS, key=len, reverse=True)
+                   if name == corner or name.startswith(corner + "_")), None)
+    if corner is None:
+        raise ValueError(f"folder {name!r}: no corner of {', '.join(CORNERS)}")
+    params = {}
+    words = []
+    rest = name[len(corner) + 1:]
+    for token in rest.split("_") if rest else []:
+        if not token:
+            raise ValueError(f"folder {name!r}: empty part between underscores")
+        if not VALUE.fullmatch(token):
+            words.append(token)
+            continue
+        if not words:
+            raise ValueError(f"folder {name!r}: value {token!r} has no parameter name")
+        key = "_".join(words)
+        if key in params:
+            raise ValueError(f"folder {name!r}: parameter {key!r} appears twice")
+        params[key] = token
+        words = []
+    if words:
+        raise ValueError(f"folder {name!r}: {'_'.join(words)!r} has no value")
+    return corner, params
+
+
+def bench_runs(run, bench):
+    """Every run folder of a bench, sorted by name; each name must parse."""
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        raise ValueError(f"{folder}: no such folder")
+    names = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
+    if not names:
+        raise ValueError(f"{folder}: no run folders")
+    return [Run(os.path.join(folder, name), *parse_folder(name)) for name in names]
+
+
+def select(runs, keys, **values):
+    """Runs whose parameters are exactly keys, with the given values as written."""
+    chosen = [run for run in runs if set(run.params) == set(keys)
+              and all(run.params[key] == value for key, value in values.items())]
+    if not chosen:
+        wanted = ", ".join(sorted(keys)) + "".join(f", {key}={value}" for key, value in values.items())
+        raise ValueError(f"{os.path.dirname(runs[0].path)}: no run folder with {wanted}")
+    return chosen
+
+
+def read_columns(path, *names):
+    """read_wrdata, and a one-line error for a missing column."""
+    data = read_wrdata(path)
+    for name in names:
+        if name not in data:
+            raise ValueError(f"{path}: no column {name!r}")
+    return data
+
+
+def read_figure(folder, name):
+    """A figure that the bench's post script printed as 'name = number' in the folder's post.log."""
+    path = os.path.join(folder, "post.log")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+    values = []
+    for number, line in enumerate(lines, start=1):
+        key, equals, text = line.partition("=")
+        if not equals or key.strip() != name:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is {text.strip()!r}, not a number") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        values.append(value)
+    if len(values) != 1:
+        raise ValueError(f"{path}: {len(values)} lines '{name} = number', not one")
+    return values[0]
+
+
+def read_offsets(run, samples=None):
+    """Offsets in mV of the typical_sample_N folders of an offset run, with the folders, by N.
+
+    The samples must be numbered 1 to N without a gap, and N must equal samples when given.
+    """
+    runs = select(bench_runs(run, "offset"), ["sample"])
+    runs = [one for one in runs if one.corner == "typical"]
+    folder = os.path.join(run, "spec", "offset")
+    if not runs:
+        raise ValueError(f"{folder}: no typical_sample_N folders")
+    try:
+        runs.sort(key=lambda one: int(one.params["sample"]))
+    except ValueError as error:
+        raise ValueError(f"{folder}: a sample number is not an integer ({error})") from None
+    numbers = [int(one.params["sample"]) for one in runs]
+    count = len(runs) if samples is None else samples
+    if numbers != list(range(1, count + 1)):
+        raise ValueError(f"{folder}: {len(runs)} samples numbered {numbers[0]} to {numbers[-1]}, "
+                         f"expected 1 to {count}")
+    return runs, np.array([read_figure(one.path, "offset_mv") for one in runs])
+
+
+def point_text(run):
+    """Corner and point of a run for a legend, such as 'sf, 105 C, 3.0 V'."""
+    parts = [run.corner]
+    if "temp" in run.params:
+        parts.append(f"{float(run.params['temp']):g} C")
+    if "vdd" in run.params:
+        parts.append(f"{float(run.params['vdd']):.1f} V")
+    return ", ".join(parts)
+
+
+def corner_order(run):
+    return CORNERS.index(run.corner)
+
+
+# FIGURES
+
+def new_figure(rows=1, **options):
+    figure, axes = pyplot.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, **options)
+    return figure, axes
+
+
+def legend(axes, **options):
+    axes.legend(fontsize="small", frameon=False, **options)
+
+
+def gain_figure(run):
+    """End-point gain at the worst common mode against temperature, a line per corner and supply."""
+    runs = select(bench_runs(run, "gain"), ["temp", "vdd"])
+    lines = {}
+    for one in runs:
+        path = os.path.join(one.path, "gain.txt")
+        _, gains = pair_gains(read_columns(path, "vcm", "vsense", "vout"))
+        temp, vdd = float(one.params["temp"]), float(one.params["vdd"])
+        lines.setdefault((one.corner, vdd), {})[temp] = measure.furthest_from(gains, NOMINAL_GAIN)
+    temps = sorted({temp for line in lines.values() for temp in line})
+    supplies = sorted({vdd for _, vdd in lines})
+    corners = [corner for corner in CORNERS if any(key[0] == corner for key in lines)]
+    for corner in corners:
+        for vdd in supplies:
+            missing = set(temps) - set(lines.get((corner, vdd), {}))
+            if missing:
+                raise ValueError(f"{os.path.dirname(runs[0].path)}: no {corner} run at {vdd} V and "
+                                 f"{', '.join(f'{temp:g}' for temp in sorted(missing))} C")
+    if len(supplies) > len(STYLES):
+        raise ValueError(f"gain: {len(supplies)} supplies, the plot has styles for {len(STYLES)}")
+
+    figure, axes = new_figure()
+    for corner in corners:
+        for vdd, style in zip(supplies, STYLES):
+            axes.plot(temps, [lines[corner, vdd][temp] for temp in temps], style, marker="o",
+                      markersize=3, color=COLOURS[corner], linewidth=1)
+    for limit in GAIN_LIMITS:
+        axes.axhline(limit, color=LIGHT, linewidth=0.7)
+    axes.axhline(NOMINAL_GAIN, color=LIGHT, linewidth=0.7, linestyle=":")
+    axes.set_xticks(temps)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("gain (V/V)")
+    axes.set_ylim(GAIN_LIMITS[0] - 0.05, GAIN_LIMITS[1] + 0.05)
+    corner_handles = [Line2D([], [], color=COLOURS[corner], linewidth=1) for corner in corners]
+    first = axes.legend(corner_handles, corners, fontsize="small", frameon=False, ncol=len(corners),
+                        loc="center", bbox_to_anchor=(0.5, 0.74), handlelength=1.5, columnspacing=1.2)
+    axes.add_artist(first)
+    other_handles = [Line2D([], [], color="k", linestyle=style, linewidth=1)
+                     for style in STYLES[:len(supplies)]]
+    other_handles.append(Line2D([], [], color=LIGHT, linewidth=0.7))
+    axes.legend(other_handles, [f"{vdd:.1f} V" for vdd in supplies] + ["limits"], fontsize="small",
+                frameon=False, ncol=len(other_handles), loc="center", bbox_to_anchor=(0.5, 0.64))
+    return figure, runs
+
+
+def loop_data(folder):
+    """Frequency, differential loop gain, phase margin and crossover, as post.loop computes them."""
+    voltage_path = os.path.join(folder, "loop_dm_v.txt")
+    current_path = os.path.join(folder, "loop_dm_i.txt")
+    voltage = read_columns(voltage_path, "frequency", "tv")
+    current = read_columns(current_path, "frequency", "ti")
+    for path, data, name in ((voltage_path, voltage, "tv"), (current_path, current, "ti")):
+        if not np.iscomplexobj(data[name]):
+            raise ValueError(f"{path}: {name} is not a complex pair of columns")
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise ValueError(f"{folder}: the two injections have different frequencies")
+    ratio = measure.loop_gain_middlebrook(voltage["tv"], current["ti"])
+    margin, crossover = measure.phase_margin(voltage["frequency"], ratio)
+    return voltage["frequency"], ratio, margin, crossover
+
+
+def typical_run(runs):
+    """The typical corner at its own point (3.3 V, 27 C) if that was run, else at its lowest supply and
+    temperature."""
+    typical = [one for one in runs if one.corner == "typical"]
+    if not typical:
+        raise ValueError(f"{os.path.dirname(runs[0].path)}: no typical run folder")
+    for one in typical:
+        if all(float(one.params[key]) == value for key, value in TYPICAL_POINT.items()):
+            return one
+    return min(typical, key=lambda one: (float(one.params["vdd"]), float(one.params["temp"])))
+
+
+def loop_figure(run):
+    """Differential loop gain at typical and at the lowest phase margin, magnitude over phase."""
+    runs = select(bench_runs(run, "loop"), ["temp", "vdd"])
+    data = {one.path: loop_data(one.path) for one in runs}
+    typical = typical_run(runs)
+    worst = min(runs, key=lambda one: data[one.path][2])
+    shown = [typical] if worst is typical else [typical, worst]
+
+    figure, (magnitude, phase) = new_figure(2, sharex=True)
+    for one, colour in zip(shown, ("C0", "C3")):
+        frequency, ratio, margin, crossover = data[one.path]
+        degrees = np.degrees(np.unwrap(np.angle(ratio)))
+        lowest = ", the lowest PM" if one is worst else ", PM"
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(ratio)), color=colour, linewidth=1,
+                           label=f"{point_text(one)}{lowest} {margin:.1f} deg")
+        phase.semilogx(frequency, degrees, color=colour, linewidth=1)
+        phase_at = np.interp(np.log(crossover), np.log(frequency), degrees)
+        magnitude.plot([crossover], [0], "o", color=colour, markersize=4)
+        phase.plot([crossover], [phase_at], "o", color=colour, markersize=4)
+        for axes in (magnitude, phase):
+            axes.axvline(crossover, color=colour, linewidth=0.6, linestyle=":")
+    magnitude.axhline(0, color=LIGHT, linewidth=0.7)
+    phase.axhline(-180, color=LIGHT, linewidth=0.7)
+    magnitude.set_ylabel("|T| (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_yticks([0, -90, -180, -270])
+    phase.set_ylim(-300, 30)
+    magnitude.plot([], [], "o:", color="k", markersize=4, linewidth=0.6, label="crossover")
+    rule = "typical at 3.3 V, 27 C, else its lowest supply and temperature"
+    magnitude.legend(loc="lower left", fontsize="x-small", frameon=False, title=rule,
+                     title_fontsize="x-small", alignment="left")
+    return figure, runs
+
+
+def step_figure(run):
+    """The 1 V output step at the run with the longest settling, both edges from their input edge."""
+    runs = select(bench_runs(run, "step"), ["temp", "vdd"])
+    slowest = max(runs, key=lambda one: read_figure(one.path, "settle_ns"))
+    path = os.path.join(slowest.path, "step.txt")
+    data = read_columns(path, "time", "vod", "vshunt")
+    time, vod = data["time"], data["vod"]
+    ends = plateau_ends(time, data["vshunt"])
+    if len(ends) != 3:
+        raise ValueError(f"{path}: {len(ends) - 1} input edges, the bench makes 2")
+
+    figure, axes = new_figure()
+    for edge, name, figure_name, colour in ((ends[0], "rising", "settle_rise_ns", "C0"),
+                                            (ends[1], "falling", "settle_fall_ns", "C3")):
+        settle = read_figure(slowest.path, figure_name) * 1e-9
+        since = (time - time[edge]) * 1e6
+        window = (since >= -0.1) & (since <= 1.0)
+        axes.plot(since[window], vod[window], color=colour, linewidth=1,
+                  label=f"{name} edge, settled in {settle * 1e9:.0f} ns")
+        axes.plot([settle * 1e6], [np.interp(settle * 1e6, since, vod)], "o", color=colour, markersize=4)
+    axes.axvline(0, color=LIGHT, linewidth=0.7)
+    axes.set_xlabel("time after the input edge (us)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_xlim(-0.1, 1.0)
+    legend(axes, title=f"{point_text(slowest)}, 0.1% band", title_fontsize="small", loc="center right")
+    return figure, runs
+
+
+def noise_figure(run):
+    """Input-referred noise density, a curve per corner, with the integration band shaded."""
+    runs = sorted(select(bench_runs(run, "noise"), ["temp"]), key=corner_order)
+    figure, axes = new_figure()
+    axes.axvspan(*NOISE_BAND_HZ, color="0.9", linewidth=0, label="1 kHz to 1 MHz")
+    for one in runs:
+        path = os.path.join(one.path, "noise.txt")
+        data = read_columns(path, "frequency", "inoise_spectrum")
+        frequency, density = data["frequency"], data["inoise_spectrum"]
+        rms = measure.integrate_noise(frequency, density, *NOISE_BAND_HZ)
+        axes.loglog(frequency, density * 1e9, color=COLOURS[one.corner], linewidth=1,
+                    label=f"{point_text(one)}, {rms * 1e6:.1f} uVrms")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/sqrt(Hz))")
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_yticks([20, 30, 50, 100, 200])
+    axes.legend(loc="upper right", fontsize="small", facecolor="white", edgecolor="none", framealpha=1)
+    return figure, runs
+
+
+def offset_figure(offsets):
+    """Histogram of the 300 samples' input offset with mean, 3 sigma and the limits."""
+    runs, values = read_offsets(offsets, OFFSET_SAMPLES)
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    figure, axes = new_figure()
+    axes.hist(values, bins=np.linspace(-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV, 49), color="C0",
+              alpha=0.8, label=f"{len(values)} samples")
+    axes.axvline(mean, color="k", linewidth=1, label=f"mean {mean:+.3f} mV")
+    for side in (-1, 1):
+        axes.axvline(mean + side * 3 * sigma, color="k", linewidth=1, linestyle="--",
+                     label=f"mean +- 3 sigma ({3 * sigma:.2f} mV)" if side < 0 else None)
+        axes.axvline(side * OFFSET_LIMIT_MV, color="C3", linewidth=1,
+                     label=f"limits +-{OFFSET_LIMIT_MV:g} mV" if side < 0 else None)
+    axes.set_xlim(-OFFSET_LIMIT_MV - 1, OFFSET_LIMIT_MV + 1)
+    axes.set_xlabel("input offset (mV)")
+    axes.set_ylabel("samples")
+    legend(axes, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2)
+    return figure, runs
+
+
+def startup_figure(run):
+    """Start-up after a 1 us supply ramp at the slowest start, outputs above and supply current below."""
+    runs = select(bench_runs(run, "startup"), ["supply_ramp", "temp"], supply_ramp="1u")
+    start = {one.path: read_figure(one.path, "start_us") for one in runs}
+    slowest = max(runs, key=lambda one: start[one.path])
+    path = os.path.join(slowest.path, "startup.txt")
+    data = read_columns(path, "time", "vocm", "vod", "idd")
+    params_path = os.path.join(slowest.path, "startup_params.txt")
+    ramp_end = float(read_columns(params_path, "ramp_end")["ramp_end"][0]) * 1e6
+    held = ramp_end + start[slowest.path]
+    time = data["time"] * 1e6
+
+    figure, (outputs, current) = new_figure(2, sharex=True)
+    outputs.plot(time, data["vocm"], color="C0", linewidth=1, label="output common-mode error")
+    outputs.plot(time, data["vod"], color="C3", linewidth=1, label="differential output")
+    current.plot(time, data["idd"] * 1e3, color="C2", linewidth=1)
+    for axes in (outputs, current):
+        axes.axvline(ramp_end, color=LIGHT, linewidth=0.7, linestyle="--")
+        axes.axvline(held, color="k", linewidth=0.7, linestyle=":")
+    current.plot([], [], color=LIGHT, linewidth=0.7, linestyle="--", label="end of supply ramp")
+    current.plot([], [], color="k", linewidth=0.7, linestyle=":",
+                 label=f"holds, {start[slowest.path]:.2f} us after the ramp")
+    outputs.set_ylabel("voltage (V)")
+    current.set_ylabel("supply (mA)")
+    current.set_xlabel("time (us)")
+    current.set_xlim(0, 3 * held)
+    legend(outputs, loc="lower right", title=point_text(slowest) + ", 1 us ramp", title_fontsize="small")
+    legend(current, loc="lower right")
+    return figure, runs
+
+
+PLOTS = (("gain_vs_temperature.png", gain_figure, "run"),
+         ("loop_gain.png", loop_figure, "run"),
+         ("step.png", step_figure, "run"),
+         ("noise_density.png", noise_figure, "run"),
+         ("offset_histogram.png", offset_figure, "offsets"),
+         ("startup.png", startup_figure, "run"))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m pointsense.plots",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="signoff run folder, such as build/signoff/sense_channel")
+    parser.add_argument("--offsets", required=True,
+                        help="300-sample offset run folder, such as build/crossings/offset_schematic")
+    parser.add_argument("--out", required=True, help="folder for the PNGs")
+    args = parser.parse_args(argv[1:])
+    folders = {"run": args.run, "offsets": args.offsets}
+    drawn = []
+    try:
+        for folder in folders.values():
+            if not os.path.isdir(os.path.join(folder, "spec")):
+                raise ValueError(f"{folder}: not a run folder (no spec/ in it)")
+        for name, draw, source in PLOTS:
+            figure, runs = draw(folders[source])
+            drawn.append((name, figure, runs))
+        os.makedirs(args.out, exist_ok=True)
+        for name, figure, runs in drawn:
+            path = os.path.join(args.out, name)
+            figure.tight_layout(pad=0.4)
+            figure.savefig(path, dpi=DPI)
+            pyplot.close(figure)
+            names = " ".join(os.path.basename(one.path) for one in runs)
+            print(f"wrote {path} from {os.path.dirname(runs[0].path)}: {names}")
+    except (ValueError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
