@@ -30,9 +30,10 @@ layout-png: layout
 crossings: setup layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) crossings/run
 
-# datasheet plots into doc/img, needs a finished signoff run and make crossings
+# datasheet plots and tables, needs a finished signoff run and make crossings
 datasheet: setup
 	$(PYTHON) -m pointsense.plots --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --out doc/img
+	$(PYTHON) -m pointsense.datasheet --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --datasheet doc/datasheet.md
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables

@@ -131,16 +131,24 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The core's own bench closes the loop through the gain network, the CMFB and the bias
        schematics and reads the gain as output over summing-node error. No ideal amplifier holds
        the output common mode.
-     - ``core_gain.a_dm`` in ``signoff/sense_amp_core.toml``. The model's block runs come with
-       the model (pending).
+     - ``core_gain.a_dm`` in ``signoff/sense_amp_core.toml``. The model bench's core run
+       (``benches/model_core.sp``) closes the core's common-mode loop through the same CMFB and
+       bias schematics, with the network as the outputs' load.
    * - LR3
      - serious
      - sf, 105 C, 3.0 V. A single small-signal loop gain predicts a higher gain than the bench's
        end-point slope across the 2 ohm leads at three input common modes, and the locked model
        row never runs at that point.
-     - The model solves the loop at the end points and common modes as the gain bench does, and a
-       project row holds the agreement at the supply and temperature ends.
-     - Comes with the model (pending).
+     - The model solves the loop at the end points and common modes as the gain bench does, with
+       the 2 ohm leads in Rin, and a project row holds the agreement at the supply and temperature
+       ends. On this core a single small-signal loop gain misses by at most 0.014 pp, not 0.18 pp,
+       and the leads are worth 0.018 to 0.022 pp (design note "What the channel model holds and
+       what it leaves out").
+     - ``model.gain_agreement_pp`` in the locked row ``model_agreement`` (each corner at its own
+       supply and temperature) and the project row ``model_agreement_ends`` (3.0 and 3.6 V, -40
+       and 105 C, every corner). The planted fault ``rf_string_short`` (one Rf string a unit
+       short) fails the row ``gain`` and moves the model's gain error from -1.01% to -6.19% and
+       its offset from 0 to 15.1 mV at typical.
    * - LR4
      - minor
      - Extracted core. The kit's Magic extraction holds no n-well capacitance, so the signal wells'

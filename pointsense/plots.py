@@ -1,12 +1,4 @@
-"""The datasheet's plots, from a finished signoff run of the channel and the 300-sample offset run.
-
-    python3 -m pointsense.plots --run build/signoff/sense_channel \
-        --offsets build/crossings/offset_schematic --out doc/img
-
-Every plot reads the files that the benches wrote in their run folders, RUN/spec/BENCH/FOLDER.
-A missing folder, file or column, a figure that does not parse or a plot with nothing to draw
-stops the script with a one-line message, and no plot is written.
-"""
+"""The datasheet's plots, from a finished signoff run of the channel and the 300-sample offset run."""
 
 import argparse
 from collections import namedtuple
@@ -211,16 +203,16 @@ def gain_figure(run):
     axes.set_xticks(temps)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("gain (V/V)")
-    axes.set_ylim(GAIN_LIMITS[0] - 0.05, GAIN_LIMITS[1] + 0.05)
+    axes.set_ylim(GAIN_LIMITS[0] - 0.02, NOMINAL_GAIN + 0.04)
     corner_handles = [Line2D([], [], color=COLOURS[corner], linewidth=1) for corner in corners]
     first = axes.legend(corner_handles, corners, fontsize="small", frameon=False, ncol=len(corners),
-                        loc="center", bbox_to_anchor=(0.5, 0.74), handlelength=1.5, columnspacing=1.2)
+                        loc="center", bbox_to_anchor=(0.5, 0.88), handlelength=1.5, columnspacing=1.2)
     axes.add_artist(first)
     other_handles = [Line2D([], [], color="k", linestyle=style, linewidth=1)
                      for style in STYLES[:len(supplies)]]
     other_handles.append(Line2D([], [], color=LIGHT, linewidth=0.7))
     axes.legend(other_handles, [f"{vdd:.1f} V" for vdd in supplies] + ["limits"], fontsize="small",
-                frameon=False, ncol=len(other_handles), loc="center", bbox_to_anchor=(0.5, 0.64))
+                frameon=False, ncol=len(other_handles), loc="center", bbox_to_anchor=(0.5, 0.78))
     return figure, runs
 
 
@@ -281,9 +273,7 @@ def loop_figure(run):
     phase.set_yticks([0, -90, -180, -270])
     phase.set_ylim(-300, 30)
     magnitude.plot([], [], "o:", color="k", markersize=4, linewidth=0.6, label="crossover")
-    rule = "typical at 3.3 V, 27 C, else its lowest supply and temperature"
-    magnitude.legend(loc="lower left", fontsize="x-small", frameon=False, title=rule,
-                     title_fontsize="x-small", alignment="left")
+    magnitude.legend(loc="lower left", fontsize="x-small", frameon=False)
     return figure, runs
 
 

@@ -53,8 +53,8 @@ The channel's figures are from one run of `signoff run signoff/sense_channel.tom
 | Staircase error (function) | <= 2% of full scale | extracted core | 0.85 to 1.21 | 1.34 (sf, 105 C, 3.0 V) |
 | Output common-mode error | <= 50 mV | extracted core | 1.4 to 17.9 | 26.7 (sf, 105 C, 3.0 V) |
 | Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | extracted core | 74.8 | typical only |
-| Model gain error against the transistors | <= 0.2 pp | | not measured | model not built |
-| THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | | not measured | model not built |
+| Model gain error against the transistors, each corner at its own supply and temperature | <= 0.2 pp | model beside extracted core | 8.8e-5 | 9.3e-5 (fs) |
+| THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | model | -106.3 | -101.4 (fast) |
 
 The project's own rows sit beside them in the same configuration and run:
 
@@ -65,12 +65,16 @@ The project's own rows sit beside them in the same configuration and run:
 | quiescent_common_mode: idle supply current at -50 and +100 mV input common mode against 0 mV | <= 10% | extracted core | 0.96% (slow, -40 C, 3.0 V) |
 | late_iref: start-up, iref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.99 us (slow, -40 C) |
 | late_vcmref: start-up, vcmref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.39 us (fs, -40 C) |
+| model_agreement_ends: model gain error against the transistors at 3.0 and 3.6 V, -40 and 105 C | <= 0.2 pp | model beside extracted core | 1.7e-4 pp (typical, -40 C, 3.0 V) |
+| model_offset: offset from the model, 30 samples at every corner | <= 6 mV | model | 2.47 mV (typical) |
 
 The offset is lower on the extracted core because the kit draws its fixed width and length mismatch once per device instance, and the extracted netlist has one instance per finger (design note "Offset lower on the extracted core than on the schematic"). The kit's extraction holds no n-well capacitance, so the four signal wells are missing from the extracted core; a loop run on a schematic copy of the core with the drawn wells shows 0.5 degrees less margin (design note "Signal-well capacitance missing from the extracted core"), and the gap stays on the pending list.
 
 The core's own configuration, `signoff run signoff/sense_amp_core.toml`, ends `SIGNOFF PASS`: zero DRC errors in the kit's deck, an LVS match of its 41 devices and 8 ports, and an open-loop differential gain of at least 800 with the gain network, CMFB, bias and 5 pF as loads (831 at sf, 105 C, 3.0 V, the lowest of typical, slow, fast and sf at 3.0 and 3.6 V and -40 and 105 C). Its planted layout fault (the split wells tied to the drains) is caught by LVS. The crossings of process, passives, supply and temperature that the corners leave out, Cf at +-10% and a 300-sample offset run are recorded in doc/crossings.md (`make crossings`, outside CI).
 
-Open items, including the model, its rows and fault, and the datasheet, are listed in `signoff/pending`, which CI prints.
+The channel model (`pointsense/model.py`) is built at every corner from block runs of the core, with its CMFB and bias, and of the gain network. It solves the loop at the end points as the gain bench does and splits the error into gain, offset and noise. The split per corner, every figure above with its minimum, typical and maximum, and the plots are in the datasheet, doc/datasheet.md. The planted circuit fault `rf_string_short` (one feedback string a unit short) fails the gain row, and on a patched copy the model bench reads a gain error of -6.19% (from -1.01%) and an offset of 15.1 mV at typical.
+
+Open items are listed in `signoff/pending`, which CI prints.
 
 ### Layout of the core
 
@@ -88,13 +92,13 @@ make test      # installs the Python packages, then runs the unit tests
 make layout    # writes build/gds/sense_amp_core.gds and prints the signal wells' areas
 ```
 
-`make signoff` draws the core and runs `signoff run` on every configuration in `signoff/`, as CI does after the tests. signoff builds nothing, so `make layout` must run before it. `make crossings` runs the crossings configuration outside CI and rewrites doc/crossings.md. `make datasheet` redraws the datasheet's plots in doc/img from a finished signoff run and the 300-sample offset run of `make crossings`; those PNGs are generated files. `make layout-png` redraws the picture of the core, and `make tables` regenerates the gm/ID tables in `tables/` from the kit with ngspice. One bench at one corner runs with `signoff sim signoff/sense_channel.toml BENCH --corner typical`.
+`make signoff` draws the core and runs `signoff run` on every configuration in `signoff/`, as CI does after the tests. signoff builds nothing, so `make layout` must run before it. `make crossings` runs the crossings configuration outside CI and rewrites doc/crossings.md. `make datasheet` redraws the datasheet's plots in doc/img and rewrites its marked tables, from a finished signoff run and the 300-sample offset run of `make crossings`; those PNGs and tables are generated files. `make layout-png` redraws the picture of the core, and `make tables` regenerates the gm/ID tables in `tables/` from the kit with ngspice. One bench at one corner runs with `signoff sim signoff/sense_channel.toml BENCH --corner typical`.
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
 ### Bench times
 
-One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution.
+One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution. The three model benches each run several decks (`benches/model_network.sp`, `benches/model_core.sp`, and for the model bench the gain and noise decks of the whole channel), so they are timed as whole commands with `signoff sim` at typical.
 
 A whole CI run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) took 721 s: 642 s for the channel's rows (about 500 runs), 38 s for its planted fault, and under a minute for the core's own configuration with its DRC, LVS, extraction, 16 gain runs and layout fault.
 
@@ -113,6 +117,9 @@ A whole CI run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) took 721 s
 | quiescent | 20 | 16 s |
 | track | 21 | 33 s |
 | psrr | 30 | 6.3 s |
+| model (block runs, model, whole-channel gain and noise) | 25 | 40 s |
+| model_offset | 150 | 10 s |
+| thd | 5 | 15 s |
 | core_gain (core configuration) | 16 | 5.1 s |
 | DRC of the core (kit deck, one thread) | 1 | 8 to 10 s |
 | LVS of the core (Magic and Netgen) | 1 | 2 to 3 s |
@@ -125,9 +132,9 @@ A whole CI run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) took 721 s
 | `cells/` | hand-written SPICE of the four cells and the top level |
 | `layout/` | the core's gdstk script (`sense_amp_core.py`) and its picture script (`render.py`) |
 | `crossings/` | the crossings configuration, its run script, the Cf variant writer and the generator of doc/crossings.md |
-| `benches/` | ngspice decks, one per bench, the bench sense network (`fixture.spice`) and the core schematic copy with its drawn wells (`sense_amp_core_wells.spice`) |
-| `pointsense/` | measurement code (`measure.py`, `post.py`, `wrdata.py`), the gm/ID table generator (`gmid.py`) and the datasheet's plots (`plots.py`) |
+| `benches/` | ngspice decks, one per bench, the model's block decks (`model_network.sp`, `model_core.sp`), the bench sense network (`fixture.spice`) and the core schematic copy with its drawn wells (`sense_amp_core_wells.spice`) |
+| `pointsense/` | measurement code (`measure.py`, `post.py`, `wrdata.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the gm/ID table generator (`gmid.py`) and the datasheet's plots and tables (`plots.py`, `datasheet.py`) |
 | `tables/` | gm/ID tables, generated by `pointsense/gmid.py` |
 | `signoff/` | the channel's sign-off configuration, the core's own configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review table, design notes, the crossings record, the picture of the core and the datasheet's plots |
+| `doc/` | the datasheet, the design review table, design notes, the crossings record, the picture of the core and the datasheet's plots |
