@@ -100,7 +100,7 @@ The specification asks for an own script that measures rule LU.b (every N+ area 
 
 One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution. The three model benches each run several decks (`benches/model_network.sp`, `benches/model_core.sp`, and for the model bench the gain and noise decks of the whole channel), so they are timed as whole commands with `signoff sim` at typical.
 
-A whole CI run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) took 721 s: 642 s for the channel's rows (about 500 runs), 38 s for its planted fault, and under a minute for the core's own configuration with its DRC, LVS, extraction, 16 gain runs and layout fault.
+`signoff run signoff/sense_channel.toml` on 8 cores took 1024 s for the channel's rows (about 680 runs) and 57 s for its two planted faults. The core's own configuration, with its DRC, LVS, extraction, 16 gain runs and layout fault, takes under a minute.
 
 | Bench | Runs in CI | One run |
 |---|---|---|

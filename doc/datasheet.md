@@ -6,7 +6,7 @@ The channel measures the current in a power amplifier's ground return from the v
 
 It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. A 6.3 pF MIM capacitor on each output, drawn over the core, sets the loop's crossover at 11 to 16 MHz. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
-The gain error is mostly the finite loop gain, about 1% of the 10 V/V, while the ratio of the units contributes about 0.02%. Untrimmed offset is the largest error at small currents. The tables below split the error at every corner.
+The gain error is mostly the finite loop gain, about 1% of the 10 V/V, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
 
 ![Layout of the amplifier core](img/sense_amp_core_layout.png)
 
@@ -88,9 +88,9 @@ The model takes the core's open-loop curve, the network's resistances and the co
 | fs | 0.928% | 0.928% | 3.089% | 2.551% | 0.028% | 0.028% | 4.102% |
 <!-- end of generated table -->
 
-The gain error is systematic and always low, so a one-point gain calibration removes most of it. The offset at 3 sigma is then the largest term, and a reading at zero current removes it. Noise is negligible at full scale.
+The gain error is systematic and always low, so a one-point gain calibration removes most of it, and a reading at zero current removes the offset. Noise is negligible at full scale.
 
-The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples fix a 3 sigma figure to about 13%. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`), mean - 3 sigma and mean + 3 sigma are -2.65 and 2.67 mV on the transistors and -2.78 and 2.70 mV from the model.
+The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`), mean - 3 sigma and mean + 3 sigma are -2.65 and 2.67 mV on the transistors and -2.78 and 2.70 mV from the model.
 
 The model's gain error agrees with the transistors' to within a small fraction of the specification's 0.2 percentage points. The last column shows what a single small-signal loop gain at 0 V common mode would miss against the end-point solution.
 
