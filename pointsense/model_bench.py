@@ -201,14 +201,20 @@ def model_offset(curves, networks):
     return vos, vocm, rin, rf, offset
 
 
-def bench_model(folder):
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
+def run_blocks(folder, levels, noise=False, reach=WINDOW_VOD_V):
+    """Network run, then the core's at the network's mean ratio at 0 V common mode."""
     run_deck(folder, "model_network.sp", "network")
     networks = read_networks(folder)
-    frequency, y_in, y_f = read_admittances(folder)
     rin, rf = network_figures(networks[0.0])
     ratio = float(np.mean([rf[side] / rin[side] for side in ("p", "n")]))
-    curves = run_core(folder, ratio, model.COMMON_MODES_V, noise=True)
+    curves = run_core(folder, ratio, levels, noise, reach)
+    return networks, rin, rf, ratio, curves
+
+
+def bench_model(folder):
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    networks, rin, rf, ratio, curves = run_blocks(folder, model.COMMON_MODES_V, noise=True)
+    frequency, y_in, y_f = read_admittances(folder)
 
     # gain
     gains, gain = model.channel_gain(curves, networks)
@@ -257,11 +263,7 @@ def bench_model(folder):
 
 
 def bench_offset(folder):
-    run_deck(folder, "model_network.sp", "network")
-    networks = read_networks(folder)
-    rin, rf = network_figures(networks[0.0])
-    ratio = float(np.mean([rf[side] / rin[side] for side in ("p", "n")]))
-    curves = run_core(folder, ratio, (0.0,), noise=False, reach=OFFSET_WINDOW_VOD_V)
+    networks, _, _, _, curves = run_blocks(folder, (0.0,), reach=OFFSET_WINDOW_VOD_V)
     vos, vocm, rin0, rf0, offset = model_offset(curves, networks)
     print(f"core_offset_uv = {vos * 1e6:.5g}")
     print(f"ratio_p = {rf0['p'] / rin0['p']:.6g}")
@@ -270,11 +272,7 @@ def bench_offset(folder):
 
 
 def bench_thd(folder):
-    run_deck(folder, "model_network.sp", "network")
-    networks = read_networks(folder)
-    rin, rf = network_figures(networks[0.0])
-    ratio = float(np.mean([rf[side] / rin[side] for side in ("p", "n")]))
-    curves = run_core(folder, ratio, (0.0,), noise=False)
+    networks, _, _, _, curves = run_blocks(folder, (0.0,))
     print(f"thd_db = {model.thd_db(curves[0.0], networks[0.0]):.4g}")
 
 
