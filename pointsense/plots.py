@@ -99,9 +99,9 @@ def read_columns(path, *names):
     return data
 
 
-def read_figure(folder, name):
-    """A figure that the bench's post script printed as 'name = number' in the folder's post.log."""
-    path = os.path.join(folder, "post.log")
+def read_figure(folder, name, log="post.log"):
+    """A figure that a bench's script printed as 'name = number' in a log of its run folder."""
+    path = os.path.join(folder, log)
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()

@@ -38,11 +38,17 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_command_figures_are_read_and_a_missing_one_fails(tmp_path):
-    (tmp_path / "command.log").write_text("SIGNOFF_VDD=3.3\nnoise_uvrms = 21.59\nnote: text\n")
-    figures = datasheet.read_figures(tmp_path)
-    assert figures == {"noise_uvrms": 21.59}
+    folder = tmp_path / "spec" / "model" / "slow"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("SIGNOFF_VDD=3.3\nnoise_uvrms = 21.59\nnote: text\n")
+    figure = datasheet.model_figure(tmp_path, "slow")
+    assert figure("noise_uvrms") == 21.59
     with pytest.raises(ValueError, match="model_gain_vv"):
-        datasheet.figure(figures, "model_gain_vv", tmp_path)
+        figure("model_gain_vv")
+
+
+def test_share_of_full_scale():
+    assert datasheet.share(2.0) == pytest.approx(2.5)
 
 
 def test_every_table_needs_its_marker():
