@@ -148,7 +148,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        supply and temperature) and the project row ``model_agreement_ends`` (3.0 and 3.6 V, -40
        and 105 C, every corner). The planted fault ``rf_string_short`` (one Rf string a unit
        short) fails the row ``gain`` and moves the model's gain error from -1.01% to -6.19% and
-       its offset from 0 to 15.1 mV at typical.
+       its offset from 0 to 15.1 mV at typical (``signoff sim signoff/sense_channel.toml model
+       --corner typical`` on a patched copy).
    * - LR4
      - minor
      - Extracted core. The kit's Magic extraction holds no n-well capacitance, so the signal wells'
