@@ -65,7 +65,7 @@ xcmc_n drain_na cmc vss vss sg13_hv_nmos w=30u l=2u ng=6
 xpush_p drain_pa ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8    ; 40 uA
 xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 
-* OUTPUT LOAD
+* OUTPUT LOAD, THE LOOP'S COMPENSATION
 * About 6.3 pF beside the 5 pF of the ADC holds the crossover at 11 to 16 MHz, where the
 * doubled quad drain capacitance leaves 60 degrees. Drawn over the core in MIM.
 xcoutp outp vss cap_cmim w=65u l=65u

@@ -4,6 +4,9 @@ Design review
 The plan was reviewed before design work by working concrete cases through it at the worst corner.
 Its revised parts (the gain budget, the project rows, the layout of the core and the model) were
 reviewed again after the first core had run at every corner; those findings are LR1 to LR5.
+The second gain, the gain-select logic and the drawn macro were reviewed a third time, with short
+loop, step and mode-change runs on a copy of the schematic core with its own low-gain network and
+hv NMOS switches; those findings are NR1 to NR8.
 Each finding below is stated in our own words, with the fix that the design carries and the bench,
 row or run that covers it. Where coverage is still missing, the entry says so and the item is on
 ``signoff/pending``.
@@ -164,3 +167,77 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The core's row is at least 800, and its configuration holds sf and both ends of supply and
        temperature.
      - ``core_gain.a_dm`` at typical, slow, fast and sf, at 3.0 and 3.6 V and -40 and 105 C.
+   * - NR1
+     - serious
+     - Low gain, typical and slow, -40 C, 3.6 V. The feedback factor near the crossover rises
+       about 1.36 times with the low gain's taps, and another 6.3 pF on each output raises the
+       load only 1.56 times, so the margin falls to 54 to 56 degrees with hv NMOS tap switches.
+       A 1 kohm tap switch or a Cf 10% small fails outright.
+     - A switched load of about 11 pF per output, sized from loop runs with the real switches,
+       or a cut in the output stage's transconductance in the low gain. Tap switches at or below
+       250 ohm. At least 57 degrees on the schematic in both gains.
+     - Not yet covered. The project rows ``phase_margin_low`` and ``cm_phase_margin_low``, at
+       every corner on the extracted core, come with the low gain's circuits.
+   * - NR2
+     - serious
+     - The drawn macro with Cf shrunk to 8 um square. The margin falls from 61 to 33 degrees,
+       yet a 1 V step still settles in under 400 ns, so a settling row on the macro passes an
+       unstable-looking loop. The loop bench's break point does not exist in a flat extraction.
+     - The macro's row is the differential phase margin in both gains at the least-margin points,
+       from a command bench that moves the drains of the core's output devices to new nets in the
+       macro's extracted netlist and runs the double injection.
+     - Not yet covered. The macro's own configuration comes with the drawn macro.
+   * - NR3
+     - serious
+     - Mode change at slow, 105 C, 3.0 V, shunt at 70 mV. The output settles within 1 mV about
+       350 ns after a change, but a bench that prints only the request-to-ready time reports a
+       constant of the RTL. With two settle cycles, ready rises with 6% of full scale still to go.
+     - ``mode_change`` prints each change's settling time in the step bench's 0.1% band and the
+       error at the first sample after ready. SETTLE_CYCLES is the worst measured settling with
+       50% margin, and a planted cut of it must fail.
+     - Not yet covered. The rows ``mode_change`` and ``ready_margin`` and the SETTLE_CYCLES fault
+       come with the low gain's circuits. Until then SETTLE_CYCLES carries a first value from the
+       plan's 0.35 us mode change.
+   * - NR4
+     - serious
+     - Reset released at the end of a 1 us supply ramp, slow, -40 C. Start-up takes 2.06 us, and
+       12 us with a late iref, but a settle count after reset raises ready after about 0.55 us.
+     - Reset starts a count of its own that covers the 20 us start-up limit, longer than 1.5 times
+       the worst start-up with a late iref. ready stays low until it ends.
+     - ``logic.failures`` (row ``logic_bench``), which checks ready against the start-up count
+       after every reset, and ``logic_reset.unknown_outputs``. The channel-level check, the first
+       ready in ``mode_change``, comes with the low gain's circuits.
+   * - NR5
+     - serious
+     - CI time. The low gain's rows, a settling row on the macro and five leaf configurations
+       would push a CI run that already took 31.5 minutes and 222 CPU minutes past its budget.
+     - The benches' cost is cut first without removing a row, point, sample or corner, each cut
+       shown at one corner in the design note "Bench cost". The low gain's rows and
+       ``mode_change`` run at the points found worst by a first run over every point.
+     - The CPU-minute column of the README's bench time table. The choice of the low gain's
+       points is not yet covered.
+   * - NR6
+     - minor
+     - During the make-before-break clock both tap switches short the first feedback unit, so the
+       gain is about 9 for one clock, and with both Cf connected the loop has 47 degrees.
+     - comp_low changes on the clock when the old tap opens, so only one Cf is connected during
+       the overlap. The tap switches carry feedback current for that one clock, while ready is
+       low.
+     - ``logic.failures`` (row ``logic_bench``), which checks cycle by cycle that both taps are
+       closed for exactly one clock and that comp_low moves with the opening of the old tap.
+       ``mode_change`` will cover the channel's side.
+   * - NR7
+     - minor
+     - High gain, fs, -40 C, 3.6 V, with the switched load and the tap switches in place. The
+       loop bench's operating point fails because the plates behind the off switches float.
+     - Every capacitor plate behind an off switch has a DC path, and every bench converges at
+       every point in both gains before a row depends on it.
+     - Not yet covered. Every row in both gains, once the switches exist.
+   * - NR8
+     - minor
+     - An asynchronous reset in the low gain sets tap_high and clears tap_low at once. The level
+       shifters' slower rising edge then makes it break-before-make for up to 45 ns.
+     - tap_high sets at reset at once, while tap_low and comp_low clear on the first clock with
+       reset still held.
+     - ``logic.failures`` (row ``logic_bench``) and ``logic_reset.unknown_outputs`` (row
+       ``logic_reset``), whose reset test clocks during reset.

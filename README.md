@@ -2,7 +2,7 @@
 
 A fully differential current-sense channel on IHP SG13G2 (sg13_hv devices). It senses the low-side shunt in a power amplifier's ground return and drives the housekeeping ADC at a 1.5 V output common mode, with a closed-loop gain of 10 V/V held within 2% from 3.0 to 3.6 V and from -40 to 105 C. Full scale is +-80 mV at the sense pins, or 1.6 Vpp differential at the outputs.
 
-The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID, and a 6.3 pF MIM load on each output, drawn over the core, holds the loop's crossover at 11 to 16 MHz. No cascode bias line and no compensation capacitor are needed inside the core.
+The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID. The output is the core's only high-impedance node, so the loop is compensated by its load: a 6.3 pF MIM capacitor from each output to vss, drawn over the core, sets the dominant pole and holds the crossover at 11 to 16 MHz. There is no Miller capacitor and no cascode bias line.
 
 ```
             Rin             Rf, Cf
@@ -20,7 +20,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 | Cell | Contents |
 |---|---|
 | `sense_gain_network` | identical 10 kohm rppd units (2 um wide), Rin one unit, Rf ten units, a dummy at each string end, a 340 fF cmim across each Rf |
-| `sense_amp_core` | lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs, a 6.3 pF cmim from each output to vss; drawn by `layout/sense_amp_core.py` |
+| `sense_amp_core` | lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs, a 6.3 pF cmim from each output to vss that compensates the loop; drawn by `layout/sense_amp_core.py` |
 | `sense_cmfb` | two 2 Mohm rhigh sense resistors with cmim bypass, one PMOS pair with current subtraction into cmc |
 | `sense_bias` | stacked NMOS cascode mirror from iref to ibcore and ibcmfb |
 | `sense_channel` | the four cells wired together (benches include it) |

@@ -4,7 +4,7 @@
 
 The channel measures the current in a power amplifier's ground return from the voltage across a low-side shunt, and hands it to the housekeeping ADC as a differential voltage at a 1.5 V common mode. Full scale is +-80 mV at the shunt and 1.6 Vpp differential at the outputs, for a closed-loop gain of 10 V/V.
 
-It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. A 6.3 pF MIM capacitor on each output, drawn over the core, sets the loop's crossover at 11 to 16 MHz. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone: a 6.3 pF MIM capacitor from each output to vss, drawn over the core, sets the dominant pole and holds the crossover at 11 to 16 MHz. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
 The gain error is mostly the finite loop gain, about 1% of the 10 V/V, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
 
