@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables layout layout-png crossings datasheet clean
+.PHONY: setup main test signoff tables layout layout-png crossings datasheet logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -34,6 +34,12 @@ crossings: setup layout
 datasheet: setup
 	$(PYTHON) -m pointsense.plots --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --out doc/img
 	$(PYTHON) -m pointsense.datasheet --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --datasheet doc/datasheet.md
+
+# gain-select logic: RTL bench, reset test, then the OpenROAD flow
+logic:
+	$(PYTHON) -m pointsense.logic bench --out build/logic/bench
+	$(PYTHON) -m pointsense.logic reset --out build/logic/reset
+	$(PYTHON) -m pointsense.flow --out build/logic/flow
 
 tables:
 	$(PYTHON) -m pointsense.gmid --out tables

@@ -1,0 +1,167 @@
+`timescale 1ns / 1ps
+
+module logic_reset_tb;
+
+    localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
+    localparam int HELD_EDGES = 3;
+    localparam int STARTUP_LIMIT = 500;  // clock edges allowed for ready after release
+    localparam int SCENARIOS = 8;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic gain_low_req = 1'bx;
+    wire tap_high;
+    wire tap_low;
+    wire comp_low;
+    wire gain_low;
+    wire ready;
+
+    sense_gain_ctrl dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .gain_low_req(gain_low_req),
+        .tap_high(tap_high),
+        .tap_low(tap_low),
+        .comp_low(comp_low),
+        .gain_low(gain_low),
+        .ready(ready)
+    );
+
+    always #(HALF_PERIOD_NS) clk = !clk;
+
+    bit [4:0] unknown;  // tap_high, tap_low, comp_low, gain_low, ready
+    int unknown_outputs = 0;
+    bit could_not_run = 1'b0;
+
+    function automatic bit known(input logic value);
+        return value === 1'b0 || value === 1'b1;
+    endfunction
+
+    task automatic check(input bit [4:0] outputs, input string when);
+        bit [4:0] seen;
+        seen = {!known(tap_high), !known(tap_low), !known(comp_low), !known(gain_low), !known(ready)};
+        seen &= outputs;
+        if (seen != 0 && (seen & ~unknown) != 0)
+            $display("  unknown %b (tap_high tap_low comp_low gain_low ready) %s at %0t",
+                     seen, when, $time);
+        unknown |= seen;
+    endtask
+
+    function automatic string scenario_name(input int scenario);
+        case (scenario)
+            0: return "from power-up";
+            1: return "in the high gain";
+            2: return "in the low gain";
+            3: return "in the overlap to low";
+            4: return "in the overlap to high";
+            5: return "settling in low";
+            6: return "settling in high";
+            default: return "during the start-up count";
+        endcase
+    endfunction
+
+    task automatic mid_cycle();
+        @(posedge clk);
+        #(20);
+    endtask
+
+    task automatic wait_for(input int scenario);
+        int waited = 0;
+        while (!in_state(scenario) && waited < STARTUP_LIMIT) begin
+            @(posedge clk);
+            #1;
+            waited++;
+        end
+    endtask
+
+    task automatic request(input bit low);
+        mid_cycle();
+        gain_low_req = low;
+    endtask
+
+    task automatic reach(input int scenario);
+        case (scenario)
+            0: repeat (3) @(posedge clk);
+            1, 2: begin
+                request(scenario == 2);
+                wait_for(scenario);
+            end
+            3, 4, 5, 6: begin
+                request(scenario == 4 || scenario == 6);
+                wait_for(scenario == 4 || scenario == 6 ? 2 : 1);
+                request(scenario == 3 || scenario == 5);
+                wait_for(scenario);
+            end
+            default: begin
+                rst_n = 1'b0;
+                mid_cycle();
+                rst_n = 1'b1;
+                repeat (100) @(posedge clk);
+            end
+        endcase
+        @(negedge clk);
+    endtask
+
+    function automatic bit in_state(input int scenario);
+        case (scenario)
+            0: return !known(tap_high) && !known(tap_low) && !known(ready);
+            1: return ready === 1'b1 && tap_high === 1'b1 && tap_low === 1'b0;
+            2: return ready === 1'b1 && tap_high === 1'b0 && tap_low === 1'b1;
+            3: return tap_high === 1'b1 && tap_low === 1'b1 && comp_low === 1'b0;
+            4: return tap_high === 1'b1 && tap_low === 1'b1 && comp_low === 1'b1;
+            5: return ready === 1'b0 && tap_high === 1'b0 && tap_low === 1'b1;
+            6: return ready === 1'b0 && tap_high === 1'b1 && tap_low === 1'b0 && comp_low === 1'b0;
+            default: return ready === 1'b0 && tap_high === 1'b1 && tap_low === 1'b0;
+        endcase
+    endfunction
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        for (int scenario = 0; scenario < SCENARIOS; scenario++) begin
+            reach(scenario);
+            if (!in_state(scenario)) begin
+                $display("reset %s: the state was not reached", scenario_name(scenario));
+                could_not_run = 1'b1;
+            end
+            unknown = '0;
+
+            // ASSERTED
+            rst_n = 1'b0;
+            #1 check(5'b10000, "at once");
+            @(posedge clk);
+            #1 check(5'b11111, "after the first edge");
+            repeat (HELD_EDGES - 1) begin
+                @(posedge clk);
+                #1 check(5'b11111, "while held");
+            end
+
+            // RELEASED
+            mid_cycle();
+            gain_low_req = 1'b0;
+            rst_n = 1'b1;
+            #1 check(5'b11111, "at release");
+            for (int edge_count = 0; edge_count < STARTUP_LIMIT && ready !== 1'b1; edge_count++) begin
+                @(posedge clk);
+                #1 check(5'b11111, "after release");
+            end
+            if (ready !== 1'b1) begin
+                $display("reset %s: ready never rose", scenario_name(scenario));
+                could_not_run = 1'b1;
+            end
+            repeat (4) begin
+                @(posedge clk);
+                #1 check(5'b11111, "after ready");
+            end
+
+            $display("reset %s: %0d unknown outputs", scenario_name(scenario), $countones(unknown));
+            unknown_outputs += $countones(unknown);
+        end
+
+        if (could_not_run) $fatal(1, "the reset test could not reach every state");
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (unknown_outputs != 0 && !$test$plusargs("count_only"))
+            $fatal(1, "outputs unknown after reset");
+        $finish;
+    end
+
+endmodule
