@@ -1,8 +1,8 @@
 // Gain select of the sense channel, switching its input taps make-before-break.
 module sense_gain_ctrl #(
-    // slowest measured mode change, 347 ns at slow, 105 C, 3.0 V, times 1.5 in 50 ns clocks
+    // first value: the third design review's 347 ns mode change (slow, 105 C, 3.0 V) x 1.5
     parameter int SETTLE_CYCLES = 11,
-    // the 20 us start-up limit, above 1.5 x the slowest measured start-up (12 us, late iref)
+    // the 20 us start-up limit, above 1.5 x the late_iref start-up (about 12 us after the ramp)
     parameter int STARTUP_CYCLES = 400
 ) (
     input  logic clk,
