@@ -82,6 +82,36 @@ Open items are listed in `signoff/pending`, which CI prints.
 
 The core is 148.6 um x 216.6 um. From the bottom: the lifts and the quad PMOS, each split into two halves in four signal wells set as a cross quad with their own ties and p+ rings, the quad NMOS as one common-centroid array (ABBA over BAAB, a dummy at each end), the shift diodes and mirrors interdigitated per side with the sides mirrored, the vdd-well PMOS, the rppd cascode-bias resistors with dummies, and the two output cmim over the top rows. sump and sumn enter at the bottom edge and outp and outn leave at the top. `make layout-png` redraws the picture.
 
+## Gain-select logic
+
+A second gain of 4.5 V/V (full scale +-177.8 mV) for high-power transmit modes is being added. Its circuits are not built yet, but the logic that will switch it is: `rtl/sense_gain_ctrl.sv`, one synthesisable SystemVerilog module in the 1.2 V domain, delivered as RTL for the radio's own digital flow.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | housekeeping clock, 20 MHz |
+| rst_n | input | asynchronous reset, active low |
+| gain_low_req | input | asynchronous request, 1 for 4.5 V/V |
+| tap_high, tap_low | output | core input taps, registered |
+| comp_low | output | low gain's Cf and output load, registered |
+| gain_low | output | the gain in force |
+| ready | output | high once the output has settled in the gain in force |
+
+The request passes two flip-flops. When it differs from the gain in force, the new tap closes and ready falls on the same clock. On the next clock the old tap opens and comp_low and gain_low change with it, so only one Cf is connected during the overlap. ready rises SETTLE_CYCLES clocks after that. A request that reverses during the overlap clock opens the tap that has just closed, and one that reverses while the output settles starts a new change from the gain in force.
+
+Reset reaches the logic through a synchroniser that asserts at once and releases on the clock. tap_high sets and ready clears at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. After reset, ready stays low for STARTUP_CYCLES. A change requested during that count goes ahead, and ready rises when the later of the two counts ends.
+
+| Parameter | Value | Source |
+|---|---|---|
+| SETTLE_CYCLES | 11 | 1.5 times the 347 ns mode change of the design review's runs (third review, NR3), in 50 ns clocks. The channel's own mode-change bench will set it once the low gain is built. |
+| STARTUP_CYCLES | 400 | the specification's 20 us start-up limit, above 1.5 times the late_iref start-up of about 12 us from the end of the supply ramp |
+
+Three command benches in `signoff/sense_channel.toml` check the logic once, since no analog corner bears on it:
+- `logic`: a self-checking testbench (`benches/logic.sv`, Icarus) compares every output cycle by cycle with a reference model of the sequence written in the bench, over every request order, reversals at every clock of a change, requests during the start-up count and reset in every state. It prints `failures`.
+- `logic_reset`: a reset test (`benches/logic_reset.sv`, Icarus) from power-up with the clock running and from every state, printing the number of outputs that are X or Z after reset as `unknown_outputs`.
+- `flow`: `pointsense/flow.py` takes the module through the kit's stock OpenROAD flow (platform ihp-sg13g2, `flow/config.mk`) with the slow and fast corners, a 5% derate and a 50 ns clock, and prints the router's DRC violations and the setup and hold slack at each corner. The flow's own `make lvs` fails as installed and is not called.
+
+`make logic` runs all three into build/logic. The planted faults `reset_low_tap_async` (tap_low clears at once on reset, which breaks before it makes) and `ready_without_reset` fail `logic_bench` and `logic_reset`.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine kind, and ngspice 45, KLayout (its Python module in `$PYTHON_EXE`, for the kit's rppd and cmim PCells) and the IHP SG13G2 kit under `$PDK_ROOT`. gdstk comes from PyPI through `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -90,6 +120,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 make main      # installs the Python packages, draws the core, then simulates the channel at typical and prints its figures
 make test      # installs the Python packages, then runs the unit tests
 make layout    # writes build/gds/sense_amp_core.gds and prints the signal wells' areas
+make logic     # runs the logic's testbench, its reset test and the OpenROAD flow
 ```
 
 `make signoff` draws the core and runs `signoff run` on every configuration in `signoff/`, as CI does after the tests. signoff builds nothing, so `make layout` must run before it. `make crossings` runs the crossings configuration outside CI and rewrites doc/crossings.md. `make datasheet` redraws the datasheet's plots in doc/img and rewrites its marked tables, from a finished signoff run and the 300-sample offset run of `make crossings`; those PNGs and tables are generated files. `make layout-png` redraws the picture of the core, and `make tables` regenerates the gm/ID tables in `tables/` from the kit with ngspice. One bench at one corner runs with `signoff sim signoff/sense_channel.toml BENCH --corner typical`.
@@ -132,8 +163,10 @@ One ngspice run of each bench at the typical corner on the extracted core, on on
 | `cells/` | hand-written SPICE of the four cells and the top level |
 | `layout/` | the core's gdstk script (`sense_amp_core.py`) and its picture script (`render.py`) |
 | `crossings/` | the crossings configuration, its run script, the Cf variant writer and the generator of doc/crossings.md |
-| `benches/` | ngspice decks, one per bench, the model's block decks (`model_network.sp`, `model_core.sp`), the bench sense network (`fixture.spice`) and the core schematic copy with its drawn wells (`sense_amp_core_wells.spice`) |
-| `pointsense/` | measurement code (`measure.py`, `post.py`, `wrdata.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the gm/ID table generator (`gmid.py`) and the datasheet's plots and tables (`plots.py`, `datasheet.py`) |
+| `benches/` | ngspice decks, one per bench, the model's block decks (`model_network.sp`, `model_core.sp`), the logic's testbench and reset test (`logic.sv`, `logic_reset.sv`), the bench sense network (`fixture.spice`) and the core schematic copy with its drawn wells (`sense_amp_core_wells.spice`) |
+| `pointsense/` | measurement code (`measure.py`, `post.py`, `wrdata.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the logic's bench runner (`logic.py`) and flow script (`flow.py`), the gm/ID table generator (`gmid.py`) and the datasheet's plots and tables (`plots.py`, `datasheet.py`) |
+| `rtl/` | the gain-select logic (`sense_gain_ctrl.sv`) |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and timing script |
 | `tables/` | gm/ID tables, generated by `pointsense/gmid.py` |
 | `signoff/` | the channel's sign-off configuration, the core's own configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
