@@ -30,13 +30,17 @@ xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-.tran 10n {clock_start + 60u} 0 0.2u
+* the record runs 25 us past the last arrival, so that a start-up at the 20 us limit still
+* shows the 5 us hold that the post script asks for
+.tran 10n {clock_start + 25u} 0 0.2u
 .csparam ramp_end = {clock_start}
 .csparam idd_quiescent = {idd_quiescent}
+.csparam vcmref_arrival = {vcmref_delay > 0 ? vcmref_start + reference_ramp : 0}
 .control
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
+save outp outn vcmref vmeter#branch
 run
 let vocm = (v(outp) + v(outn)) / 2 - v(vcmref)
 let vod = v(outp) - v(outn)
@@ -45,6 +49,6 @@ wrdata startup.txt vocm vod idd
 setplot const
 let index = vector(1)
 setscale index
-wrdata startup_params.txt ramp_end idd_quiescent
+wrdata startup_params.txt ramp_end idd_quiescent vcmref_arrival
 .endc
 .end

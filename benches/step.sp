@@ -2,17 +2,21 @@ step: 1 V differential output step, both directions
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 
-* shunt voltage -50 mV to +50 mV and back, 10 ns edges
+* shunt voltage -50 mV to +50 mV and back, 10 ns edges, 1.5 us a step
+* the final value is the mean of each step's last 0.5 us, and a step still leaving the band
+* in that window fails, which keeps any settling up to 1 us readable in full
 vdd vdd 0 {vdd}
 vret ret 0 0
-ipa ret pa pwl(0 -1 5u -1 5.01u 1 10u 1 10.01u -1 15u -1)
+ipa ret pa pwl(0 -1 0.2u -1 0.21u 1 1.7u 1 1.71u -1 3.2u -1)
 xbench pa ret outp outn vdd 0 bench_channel
 
 .control
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 1n 15u 0 2n
+save pa ret outp outn
+* the band crossing is interpolated between time points, and the 2 ns cap sets its resolution
+tran 1n 3.2u 0 2n
 let vshunt = v(pa) - v(ret)
 let vod = v(outp) - v(outn)
 wrdata step.txt vshunt vod

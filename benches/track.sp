@@ -5,9 +5,9 @@ track: full-scale staircase of shunt currents through the whole channel
 * -80 to +80 mV in 20 mV steps, 2 us a step, 10 ns edges
 vdd vdd 0 {vdd}
 vret ret 0 0
-ipa ret pa pwl(0 0 4u 0 4.01u -1.6 6u -1.6 6.01u -1.2 8u -1.2 8.01u -0.8 10u -0.8
-+ 10.01u -0.4 12u -0.4 12.01u 0 14u 0 14.01u 0.4 16u 0.4 16.01u 0.8 18u 0.8
-+ 18.01u 1.2 20u 1.2 20.01u 1.6 22u 1.6)
+ipa ret pa pwl(0 0 0.5u 0 0.51u -1.6 2.5u -1.6 2.51u -1.2 4.5u -1.2 4.51u -0.8 6.5u -0.8
++ 6.51u -0.4 8.5u -0.4 8.51u 0 10.5u 0 10.51u 0.4 12.5u 0.4 12.51u 0.8 14.5u 0.8
++ 14.51u 1.2 16.5u 1.2 16.51u 1.6 18.5u 1.6)
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
 xdut sensep sensen outp outn vcmref iref vdd 0 sense_channel
@@ -18,7 +18,10 @@ cloadn outn 0 5p
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 2n 22u 0 5n
+save pa ret outp outn vcmref
+* the truncation-error control resolves the edges, and the 50 ns cap binds only on the
+* settled part of each step
+tran 2n 18.5u 0 50n
 let vshunt = v(pa) - v(ret)
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2 - v(vcmref)

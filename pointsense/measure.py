@@ -139,10 +139,11 @@ def settling_time(t, v, t_start, v_final, band):
     return float(t_exit - t_start)
 
 
-def startup_time(t, ok, t_ramp_end):
+def startup_time(t, ok, t_ramp_end, hold=0.0):
     """Time after t_ramp_end at which every check passes for good, clipped at zero.
 
-    The last failure is taken to end at the first passing sample after it.
+    The last failure is taken to end at the first passing sample after it. From there the
+    checks must pass for at least hold before the data end.
     """
     t = _real_array("t", t, minimum_length=1)
     ok = np.asarray(ok)
@@ -151,15 +152,19 @@ def startup_time(t, ok, t_ramp_end):
     _same_length(t=t, ok=ok)
     _increasing("t", t)
     t_ramp_end = _scalar("t_ramp_end", t_ramp_end)
+    hold = _scalar("hold", hold)
+    if hold < 0:
+        raise ValueError("hold: must not be negative")
     if t[-1] < t_ramp_end:
         raise ValueError(f"the data end at {t[-1]}, before the ramp ends at {t_ramp_end}")
     if not ok[-1]:
         raise ValueError("never settles: the checks fail at the last sample")
 
     failing = np.flatnonzero(~ok)
-    if len(failing) == 0:
-        return 0.0
-    t_recovered = t[failing[-1] + 1]
+    t_recovered = t[failing[-1] + 1] if len(failing) else t[0]
+    if t[-1] - t_recovered < hold:
+        raise ValueError(f"the checks pass for {t[-1] - t_recovered:.3g} s before the data end, "
+                         f"less than the {hold:.3g} s hold")
     return float(max(0.0, t_recovered - t_ramp_end))
 
 

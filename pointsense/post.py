@@ -14,6 +14,8 @@ STEP_BAND_V = 1e-3  # 0.1% of the 1 V step
 CM_RANGE_V = (-0.05, 0.1)
 STARTUP_VOCM_V = 0.05
 STARTUP_VOD_V = 0.02
+STARTUP_HOLD_S = 5e-6  # the checks must pass this long before the record ends
+FINAL_WINDOW_S = 0.5e-6  # end of each step that sets its final value
 EDGE_TOLERANCE_V = 1e-5
 IDLE_WINDOW_S = 5e-6  # end of each plateau that is averaged
 
@@ -81,12 +83,16 @@ def step(folder):
     for start, stop in zip(ends[:-1], ends[1:]):
         window = slice(start, stop + 1)
         t_window, v_window = time[window], vod[window]
-        tail = t_window >= t_window[-1] - 0.5e-6
+        tail = t_window >= t_window[-1] - FINAL_WINDOW_S
         final = float(np.mean(v_window[tail]))
         size = final - vod[start]
         if abs(abs(size) - 1.0) > 0.05:
             raise ValueError(f"output step is {size:.3f} V, not 1 V")
-        times.append(measure.settling_time(t_window, v_window, time[start], final, STEP_BAND_V))
+        settle = measure.settling_time(t_window, v_window, time[start], final, STEP_BAND_V)
+        if time[start] + settle > t_window[-1] - FINAL_WINDOW_S:
+            raise ValueError(f"the output leaves the 0.1% band {settle * 1e9:.4g} ns after the edge, "
+                             "inside the window that sets its final value")
+        times.append(settle)
     print(f"settle_rise_ns = {times[0] * 1e9:.4g}")
     print(f"settle_fall_ns = {times[1] * 1e9:.4g}")
     print(f"settle_ns = {max(times) * 1e9:.4g}")
@@ -120,6 +126,16 @@ def headroom(folder):
     print(f"margin_mv = {margin * 1000:.4g}")
 
 
+def common_mode_peak(time, vocm, arrival):
+    """Signed output common-mode error furthest from zero, from the first sample at or after
+    arrival that lies within the start-up check's band to the end of the record."""
+    inside = np.flatnonzero((time >= arrival) & (np.abs(vocm) < STARTUP_VOCM_V))
+    if len(inside) == 0:
+        raise ValueError(f"the output common mode never comes within {STARTUP_VOCM_V * 1000:g} mV "
+                         "of vcmref")
+    return measure.furthest_from(vocm[inside[0]:], 0.0)
+
+
 def startup(folder):
     data = read_wrdata(os.path.join(folder, "startup.txt"))
     params = read_wrdata(os.path.join(folder, "startup_params.txt"))
@@ -127,7 +143,12 @@ def startup(folder):
     threshold = 0.5 * float(params["idd_quiescent"][0])
     ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V) & (np.abs(data["vod"]) < STARTUP_VOD_V)
           & (data["idd"] > threshold))
-    print(f"start_us = {measure.startup_time(data['time'], ok, ramp_end) * 1e6:.4g}")
+    start = measure.startup_time(data["time"], ok, ramp_end, hold=STARTUP_HOLD_S)
+
+    # a late vcmref and the unpowered outputs both start at 0 V, so the search opens at its arrival
+    peak = common_mode_peak(data["time"], data["vocm"], float(params["vcmref_arrival"][0]))
+    print(f"start_us = {start * 1e6:.4g}")
+    print(f"vocm_peak_mv = {peak * 1000:.4g}")
 
 
 def plateau_mean(time, values, end, window):

@@ -220,6 +220,16 @@ def test_startup_counts_a_late_glitch():
     assert measure.startup_time(t, ok, 1e-6) == pytest.approx(20e-6, abs=10e-9)
 
 
+def test_startup_needs_its_hold_before_the_data_end():
+    t, ok = rc_startup()
+    ok[(t >= 40e-6) & (t < 45e-6)] = False
+    assert measure.startup_time(t, ok, 1e-6, hold=4.9e-6) == pytest.approx(44e-6, abs=10e-9)
+    with pytest.raises(ValueError):
+        measure.startup_time(t, ok, 1e-6, hold=5e-6)
+    with pytest.raises(ValueError):
+        measure.startup_time(t, ok, 1e-6, hold=-1e-6)
+
+
 def test_startup_before_ramp_end_clips_to_zero():
     t = np.linspace(0, 10e-6, 1001)
     ok = t > 0.5e-6

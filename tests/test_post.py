@@ -100,25 +100,97 @@ def test_track_error_and_common_mode(tmp_path, capsys):
 
 
 # STARTUP
+def write_startup(folder, time, vocm, ramp_end=1e-6, arrival=0.0):
+    rows = "".join(f" {t} {v} 0 1e-3\n" for t, v in zip(time, vocm))
+    (folder / "startup.txt").write_text(" time vocm vod idd\n" + rows)
+    (folder / "startup_params.txt").write_text(" index ramp_end idd_quiescent vcmref_arrival\n"
+                                               f" 0 {ramp_end} 0.0009 {arrival}\n")
+
+
 def test_startup_from_ramp_end(tmp_path, capsys):
     time = np.linspace(0, 20e-6, 201)
-    vocm = np.where(time < 6e-6, -1.5, 0.01)
-    vod = np.zeros_like(time)
-    idd = np.full_like(time, 1e-3)
-    rows = "".join(f" {t} {a} {b} {c}\n" for t, a, b, c in zip(time, vocm, vod, idd))
-    (tmp_path / "startup.txt").write_text(" time vocm vod idd\n" + rows)
-    (tmp_path / "startup_params.txt").write_text(" index ramp_end idd_quiescent\n 0 1e-06 0.0009\n")
+    write_startup(tmp_path, time, np.where(time < 6e-6, -1.5, 0.01))
     post.startup(str(tmp_path))
-    assert figures(capsys)["start_us"] == pytest.approx(5.0, abs=0.11)
+    result = figures(capsys)
+    assert result["start_us"] == pytest.approx(5.0, abs=0.11)
+    assert result["vocm_peak_mv"] == pytest.approx(10.0)
+
+
+def overshoot(time, first, second):
+    # arrives from 1.5 V below at 2 us, swings to first, then to second, settled at 3 us
+    return np.select([time < 2e-6, time < 2.3e-6, time < 2.6e-6, time < 3e-6],
+                     [-1.5, 0.02, first, second], 0.004)
+
+
+def test_startup_common_mode_overshoot_and_its_sign(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 301)
+    write_startup(tmp_path, time, overshoot(time, 0.4, 0.03))
+    post.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["start_us"] == pytest.approx(1.6, abs=0.11)
+    assert result["vocm_peak_mv"] == pytest.approx(400.0)
+    write_startup(tmp_path, time, overshoot(time, -0.3, 0.03))
+    post.startup(str(tmp_path))
+    assert figures(capsys)["vocm_peak_mv"] == pytest.approx(-300.0)
+
+
+def test_startup_common_mode_peak_in_either_order(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 301)
+    write_startup(tmp_path, time, overshoot(time, 0.3, -0.4))
+    post.startup(str(tmp_path))
+    assert figures(capsys)["vocm_peak_mv"] == pytest.approx(-400.0)
+    write_startup(tmp_path, time, overshoot(time, -0.3, 0.4))
+    post.startup(str(tmp_path))
+    assert figures(capsys)["vocm_peak_mv"] == pytest.approx(400.0)
+
+
+def test_startup_common_mode_peak_waits_for_a_late_vcmref(tmp_path, capsys):
+    # outputs and vcmref both at 0 V, the outputs 0.9 V above it on the supply, vcmref in at 12 us
+    time = np.linspace(0, 40e-6, 401)
+    vocm = np.select([time < 0.5e-6, time < 12e-6, time < 13e-6], [0.0, 0.9, 0.56], 0.03)
+    write_startup(tmp_path, time, vocm, ramp_end=12e-6, arrival=12e-6)
+    post.startup(str(tmp_path))
+    result = figures(capsys)
+    assert result["start_us"] == pytest.approx(1.0, abs=0.11)
+    assert result["vocm_peak_mv"] == pytest.approx(30.0)
+    write_startup(tmp_path, time, vocm, ramp_end=12e-6, arrival=0.0)
+    post.startup(str(tmp_path))
+    assert figures(capsys)["vocm_peak_mv"] == pytest.approx(900.0)
+
+
+def test_startup_common_mode_never_arriving_prints_nothing(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 301)
+    write_startup(tmp_path, time, np.full_like(time, -1.5))
+    with pytest.raises(ValueError):
+        post.startup(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_startup_settling_inside_the_hold_fails(tmp_path, capsys):
+    # the checks pass from 27 us in a record that ends at 30 us
+    time = np.linspace(0, 30e-6, 301)
+    write_startup(tmp_path, time, np.where(time < 27e-6, -1.5, 0.01))
+    with pytest.raises(ValueError):
+        post.startup(str(tmp_path))
+    assert capsys.readouterr().out == ""
 
 
 def test_startup_stuck_low_current_fails(tmp_path):
     time = np.linspace(0, 20e-6, 201)
     rows = "".join(f" {t} 0 0 1e-4\n" for t in time)
     (tmp_path / "startup.txt").write_text(" time vocm vod idd\n" + rows)
-    (tmp_path / "startup_params.txt").write_text(" index ramp_end idd_quiescent\n 0 1e-06 0.0009\n")
+    (tmp_path / "startup_params.txt").write_text(" index ramp_end idd_quiescent vcmref_arrival\n"
+                                                 " 0 1e-06 0.0009 0\n")
     with pytest.raises(ValueError):
         post.startup(str(tmp_path))
+
+
+def test_startup_without_vcmref_arrival_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 201)
+    write_startup(tmp_path, time, np.where(time < 6e-6, -1.5, 0.01))
+    (tmp_path / "startup_params.txt").write_text(" index ramp_end idd_quiescent\n 0 1e-06 0.0009\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 1
 
 
 def test_main_fails_without_run_folder(monkeypatch):
@@ -128,33 +200,61 @@ def test_main_fails_without_run_folder(monkeypatch):
 
 
 # STEP
-def write_step(folder, tau_rise, tau_fall):
-    time = np.arange(0, 15e-6, 2e-9)
-    vshunt = np.where((time >= 5e-6) & (time < 10e-6), 0.05, -0.05)
+def write_step(folder, rise, fall, lead=0.2e-6, length=1.5e-6):
+    # rise and fall give the error left after each edge, as a function of the time since it
+    time = np.arange(0, lead + 2 * length, 2e-9)
+    up = (time >= lead) & (time < lead + length)
+    down = time >= lead + length
+    vshunt = np.where(up, 0.05, -0.05)
     vod = np.full_like(time, -0.5)
-    rise = (time >= 5e-6) & (time < 10e-6)
-    fall = time >= 10e-6
-    vod[rise] = 0.5 - np.exp(-(time[rise] - 5e-6) / tau_rise)
-    vod[fall] = -0.5 + np.exp(-(time[fall] - 10e-6) / tau_fall)
+    vod[up] = 0.5 - rise(time[up] - lead)
+    vod[down] = -0.5 + fall(time[down] - lead - length)
     rows = "".join(f" {t} {a} {b}\n" for t, a, b in zip(time, vshunt, vod))
     (folder / "step.txt").write_text(" time vshunt vod\n" + rows)
 
 
+def exponential(tau):
+    return lambda since: np.exp(-since / tau)
+
+
+def linear(duration):
+    return lambda since: np.clip(1 - since / duration, 0, None)
+
+
 def test_step_settling_worst_edge(tmp_path, capsys):
     # 0.1% of a 1 V step after ln(1000) time constants
-    write_step(tmp_path, 20e-9, 40e-9)
+    write_step(tmp_path, exponential(20e-9), exponential(40e-9))
     post.step(str(tmp_path))
     result = figures(capsys)
     assert result["settle_rise_ns"] == pytest.approx(20 * np.log(1000), rel=0.02)
     assert result["settle_ns"] == pytest.approx(40 * np.log(1000), rel=0.02)
-    write_step(tmp_path, 40e-9, 20e-9)
+    write_step(tmp_path, exponential(40e-9), exponential(20e-9))
     post.step(str(tmp_path))
     assert figures(capsys)["settle_ns"] == pytest.approx(40 * np.log(1000), rel=0.02)
 
 
+def test_step_settling_up_to_the_final_value_window(tmp_path, capsys):
+    # a 1 V ramp over 0.95 us enters the 1 mV band 949 ns into it, timed from the last flat
+    # input sample 2 ns earlier, and before the window opens 1 us after the edge
+    write_step(tmp_path, exponential(20e-9), linear(0.95e-6))
+    post.step(str(tmp_path))
+    assert figures(capsys)["settle_ns"] == pytest.approx(951.05, abs=0.1)
+
+
+def test_step_unsettled_in_the_final_value_window_fails(tmp_path, capsys):
+    # settled at 0.9 us, then a 1.5 mV blip 1.05 us after the edge
+    def fall(since):
+        return linear(0.9e-6)(since) + 1.5e-3 * ((since >= 1.05e-6) & (since < 1.06e-6))
+
+    write_step(tmp_path, exponential(20e-9), fall)
+    with pytest.raises(ValueError):
+        post.step(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
 def test_step_wrong_size_fails(tmp_path):
-    time = np.arange(0, 15e-6, 10e-9)
-    vshunt = np.where((time >= 5e-6) & (time < 10e-6), 0.05, -0.05)
+    time = np.arange(0, 3.2e-6, 10e-9)
+    vshunt = np.where((time >= 0.2e-6) & (time < 1.7e-6), 0.05, -0.05)
     rows = "".join(f" {t} {a} {5 * a}\n" for t, a in zip(time, vshunt))
     (tmp_path / "step.txt").write_text(" time vshunt vod\n" + rows)
     with pytest.raises(ValueError):

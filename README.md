@@ -98,7 +98,7 @@ The specification asks for an own script that measures rule LU.b (every N+ area 
 
 ### Bench times
 
-One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution. The three model benches each run several decks (`benches/model_network.sp`, `benches/model_core.sp`, and for the model bench the gain and noise decks of the whole channel), so they are timed as whole commands with `signoff sim` at typical.
+One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution. The three model benches each run several decks (`benches/model_network.sp`, `benches/model_core.sp`, and for the model bench the gain and noise decks of the whole channel), so they are timed as whole commands with `signoff sim` at typical. The step, track and start-up rows were timed again after their records were shortened (design note "Bench cost"), on a busier machine, where the old deck with the 1 ms ramp took 45 s.
 
 `signoff run signoff/sense_channel.toml` on 8 cores took 1024 s for the channel's rows (about 680 runs) and 57 s for its two planted faults. The core's own configuration, with its DRC, LVS, extraction, 16 gain runs and layout fault, takes under a minute.
 
@@ -106,16 +106,16 @@ One ngspice run of each bench at the typical corner on the extracted core, on on
 |---|---|---|
 | gain (rows gain and gain_mismatch) | 90 | 10 s |
 | loop | 20 | 56 s |
-| step | 20 | 66 s |
+| step | 20 | 15 s |
 | offset (rows offset and offset_corners) | 180 | 6.3 s |
 | noise | 5 | 2.9 s |
 | supply | 5 | 6.6 s |
 | headroom | 10 | 11 s |
-| startup, 1 us ramp | 10 | 6.8 s |
-| startup, 1 ms ramp | 10 | 37 s |
-| startup, late iref or vcmref | 40 | 9.1 s |
+| startup, 1 us ramp | 10 | 5.7 s |
+| startup, 1 ms ramp | 10 | 43 s |
+| startup, late iref or vcmref | 20 | 6.8 to 7.6 s |
 | quiescent | 20 | 16 s |
-| track | 21 | 33 s |
+| track | 21 | 8.2 s |
 | psrr | 30 | 6.3 s |
 | model (block runs, model, whole-channel gain and noise) | 25 | 40 s |
 | model_offset | 150 | 10 s |
