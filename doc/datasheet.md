@@ -132,6 +132,17 @@ Input offset over 300 mismatch samples at the typical corner, core schematic.
 
 Start-up after a 1 us supply ramp at the slowest corner and temperature.
 
+After a fast supply ramp the output common mode rises through vcmref and overshoots before it settles, and the ADC's inputs see that excursion. The startup bench prints it as vocm_peak_mv, the signed (outp + outn)/2 - vcmref furthest from zero once the common mode has first come within 50 mV of vcmref (after vcmref has arrived). No row judges it.
+
+| Start-up case | Worst peak output common-mode excursion | Where |
+|---|---|---|
+| 1 us supply ramp | +667 mV | fs, -40 C |
+| iref 10 us after a 1 us ramp | +695 mV | fs, -40 C |
+| vcmref 10 us after a 1 us ramp | +50 mV | fast, 105 C |
+| 1 ms supply ramp | -50 mV, no overshoot | sf, 105 C |
+
+The excursion is from `signoff sim signoff/sense_channel.toml startup` over every corner and point of the three start-up rows (40 runs on the extracted core).
+
 ## Limits of use
 
 - Inputs beyond +-80 mV are not characterised. The input common-mode range holds at least 250 mV beyond -50 and +100 mV before the end-point gain falls by 0.5% (the reach of the headroom sweep).
