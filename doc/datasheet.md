@@ -138,8 +138,8 @@ After a fast supply ramp the output common mode rises through vcmref and oversho
 |---|---|---|
 | 1 us supply ramp | +667 mV | fs, -40 C |
 | iref 10 us after a 1 us ramp | +695 mV | fs, -40 C |
-| vcmref 10 us after a 1 us ramp | +50 mV | fast, 105 C |
-| 1 ms supply ramp | -50 mV, no overshoot | sf, 105 C |
+| vcmref 10 us after a 1 us ramp | +50 mV, no overshoot beyond the 50 mV band | fast, 105 C |
+| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | sf, 105 C |
 
 The excursion is from `signoff sim signoff/sense_channel.toml startup` over every corner and point of the three start-up rows (40 runs on the extracted core).
 
