@@ -3,43 +3,43 @@ gain: end-point gain over +-80 mV at three input common modes
 .include cells/sense_channel.spice
 
 vdd vdd 0 {vdd}
-vret ret 0 0
-ipa ret pa 0
 xbench pa ret outp outn vdd 0 bench_channel
 
-* One DC sweep of the shunt's return for each end point, so that every point starts
-* from its neighbour's solution. The return sits at the common mode less half the
-* shunt voltage, and the second sweep point (common mode +50 mV) is not used.
+* One DC sweep of a counter visits every end point, so that only the first needs a cold
+* operating point. The return sits at the common mode less half the shunt voltage: counts
+* 0 to 3 are the -80 mV points at -50, 0, +50 and +100 mV, counts 11 to 14 the +80 mV
+* points back down, and the +50 mV points are not used.
+* The shunt current turns round at +100 mV in 0.4 A steps, because a single step across
+* full scale leaves the next point about 1 uV short of its settled output.
+vcount count 0 0
+bret ret 0 v = pwl(v(count), 0, -0.01, 3, 0.14, 11, 0.06, 14, -0.09)
+bipa ret pa i = pwl(v(count), 0, -1.6, 3, -1.6, 11, 1.6, 14, 1.6)
+
 .control
 set wr_singlescale
 set wr_vecnames
-alter ipa dc = -1.6
-dc vret -0.01 0.14 0.05
-let vsense_low = v(pa) - v(ret)
-let vout_low = v(outp) - v(outn)
-alter ipa dc = 1.6
-dc vret -0.09 0.06 0.05
-let vsense_high = v(pa) - v(ret)
-let vout_high = v(outp) - v(outn)
+dc vcount 0 14 1
+let vsense_all = v(pa) - v(ret)
+let vout_all = v(outp) - v(outn)
 
 setplot const
+compose levels values -0.05 0 0.1
+compose low values 0 1 3
+compose high values 14 13 11
 let vsense = vector(6)
 let vout = vector(6)
 let vcm = vector(6)
 let k = 0
-let point = 0
-foreach cm -0.05 0 0.1
-  let vcm[k] = $cm
-  let vsense[k] = dc1.vsense_low[point]
-  let vout[k] = dc1.vout_low[point]
-  let vcm[k + 1] = $cm
-  let vsense[k + 1] = dc2.vsense_high[point]
-  let vout[k + 1] = dc2.vout_high[point]
-  let k = k + 2
-  let point = point + 1
-  if point = 2
-    let point = 3
-  end
+while k < 3
+  let point = low[k]
+  let vcm[2 * k] = levels[k]
+  let vsense[2 * k] = dc1.vsense_all[point]
+  let vout[2 * k] = dc1.vout_all[point]
+  let point = high[k]
+  let vcm[2 * k + 1] = levels[k]
+  let vsense[2 * k + 1] = dc1.vsense_all[point]
+  let vout[2 * k + 1] = dc1.vout_all[point]
+  let k = k + 1
 end
 let index = vector(6)
 setscale index

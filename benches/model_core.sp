@@ -8,8 +8,7 @@ model_core: open-loop curve and input noise of the core with its real loads
 * close the core's common-mode loop, because the core alone has none.
 vdd vdd 0 {vdd}
 xrefs vcmref iref vdd 0 bench_refs
-vin in 0 0
-vdm dm 0 dc 0 ac 1
+vdm dm drive dc 0 ac 1
 bcm cm 0 v = ({ratio} * v(in) + 0.5 * (v(outp) + v(outn))) / (1 + {ratio})
 esump sump cm dm 0 0.5
 esumn sumn cm dm 0 -0.5
@@ -25,42 +24,27 @@ xwibcmfb ibcmfb 0 cparasitic c=40f
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* Variables from the command line: the input common modes, the low, high and step of
-* the differential sweep, and with noise = 1 the offset at which the noise is taken.
-.control
-set wr_singlescale
-set wr_vecnames
-
-* OPEN-LOOP CURVE AT EACH INPUT COMMON MODE
-compose levels values $levels
-let count = length(levels)
-let k = 0
-while k < count
-  if count > 1
-    let level = levels[k]
-  else
-    let level = levels
-  end
-  alter vin dc = $&level
-  dc vdm $low $high $step
-  let vid = v(sump) - v(sumn)
-  let vod = v(outp) - v(outn)
-  let vocm = 0.5 * (v(outp) + v(outn))
-  let vicm = 0.5 * (v(sump) + v(sumn))
-  let vin = v(in)
-  set file = core_curve_{$&k}.txt
-  wrdata $file vid vod vocm vicm vin
-  setplot const
-  let k = k + 1
-end
-
-* INPUT NOISE AT 0 V COMMON MODE, OUTPUTS BALANCED
-if $noise = 1
-  alter vin dc = 0
-  alter vdm dc = $offset
-  noise v(outp,outn) vdm dec 20 500 2meg
-  setplot previous
-  wrdata core_noise.txt inoise_spectrum
-end
-.endc
+* SWEEP TABLE
+* One DC sweep of the counter covers up to three segments, so that only its first point
+* needs a cold operating point. Segment k holds the input common mode at level_k and
+* drives base_k + pitch_k * count, from the count edge_k on. With servo = 1 that drive is
+* the output target and the core's input follows it as target - vod, which samples the
+* curve by its output. The model bench sets the table with alter commands.
+vcount count 0 0
+vedge1 edge1 0 1e9
+vedge2 edge2 0 1e9
+vlevel0 level0 0 0
+vlevel1 level1 0 0
+vlevel2 level2 0 0
+vbase0 base0 0 0
+vbase1 base1 0 0
+vbase2 base2 0 0
+vpitch0 pitch0 0 0
+vpitch1 pitch1 0 0
+vpitch2 pitch2 0 0
+vservo servo 0 0
+bin in 0 v = v(count) < v(edge1) ? v(level0) : (v(count) < v(edge2) ? v(level1) : v(level2))
+bdrive drive 0 v = (v(count) < v(edge1) ? v(base0) + v(pitch0) * v(count)
++ : (v(count) < v(edge2) ? v(base1) + v(pitch1) * v(count) : v(base2) + v(pitch2) * v(count)))
++ - v(servo) * (v(outp) - v(outn))
 .end

@@ -2,10 +2,12 @@ quiescent: idle supply current at three input common modes, from one transient
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 
-* zero shunt current, input common mode 0, then -50 mV, then +100 mV, 20 us each
+* zero shunt current, input common mode 0 for 5 us, then -50 mV and +100 mV for 10 us each
+* The first plateau starts from the operating point, so it is settled from the start, and
+* the supply current settles within 5 us of each step, before the last 5 us are averaged.
 vdd vdd 0 {vdd}
 vmeter vdd vddchannel 0
-vret ret 0 pwl(0 0 20u 0 20.01u -0.05 40u -0.05 40.01u 0.1 60u 0.1)
+vret ret 0 pwl(0 0 5u 0 5.01u -0.05 15u -0.05 15.01u 0.1 25u 0.1)
 ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
@@ -17,7 +19,8 @@ cloadn outn 0 5p
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 10n 60u 0 50n
+save v(pa) v(ret) v(outp) v(outn) v(vcmref) i(vmeter)
+tran 10n 25u 0 200n
 let vcm = (v(pa) + v(ret)) / 2
 let vocm = (v(outp) + v(outn)) / 2 - v(vcmref)
 let idd = i(vmeter)

@@ -2,10 +2,14 @@
 
 import dataclasses
 import glob
+import math
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -13,12 +17,17 @@ from pointsense import measure, model, post
 from pointsense.wrdata import read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COARSE = {"low": -0.01, "high": 0.01, "step": 5e-4}
+LATTICE = {"low": -0.01, "high": 0.01, "step": 5e-4}  # of the fine window's ends, in vid
 FINE_STEP_V = 1e-5
 WINDOW_VOD_V = 1.0  # the fine sweep spans this output on each side
+SEARCH_STEP_V = 0.2  # output targets of the window search, with +-WINDOW_VOD_V among them
+SEARCH_MARGIN_V = 0.2  # targets run this far past the window
 OFFSET_WINDOW_VOD_V = 0.2
-SPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|cannot",
-                         re.IGNORECASE)
+OFFSET_STEP_V = 0.01  # output targets of the offset bench's curve
+OFFSET_MARGIN_V = 0.01
+SERVO_GAIN = 1.0  # from the output error to the core's input
+SPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|cannot"
+                         r"|not available", re.IGNORECASE)
 NGSPICE_MINUTES = 20
 
 
@@ -40,8 +49,8 @@ def prepare(folder):
         handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
 
 
-def run_deck(folder, deck, name, params=None, variables=None, includes=()):
-    """Copy a bench deck into the run folder under the run's includes, and run it."""
+def write_deck(folder, deck, name, params=None, includes=()):
+    """Copy a bench deck into the run folder under the run's includes."""
     with open(os.path.join(ROOT, "benches", deck)) as handle:
         title, body = handle.read().split("\n", 1)
     lines = [title, ".include model_run.spice"]
@@ -49,13 +58,15 @@ def run_deck(folder, deck, name, params=None, variables=None, includes=()):
     lines += [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n" + body)
-    command = ["ngspice", "-b"]
-    for key, value in (variables or {}).items():
-        command += ["-D", f"{key}={value}"]
-    command.append(f"{name}.sp")
+
+
+def run_deck(folder, deck, name, params=None, includes=()):
+    """Copy a bench deck into the run folder under the run's includes, and run it."""
+    write_deck(folder, deck, name, params, includes)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, HOME=folder), timeout=NGSPICE_MINUTES * 60)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, HOME=folder),
+                                timeout=NGSPICE_MINUTES * 60)
     with open(os.path.join(folder, f"{name}.log")) as log:
         failure = spice_failure(log.read().splitlines(), result.returncode)
     if failure:
@@ -65,12 +76,103 @@ def run_deck(folder, deck, name, params=None, variables=None, includes=()):
 def spice_failure(lines, returncode):
     """First error line of an ngspice log, or the exit status; empty when the run is clean.
 
-    ngspice leaves its exit status at 0 after most errors in a control block.
+    ngspice leaves its exit status at 0 after most errors in a control block, and a vector
+    that is missing from print or wrdata is only a warning ("not available").
     """
     errors = [line.strip() for line in lines if SPICE_ERROR.search(line)]
     if errors:
         return errors[0]
     return f"exit status {returncode}" if returncode else ""
+
+
+class Session:
+    """One ngspice process that loads a deck once and then takes its analyses step by step.
+
+    Each step's commands end with an echo of a marker, and the step is over when the
+    marker comes back. stdbuf makes ngspice write its output line by line into the pipe.
+    """
+
+    def __init__(self, folder, name, command=("stdbuf", "-oL", "ngspice", "-p"),
+                 minutes=NGSPICE_MINUTES):
+        self.name = name
+        self.seconds = minutes * 60
+        self.steps = 0
+        self.log = open(os.path.join(folder, f"{name}.log"), "w")
+        self.process = subprocess.Popen([*command, f"{name}.sp"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, encoding="ascii",
+                                        errors="replace", env=dict(os.environ, HOME=folder))
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        try:
+            self.step("load", [])
+        except ValueError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line.rstrip("\n"))
+        self.lines.put(None)
+
+    def step(self, what, commands):
+        """Send commands, wait for them to finish and fail on any error in their output."""
+        self.steps += 1
+        marker = f"@@ {self.name} step {self.steps} done @@"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in commands))
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise ValueError(f"{self.name}: ngspice stopped before {what} ({error})") from error
+        output = []
+        deadline = time.monotonic() + self.seconds
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.close(kill=True)
+                raise ValueError(f"{self.name}: {what} took more than {self.seconds} s") from None
+            if line is None:
+                code = self.process.wait()
+                failure = spice_failure(output, code) or "ngspice ended"
+                raise ValueError(f"{self.name}: {what} failed ({failure})")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        failure = spice_failure(output, 0)
+        if failure:
+            raise ValueError(f"{self.name}: {what} failed ({failure})")
+        return output
+
+    def close(self, kill=False):
+        """Quit ngspice, or kill it when it does not quit; returns its exit status."""
+        if self.process.poll() is None and not kill:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                kill = True
+        if self.process.poll() is None and kill:
+            self.process.kill()
+            self.process.wait()
+        self.reader.join(timeout=60)
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        code = self.close()
+        if kind is None and code:
+            raise ValueError(f"{self.name}: ngspice exit status {code}")
 
 
 # BLOCK RESULTS
@@ -106,50 +208,156 @@ def read_admittances(folder):
             {"p": feedback["y_fp"], "n": feedback["y_fn"]})
 
 
-def read_curves(folder, levels):
-    curves = {}
-    for index, level in enumerate(levels):
-        data = read_wrdata(os.path.join(folder, f"core_curve_{index}.txt"))
-        if np.max(np.abs(data["vin"] - level)) > 1e-9:
-            raise ValueError(f"core_curve_{index}.txt is not at {level} V common mode")
-        curves[level] = model.Curve(vid=data["vid"], vod=data["vod"], vocm=data["vocm"])
+# SWEEP TABLE OF THE CORE DECK
+
+@dataclasses.dataclass
+class Segment:
+    """A stretch of the core's sweep at one input common mode, drive = start + pitch * k."""
+
+    level: float
+    start: float
+    pitch: float
+    points: int
+
+
+def table_commands(segments, servo_gain=0.0):
+    """alter commands that load the core deck's sweep table, and the sweep's last count."""
+    if not 1 <= len(segments) <= 3:
+        raise ValueError(f"the core deck's table holds 1 to 3 segments, not {len(segments)}")
+    commands, edges, origin = [], [], 0
+    for index, segment in enumerate(segments):
+        if segment.points < 1:
+            raise ValueError("a sweep segment needs at least one point")
+        if index:
+            edges.append(origin - 0.5)
+        base = segment.start - segment.pitch * origin
+        commands += [f"alter vlevel{index} dc = {segment.level!r}",
+                     f"alter vbase{index} dc = {base!r}",
+                     f"alter vpitch{index} dc = {segment.pitch!r}"]
+        origin += segment.points
+    edges += [1e9] * (2 - len(edges))
+    commands += [f"alter vedge{index} dc = {edge!r}" for index, edge in enumerate(edges, start=1)]
+    commands.append(f"alter vservo dc = {float(servo_gain)!r}")
+    return commands, origin - 1
+
+
+def rising(levels, low, high, step):
+    """One segment for each level, each from low to high."""
+    points = int(round((high - low) / step)) + 1
+    if points < 3 or abs(low + (points - 1) * step - high) > 1e-9 * step:
+        raise ValueError(f"{low}..{high} is no whole number of {step} steps")
+    return [Segment(level, low, step, points) for level in levels]
+
+
+def serpentine(levels, low, high, step):
+    """As rising, but every other segment runs downwards, so that consecutive levels meet at
+    the same end of the sweep and the step from one to the next is small."""
+    return [segment if index % 2 == 0
+            else Segment(segment.level, high, -step, segment.points)
+            for index, segment in enumerate(rising(levels, low, high, step))]
+
+
+def sweep(session, what, segments, path, servo_gain=0.0):
+    commands, last = table_commands(segments, servo_gain)
+    session.step(what, commands + [
+        f"dc vcount 0 {last} 1",
+        "let vid = v(sump) - v(sumn)",
+        "let vod = v(outp) - v(outn)",
+        "let vocm = 0.5 * (v(outp) + v(outn))",
+        "let vicm = 0.5 * (v(sump) + v(sumn))",
+        "let vin = v(in)",
+        f"wrdata {path} vid vod vocm vicm vin"])
+
+
+def read_segments(path, segments):
+    """Split a sweep file into its segments, each with vid rising."""
+    data = read_wrdata(path)
+    count = data[next(iter(data))]  # the sweep's scale is its counter
+    total = sum(segment.points for segment in segments)
+    if not np.array_equal(count, np.arange(total)):
+        raise ValueError(f"{os.path.basename(path)} holds {len(count)} points, "
+                         f"the sweep has {total}")
+    result, origin = [], 0
+    for segment in segments:
+        span = slice(origin, origin + segment.points)
+        order = -1 if segment.pitch < 0 else 1
+        part = {name: data[name][span][::order] for name in ("vid", "vod", "vocm", "vin")}
+        if np.max(np.abs(part["vin"] - segment.level)) > 1e-9:
+            raise ValueError(f"{os.path.basename(path)}: points {span.start} to "
+                             f"{span.stop - 1} are not at {segment.level} V common mode")
+        result.append(part)
+        origin += segment.points
+    return result
+
+
+def passes(part, reach):
+    vod = part["vod"]
+    if vod[0] >= -reach or vod[-1] <= reach or np.any(np.diff(vod) <= 0):
+        raise ValueError(f"the core's output does not pass +-{reach} V in the sweep "
+                         f"({vod[0]:.4g} to {vod[-1]:.4g} V)")
+
+
+def fine_window(parts, reach):
+    """Ends of the fine sweep on the coarse lattice, past every common mode's +-reach."""
+    lows, highs = [], []
+    for part in parts:
+        passes(part, reach)
+        vid_low, vid_high = np.interp([-reach, reach], part["vod"], part["vid"])
+        lows.append(math.ceil((vid_low - LATTICE["low"]) / LATTICE["step"]) - 1)
+        highs.append(math.floor((vid_high - LATTICE["low"]) / LATTICE["step"]) + 1)
+    low, high = (LATTICE["low"] + index * LATTICE["step"] for index in (min(lows), max(highs)))
+    if low < LATTICE["low"] - 1e-12 or high > LATTICE["high"] + 1e-12:
+        raise ValueError(f"the core's output passes +-{reach} V outside "
+                         f"{LATTICE['low']}..{LATTICE['high']} V at its input")
+    return float(f"{low:.9g}"), float(f"{high:.9g}")
+
+
+def curve_of(part):
+    return model.Curve(vid=part["vid"], vod=part["vod"], vocm=part["vocm"])
+
+
+def search_segments(levels, reach, step=SEARCH_STEP_V, margin=SEARCH_MARGIN_V):
+    span = round(reach + margin, 12)
+    return serpentine(levels, -span, span, step)
+
+
+def run_core(folder, ratio, levels, noise):
+    """Window search by the output, then the fine sweep by the input, in one ngspice run."""
+    write_deck(folder, "model_core.sp", "core", {"ratio": ratio})
+    with Session(folder, "core") as session:
+        session.step("setup", ["set wr_singlescale", "set wr_vecnames"])
+        search = search_segments(levels, WINDOW_VOD_V)
+        sweep(session, "window search", search, "core_search.txt", SERVO_GAIN)
+        low, high = fine_window(read_segments(os.path.join(folder, "core_search.txt"), search),
+                                WINDOW_VOD_V)
+        # A DC sweep point converged from its neighbour lags it by up to 1 uV at the output,
+        # so every level's curve is taken rising for the lag to have one sign, although the
+        # step from one level's end to the next one's start is then the whole window.
+        fine = rising(levels, low, high, FINE_STEP_V)
+        sweep(session, "fine sweep", fine, "core_curve.txt")
+        parts = read_segments(os.path.join(folder, "core_curve.txt"), fine)
+        curves = {level: curve_of(part) for level, part in zip(levels, parts)}
+        if noise:
+            commands, _ = table_commands([Segment(0.0, 0.0, 0.0, 1)])
+            session.step("noise", commands + [
+                "alter vcount dc = 0",
+                f"alter vdm dc = {float(curves[0.0].offset()[0])!r}",
+                "noise v(outp,outn) vdm dec 20 500 2meg",
+                "setplot previous",
+                "wrdata core_noise.txt inoise_spectrum"])
     return curves
 
 
-def read_coarse(folder, levels):
-    """Raw coarse sweeps, which reach the rails and need not be monotonic there."""
-    return [read_wrdata(os.path.join(folder, f"core_curve_{index}.txt"))
-            for index in range(len(levels))]
-
-
-def fine_window(sweeps, reach):
-    """Sweep limits that take every common mode's output past +-reach, and the offset at 0 V."""
-    lows, highs, offset = [], [], None
-    for data in sweeps:
-        vid, vod = data["vid"], data["vod"]
-        below = np.flatnonzero(vod < -reach)
-        above = np.flatnonzero(vod > reach)
-        if not below.size or not above.size or below[-1] > above[0]:
-            raise ValueError(f"the coarse sweep does not take the core's output through +-{reach} V")
-        lows.append(vid[below[-1]])
-        highs.append(vid[above[0]])
-        if abs(data["vin"][0]) < 1e-9:
-            span = slice(below[-1], above[0] + 1)
-            offset = float(np.interp(0.0, vod[span], vid[span]))
-    if offset is None:
-        raise ValueError("the coarse sweep has no 0 V common mode")
-    return min(lows), max(highs), offset
-
-
-def run_core(folder, ratio, levels, noise, reach=WINDOW_VOD_V):
-    level_text = " ".join(f"{level:g}" for level in levels)
-    run_deck(folder, "model_core.sp", "core_coarse", {"ratio": ratio},
-             dict(COARSE, levels=level_text, noise=0, offset=0))
-    low, high, offset = fine_window(read_coarse(folder, levels), reach)
-    run_deck(folder, "model_core.sp", "core_fine", {"ratio": ratio},
-             {"levels": level_text, "low": f"{low:.9g}", "high": f"{high:.9g}",
-              "step": FINE_STEP_V, "noise": 1 if noise else 0, "offset": f"{offset:.9g}"})
-    return read_curves(folder, levels)
+def run_core_offset(folder, ratio):
+    """The core's curve near its zero crossing, sampled by the output in one sweep."""
+    write_deck(folder, "model_core.sp", "core", {"ratio": ratio})
+    with Session(folder, "core") as session:
+        session.step("setup", ["set wr_singlescale", "set wr_vecnames"])
+        segments = search_segments((0.0,), OFFSET_WINDOW_VOD_V, OFFSET_STEP_V, OFFSET_MARGIN_V)
+        sweep(session, "offset curve", segments, "core_curve.txt", SERVO_GAIN)
+    part = read_segments(os.path.join(folder, "core_curve.txt"), segments)[0]
+    passes(part, OFFSET_WINDOW_VOD_V)
+    return {0.0: curve_of(part)}
 
 
 # TRANSISTOR RUNS OF THE WHOLE CHANNEL
@@ -201,19 +409,19 @@ def model_offset(curves, networks):
     return vos, vocm, rin, rf, offset
 
 
-def run_blocks(folder, levels, noise=False, reach=WINDOW_VOD_V):
+def run_blocks(folder, core, *arguments):
     """Network run, then the core's at the network's mean ratio at 0 V common mode."""
     run_deck(folder, "model_network.sp", "network")
     networks = read_networks(folder)
     rin, rf = network_figures(networks[0.0])
     ratio = float(np.mean([rf[side] / rin[side] for side in ("p", "n")]))
-    curves = run_core(folder, ratio, levels, noise, reach)
+    curves = core(folder, ratio, *arguments)
     return networks, rin, rf, ratio, curves
 
 
 def bench_model(folder):
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    networks, rin, rf, ratio, curves = run_blocks(folder, model.COMMON_MODES_V, noise=True)
+    networks, rin, rf, ratio, curves = run_blocks(folder, run_core, model.COMMON_MODES_V, True)
     frequency, y_in, y_f = read_admittances(folder)
 
     # gain
@@ -263,7 +471,7 @@ def bench_model(folder):
 
 
 def bench_offset(folder):
-    networks, _, _, _, curves = run_blocks(folder, (0.0,), reach=OFFSET_WINDOW_VOD_V)
+    networks, _, _, _, curves = run_blocks(folder, run_core_offset)
     vos, vocm, rin0, rf0, offset = model_offset(curves, networks)
     print(f"core_offset_uv = {vos * 1e6:.5g}")
     print(f"ratio_p = {rf0['p'] / rin0['p']:.6g}")
@@ -272,7 +480,7 @@ def bench_offset(folder):
 
 
 def bench_thd(folder):
-    networks, _, _, _, curves = run_blocks(folder, (0.0,))
+    networks, _, _, _, curves = run_blocks(folder, run_core, (0.0,), False)
     print(f"thd_db = {model.thd_db(curves[0.0], networks[0.0]):.4g}")
 
 

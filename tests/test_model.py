@@ -194,3 +194,166 @@ def test_failed_spice_log_is_caught():
 def test_bench_without_its_run_folder_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main(["model_bench", "model"]) != 0
+
+
+# SWEEP TABLE OF THE CORE DECK
+
+def table_values(commands):
+    return {line.split()[1]: float(line.split("=")[1]) for line in commands}
+
+
+def test_table_places_each_segment_at_its_own_counts():
+    segments = model_bench.serpentine((-0.05, 0.0, 0.1), -1e-3, 1e-3, 1e-5)
+    commands, last = model_bench.table_commands(segments)
+    assert segments[1].pitch < 0
+    values = table_values(commands)
+    assert last == 3 * 201 - 1
+    assert values["vedge1"] == 200.5 and values["vedge2"] == 401.5
+    assert values["vservo"] == 0.0
+    for index, segment in enumerate(segments):
+        first = 201 * index
+        drive = values[f"vbase{index}"] + values[f"vpitch{index}"] * np.array([first, first + 200])
+        assert values[f"vlevel{index}"] == segment.level
+        assert drive == pytest.approx([-1e-3, 1e-3][::1 if index != 1 else -1], abs=1e-15)
+
+
+def test_single_segment_leaves_the_others_unreachable():
+    commands, last = model_bench.table_commands([model_bench.Segment(0.0, -0.21, 0.01, 43)], 1.0)
+    values = table_values(commands)
+    assert last == 42
+    assert values["vedge1"] > 1e6 and values["vedge2"] > 1e6
+    assert values["vservo"] == 1.0
+
+
+def test_table_rejects_empty_and_oversized_sweeps():
+    with pytest.raises(ValueError):
+        model_bench.table_commands([])
+    with pytest.raises(ValueError):
+        model_bench.table_commands([model_bench.Segment(0.0, 0.0, 1.0, 2)] * 4)
+    with pytest.raises(ValueError):
+        model_bench.table_commands([model_bench.Segment(0.0, 0.0, 1.0, 0)])
+
+
+def test_rising_segments_all_start_low():
+    segments = model_bench.rising((1.0, 2.0), -0.2, 0.2, 0.1)
+    assert [(s.level, s.start, s.pitch, s.points) for s in segments] == [(1.0, -0.2, 0.1, 5),
+                                                                         (2.0, -0.2, 0.1, 5)]
+
+
+def test_serpentine_turns_every_other_level():
+    segments = model_bench.serpentine((1.0, 2.0, 3.0), -0.2, 0.2, 0.1)
+    assert [(s.start, s.pitch, s.points) for s in segments] == [(-0.2, 0.1, 5), (0.2, -0.1, 5),
+                                                                 (-0.2, 0.1, 5)]
+    with pytest.raises(ValueError, match="whole number"):
+        model_bench.serpentine((0.0,), -0.2, 0.25, 0.1)
+
+
+def write_sweep(path, segments, vid_of, vod_of):
+    """A sweep file as the core deck writes it, each point from the segment's drive."""
+    rows, count = [], 0
+    for segment in segments:
+        for k in range(segment.points):
+            drive = segment.start + segment.pitch * k
+            vid = vid_of(segment.level, drive)
+            rows.append((count, vid, vod_of(segment.level, vid), VOCM, 0.137, segment.level))
+            count += 1
+    write_table(path, ["v-sweep", "vid", "vod", "vocm", "vicm", "vin"], list(zip(*rows)))
+
+
+def test_segments_come_back_with_vid_rising(tmp_path):
+    segments = model_bench.serpentine((-0.05, 0.0, 0.1), -1e-3, 1e-3, 1e-4)
+    write_sweep(tmp_path / "sweep.txt", segments, lambda cm, drive: drive,
+                lambda cm, vid: 1000 * vid + cm)
+    parts = model_bench.read_segments(tmp_path / "sweep.txt", segments)
+    for part, level in zip(parts, (-0.05, 0.0, 0.1)):
+        assert np.all(np.diff(part["vid"]) > 0)
+        assert part["vod"] == pytest.approx(1000 * part["vid"] + level)
+        assert part["vid"][0] == pytest.approx(-1e-3)
+
+
+def test_sweep_file_of_another_length_or_level_fails(tmp_path):
+    segments = model_bench.serpentine((0.0, 0.1), -1e-3, 1e-3, 1e-4)
+    write_sweep(tmp_path / "sweep.txt", segments[:1], lambda cm, drive: drive, lambda cm, vid: vid)
+    with pytest.raises(ValueError, match="holds 21 points"):
+        model_bench.read_segments(tmp_path / "sweep.txt", segments)
+    swapped = [model_bench.Segment(0.1, s.start, s.pitch, s.points) for s in segments]
+    write_sweep(tmp_path / "sweep.txt", swapped, lambda cm, drive: drive, lambda cm, vid: vid)
+    with pytest.raises(ValueError, match="not at 0.0 V common mode"):
+        model_bench.read_segments(tmp_path / "sweep.txt", segments)
+
+
+def test_missing_or_garbled_sweep_file_fails(tmp_path):
+    segments = model_bench.serpentine((0.0,), -1e-3, 1e-3, 1e-4)
+    with pytest.raises(ValueError, match="sweep.txt"):
+        model_bench.read_segments(tmp_path / "sweep.txt", segments)
+    shutil.copy(os.path.join(CASES, "garbled.txt"), tmp_path / "sweep.txt")
+    with pytest.raises(ValueError, match="sweep.txt"):
+        model_bench.read_segments(tmp_path / "sweep.txt", segments)
+
+
+def servo_part(gain, offset, reach=1.2, points=13):
+    """Window search samples of a straight core, as the servo takes them."""
+    vod = np.linspace(-reach, reach, points)
+    return {"vid": offset + vod / gain, "vod": vod, "vocm": np.full(points, VOCM)}
+
+
+def test_window_ends_on_the_lattice_just_past_the_output_reach():
+    # +-1 V at 1000 V/V and 0.2 mV offset is -0.8 and 1.2 mV at the input
+    low, high = model_bench.fine_window([servo_part(1000.0, 0.2e-3)], 1.0)
+    assert (low, high) == (-1e-3, 1.5e-3)
+
+
+def test_window_end_on_a_lattice_point_moves_one_step_out():
+    # the crossings fall on -1.0 and +1.0 mV, where the output only touches the reach
+    low, high = model_bench.fine_window([servo_part(1000.0, 0.0)], 1.0)
+    assert (low, high) == (-1.5e-3, 1.5e-3)
+
+
+def test_window_covers_every_common_mode_in_either_order():
+    narrow, wide = servo_part(1000.0, 0.2e-3), servo_part(400.0, -0.3e-3)
+    for parts in ([narrow, wide], [wide, narrow]):
+        assert model_bench.fine_window(parts, 1.0) == (-3e-3, 2.5e-3)
+
+
+def test_window_beyond_the_lattice_or_short_of_the_reach_fails():
+    with pytest.raises(ValueError, match="outside"):
+        model_bench.fine_window([servo_part(100.0, 0.0)], 1.0)
+    with pytest.raises(ValueError, match="does not pass"):
+        model_bench.fine_window([servo_part(1000.0, 0.0, reach=0.9)], 1.0)
+    folded = servo_part(1000.0, 0.0)
+    folded["vod"][-1] = folded["vod"][-2]
+    with pytest.raises(ValueError, match="does not pass"):
+        model_bench.fine_window([folded], 1.0)
+
+
+# NGSPICE SESSION
+
+def session_folder(tmp_path):
+    (tmp_path / "divider.sp").write_text("divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.end\n")
+    return tmp_path
+
+
+def test_session_runs_steps_in_one_process(tmp_path):
+    folder = session_folder(tmp_path)
+    with model_bench.Session(folder, "divider") as session:
+        first = session.step("op", ["op", "print v(b)"])
+        second = session.step("op again", ["alter v1 dc = 4", "op", "print v(b)"])
+    assert any("v(b) = 1.000000e+00" in line for line in first)
+    assert any("v(b) = 2.000000e+00" in line for line in second)
+    assert "alter v1 dc = 4" in (folder / "divider.log").read_text()
+
+
+@pytest.mark.parametrize("command", ["print v(nowhere)", "let x = nofunction(1)"])
+def test_session_step_with_an_error_fails(tmp_path, command):
+    folder = session_folder(tmp_path)
+    with pytest.raises(ValueError, match="bad step failed"):
+        with model_bench.Session(folder, "divider") as session:
+            session.step("bad step", ["op", command])
+
+
+def test_session_that_ends_or_hangs_fails(tmp_path):
+    folder = session_folder(tmp_path)
+    with pytest.raises(ValueError, match="stopped|ended|exit status"):
+        model_bench.Session(folder, "divider", command=("sh", "-c", "exit 3"))
+    with pytest.raises(ValueError, match="took more than"):
+        model_bench.Session(folder, "divider", command=("sh", "-c", "exec sleep 30"), minutes=0.01)
