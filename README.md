@@ -98,13 +98,13 @@ The specification asks for an own script that measures rule LU.b (every N+ area 
 
 ### Bench times
 
-One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution. The three model benches each run several decks (`benches/model_network.sp`, `benches/model_core.sp`, and for the model bench the gain and noise decks of the whole channel), so they are timed as whole commands with `signoff sim` at typical.
+One ngspice run of each bench at the typical corner on the extracted core, on one thread (re-run of the run decks that `signoff sim` and `signoff run` wrote, on an 8-core machine while three other simulations ran). The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution, and the gain bench takes all its end points in one sweep. The three model benches run the network deck and then the core deck in one ngspice session (`benches/model_network.sp`, `benches/model_core.sp`), and the model bench also the gain and noise decks of the whole channel. The rows for gain, quiescent and the three model benches are CPU time per run in two rounds of `signoff sim` at typical, after the cut that design note "Bench cost" describes.
 
 `signoff run signoff/sense_channel.toml` on 8 cores took 1024 s for the channel's rows (about 680 runs) and 57 s for its two planted faults. The core's own configuration, with its DRC, LVS, extraction, 16 gain runs and layout fault, takes under a minute.
 
 | Bench | Runs in CI | One run |
 |---|---|---|
-| gain (rows gain and gain_mismatch) | 90 | 10 s |
+| gain (rows gain and gain_mismatch) | 90 | 3.6 to 4.5 s |
 | loop | 20 | 56 s |
 | step | 20 | 66 s |
 | offset (rows offset and offset_corners) | 180 | 6.3 s |
@@ -114,12 +114,12 @@ One ngspice run of each bench at the typical corner on the extracted core, on on
 | startup, 1 us ramp | 10 | 6.8 s |
 | startup, 1 ms ramp | 10 | 37 s |
 | startup, late iref or vcmref | 40 | 9.1 s |
-| quiescent | 20 | 16 s |
+| quiescent | 20 | 5.3 to 6.5 s |
 | track | 21 | 33 s |
 | psrr | 30 | 6.3 s |
-| model (block runs, model, whole-channel gain and noise) | 25 | 40 s |
-| model_offset | 150 | 10 s |
-| thd | 5 | 15 s |
+| model (block runs, model, whole-channel gain and noise) | 25 | 24 to 29 s |
+| model_offset | 150 | 4.0 to 6.1 s |
+| thd | 5 | 8 to 11 s |
 | core_gain (core configuration) | 16 | 5.1 s |
 | DRC of the core (kit deck, one thread) | 1 | 8 to 10 s |
 | LVS of the core (Magic and Netgen) | 1 | 2 to 3 s |

@@ -14,7 +14,7 @@ Left out, and bounded by the agreement itself (at most 1.7e-4 pp over the same 2
 - The sense pins' own current through the 50 mohm shunt, which shifts the bench's measured shunt voltage by under 1 uV.
 - Interpolation of the core's curve between its 10 uV steps. The loop divides any error of the curve by 1 + T (75 to 130).
 
-The offset is the core's offset referred through the noise gain over the signal gain, 1/(1 - beta), plus the output common mode times the two sides' difference in feedback factor, over the same 1 - beta. The offset bench of the model runs the core only near its zero crossing, so its 30 samples at every corner take about 10 s each. Its samples and the transistors' are separate mismatch draws, so the two agree only in distribution. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`) the sigma is 0.915 mV from the model and 0.887 mV on the transistors.
+The offset is the core's offset referred through the noise gain over the signal gain, 1/(1 - beta), plus the output common mode times the two sides' difference in feedback factor, over the same 1 - beta. The offset bench of the model samples the core's curve by its output near the zero crossing, in one sweep of 43 points about 9 uV apart at the input, so its 30 samples at every corner take 4 to 6 s each (design note "Bench cost"). Its samples and the transistors' are separate mismatch draws, so the two agree only in distribution. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`) the sigma is 0.915 mV from the model and 0.887 mV on the transistors.
 
 The noise adds the core's input density from .noise, raised by |Yin + Yf| / |Yin| from an AC run of the network, and 4kT (Rin + Rin^2/Rf) for each side. It leaves out the core's own input capacitance in that noise gain. With an estimated 2 pF on each summing node, that would raise the core's part by about 1% at 1 MHz and much less over the band. The model reads 0.1 to 0.2% below the transistors' noise run at the same corner, supply and temperature.
 
