@@ -35,7 +35,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 ## Results
 
-The channel's figures are from one run of `signoff run signoff/sense_channel.toml` at this commit. The core in that run is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic`, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
+The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit 573037d, whose circuits, benches and configurations this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic`, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
 
 | Row | Limit | Netlist | Typical corner | Worst corner |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The channel's figures are from one run of `signoff run signoff/sense_channel.tom
 | Staircase error (function) | <= 2% of full scale | extracted core | 0.85 to 1.21 | 1.34 (sf, 105 C, 3.0 V) |
 | Output common-mode error | <= 50 mV | extracted core | 1.4 to 17.9 | 26.7 (sf, 105 C, 3.0 V) |
 | Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | extracted core | 74.8 | typical only |
-| Model gain error against the transistors, each corner at its own supply and temperature | <= 0.2 pp | model beside extracted core | 8.8e-5 | 9.3e-5 (fs) |
+| Model gain error against the transistors, each corner at its own supply and temperature | <= 0.2 pp | model beside extracted core | 4.3e-5 | 4.5e-5 (fs) |
 | THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | model | -106.3 | -101.4 (fast) |
 
 The project's own rows sit beside them in the same configuration and run:
@@ -65,7 +65,7 @@ The project's own rows sit beside them in the same configuration and run:
 | quiescent_common_mode: idle supply current at -50 and +100 mV input common mode against 0 mV | <= 10% | extracted core | 0.96% (slow, -40 C, 3.0 V) |
 | late_iref: start-up, iref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.99 us (slow, -40 C) |
 | late_vcmref: start-up, vcmref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.39 us (fs, -40 C) |
-| model_agreement_ends: model gain error against the transistors at 3.0 and 3.6 V, -40 and 105 C | <= 0.2 pp | model beside extracted core | 1.7e-4 pp (typical, -40 C, 3.0 V) |
+| model_agreement_ends: model gain error against the transistors at 3.0 and 3.6 V, -40 and 105 C | <= 0.2 pp | model beside extracted core | 2.1e-4 pp (typical, -40 C, 3.0 V) |
 | model_offset: offset from the model, 30 samples at every corner | <= 6 mV | model | 2.47 mV (typical) |
 
 The offset is lower on the extracted core because the kit draws its fixed width and length mismatch once per device instance, and the extracted netlist has one instance per finger (design note "Offset lower on the extracted core than on the schematic"). The kit's extraction holds no n-well capacitance, so the four signal wells are missing from the extracted core; a loop run on a schematic copy of the core with the drawn wells shows 0.5 degrees less margin (design note "Signal-well capacitance missing from the extracted core"), and the gap stays on the pending list.
@@ -127,11 +127,23 @@ make logic     # runs the logic's testbench, its reset test and the OpenROAD flo
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
+### CI time
+
+CI's cost is counted in wall time and in CPU time (user plus system of `time bash .ci/run`), because a later machine may have only two cores. `.ci/run` prints both for each of its steps. The run below is `.ci/run` on a clean clone of commit 573037d, with an empty HOME, on an 8-core machine. This commit carries the same circuits, benches and configurations, and differs from it only in its documents.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (235 tests) | 9 s | 0.1 min |
+| make layout | 4 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml (DRC, LVS, extraction, 16 core gain runs, layout fault) | 34 s | 2.0 min |
+| signoff run signoff/sense_channel.toml (29 rows in 652 s, four faults in 50 s) | 702 s | 78.4 min |
+| whole .ci/run, with the apt step | 752 s (12.5 min) | 80.6 min |
+
+The logic's three benches took 58 s of CPU in that run (the flow 57.6 s, printed by the flow bench as flow_cpu_s, and the RTL bench and reset test about a second), so CI without the logic took about 79.6 CPU minutes. The last CI run before the benches' cost was cut took 222 CPU minutes and 31.5 minutes on 8 cores, on a machine where every run cost more: the old step deck took 93 s a run there and 57 s here. Scaled by the per-run ratios that the design note "Bench cost" measured on one machine, the same benches come to about 130 CPU minutes on that run's scale.
+
 ### Bench times
 
-One ngspice run of each bench at the typical corner on the extracted core, on one thread. The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution, and the gain bench takes all its end points in one sweep. The three model benches run the network deck and then the core deck in one ngspice session (`benches/model_network.sp`, `benches/model_core.sp`), and the model bench also the gain and noise decks of the whole channel. The times are those of the design note "Bench cost", taken with `signoff sim` at typical on a shared machine.
-
-`signoff run signoff/sense_channel.toml` on 8 cores took 1024 s for the channel's rows (about 680 runs) and 57 s for its two planted faults. The core's own configuration, with its DRC, LVS, extraction, 16 gain runs and layout fault, takes under a minute.
+One ngspice run of each bench at the typical corner on the extracted core, on one thread. The extracted core holds one device per finger (615 in all), so every run is several times slower than on the schematic. Each run parses the extracted netlist (about 1.4 s) and solves a cold operating point for every analysis (1.5 to 3.5 s), and these two costs set most benches' time. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution, and the gain bench takes all its end points in one sweep. The three model benches run the network deck and then the core deck in one ngspice session (`benches/model_network.sp`, `benches/model_core.sp`), and the model bench also the gain and noise decks of the whole channel. The rows for gain, step, track, start-up, quiescent and the model benches are from the design note "Bench cost", taken with `signoff sim` at typical on a shared machine. The other benches are unchanged, and their rows are the earlier single-run times.
 
 | Bench | Runs in CI | One run |
 |---|---|---|

@@ -8,7 +8,7 @@ Terms, with their size over the model bench's 25 runs in `signoff run signoff/se
 - A single small-signal loop gain T at 0 V common mode, in place of the end points at three common modes, misses the end-point gain by at most 0.014 pp on the sound design (slow, -40 C, 3.0 V, where the gains at the three common modes spread most). The document "Sense channel architecture" (section Model) expected up to 0.18 pp. That figure does not hold for this core, whose curve is nearly straight over the +-1 mV that the loop leaves at its input. With the Rf string fault in place (`signoff sim signoff/sense_channel.toml model --corner typical` on a patched copy), the single T at the mean ratio misses by 0.23 pp, because unequal sides set the gain through their mean feedback factor and not their mean ratio.
 - The summing nodes' common mode moves with the output common mode through the network. The core's sweep carries it, so it is in the curve.
 
-Left out, and bounded by the agreement itself (at most 1.7e-4 pp over the same 25 runs, the limit being 0.2 pp):
+Left out, and bounded by the agreement itself (at most 2.1e-4 pp over the same 25 runs, the limit being 0.2 pp):
 
 - Current into the core's gates. The core's inputs are MOS gates, and the model's summing-node balance takes their current as zero.
 - The sense pins' own current through the 50 mohm shunt, which shifts the bench's measured shunt voltage by under 1 uV.
