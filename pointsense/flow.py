@@ -1,12 +1,13 @@
 import argparse
 import json
-import math
 import os
 import re
 import resource
 import shutil
 import subprocess
 import sys
+
+from pointsense.wrdata import printed_figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
@@ -24,15 +25,9 @@ def read_slacks(text):
     """The four slack figures that flow/slack.tcl prints, each exactly once."""
     slacks = {}
     for name in SLACK_FIGURES:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise ValueError(f"the timing run printed {name} {len(values)} times, not once")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ValueError(f"{name} = {values[0]} is not a number") from None
-        if not math.isfinite(value) or abs(value) >= NO_PATH_NS:
-            raise ValueError(f"{name} = {values[0]}: no path was timed")
+        value = printed_figure(text, name, "the timing run's output")
+        if abs(value) >= NO_PATH_NS:
+            raise ValueError(f"{name} = {value:g}: no path was timed")
         slacks[name] = value
     errors = re.findall(r"^\[ERROR.*$", text, re.MULTILINE)
     if errors:

@@ -1,8 +1,9 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
+
+from pointsense.wrdata import printed_figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join("rtl", "sense_gain_ctrl.sv")
@@ -12,12 +13,10 @@ SIMULATION_MINUTES = 10
 
 def read_count(text, name):
     """The one count that a bench prints as 'name = N'."""
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise ValueError(f"the bench printed {name} {len(values)} times, not once")
-    if not re.fullmatch(r"\d+", values[0]):
-        raise ValueError(f"{name} = {values[0]} is not a count")
-    return int(values[0])
+    value = printed_figure(text, name, "the bench's output")
+    if value < 0 or value != int(value):
+        raise ValueError(f"{name} = {value:g} is not a count")
+    return int(value)
 
 
 def run(kind, folder, root=ROOT, count_only=False):

@@ -16,7 +16,7 @@ import numpy as np
 
 from pointsense import measure
 from pointsense.post import NOMINAL_GAIN, pair_gains, plateau_ends
-from pointsense.wrdata import read_wrdata
+from pointsense.wrdata import printed_figure, read_wrdata
 
 CORNERS = ("typical", "slow", "fast", "sf", "fs")
 TYPICAL_POINT = {"vdd": 3.3, "temp": 27.0}  # the typical corner's own point in the limits file
@@ -104,24 +104,10 @@ def read_figure(folder, name, log="post.log"):
     path = os.path.join(folder, log)
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot read ({error})") from error
-    values = []
-    for number, line in enumerate(lines, start=1):
-        key, equals, text = line.partition("=")
-        if not equals or key.strip() != name:
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {name} is {text.strip()!r}, not a number") from None
-        if not np.isfinite(value):
-            raise ValueError(f"{path}:{number}: {name} is not finite")
-        values.append(value)
-    if len(values) != 1:
-        raise ValueError(f"{path}: {len(values)} lines '{name} = number', not one")
-    return values[0]
+    return printed_figure(text, name, path)
 
 
 def read_offsets(run, samples=None):

@@ -79,3 +79,22 @@ def read_wrdata(path):
         else:
             result[name] = table[:, index]
     return result
+
+
+def printed_figure(text, name, source):
+    """The one figure that a run printed as 'name = number' in text read from source."""
+    values = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        key, equals, value_text = line.partition("=")
+        if not equals or key.strip() != name:
+            continue
+        try:
+            value = float(value_text)
+        except ValueError:
+            raise ValueError(f"{source}:{number}: {name} is {value_text.strip()!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{source}:{number}: {name} is not finite")
+        values.append(value)
+    if len(values) != 1:
+        raise ValueError(f"{source}: {len(values)} lines '{name} = number', not one")
+    return values[0]
