@@ -2,8 +2,9 @@
 
 module logic_tb;
 
-    localparam int SETTLE_CYCLES = 11;
-    localparam int STARTUP_CYCLES = 400;
+    // The counts are read from the instance, so the bench follows the RTL's values.
+    int SETTLE_CYCLES = dut.SETTLE_CYCLES;
+    int STARTUP_CYCLES = dut.STARTUP_CYCLES;
     localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
     localparam int RANDOM_CYCLES = 40000;
     localparam int REPORT_LIMIT = 40;

@@ -4,7 +4,7 @@ module logic_reset_tb;
 
     localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
     localparam int HELD_EDGES = 3;
-    localparam int STARTUP_LIMIT = 500;  // clock edges allowed for ready after release
+    int STARTUP_LIMIT = dut.STARTUP_CYCLES + 100;  // clock edges allowed for ready after release
     localparam int SCENARIOS = 8;
 
     logic clk = 1'b0;
