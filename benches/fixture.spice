@@ -1,5 +1,13 @@
 * bench sense network and references
 
+* the ADC's sampling capacitor on each output, connected only while it tracks
+.param cload=5p
+
+.subckt bench_load outp outn vss
+cloadp outp vss {cload}
+cloadn outn vss {cload}
+.ends bench_load
+
 * shunt in the PA ground return, Kelvin leads to the sense pins
 .subckt bench_shunt pa ret sensep sensen
 rshunt pa ret 50m
@@ -16,11 +24,10 @@ xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 .ends bench_refs
 
-* channel in its bench: shunt, references, 5 pF loads
+* channel in its bench: shunt, references, ADC loads
 .subckt bench_channel pa ret outp outn vdd vss
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd vss bench_refs
 xdut sensep sensen outp outn vcmref iref vdd vss sense_channel
-cloadp outp vss 5p
-cloadn outn vss 5p
+xload outp outn vss bench_load
 .ends bench_channel

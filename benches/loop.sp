@@ -8,8 +8,7 @@ ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
 xdut sensep sensen outp outn ap an vcmref iref vdd 0 sense_channel_open
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 * injection: a = core side, b = load side
 vzp outp ap dc 0 ac 0

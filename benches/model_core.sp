@@ -21,8 +21,7 @@ xbias iref ibcore ibcmfb vdd 0 sense_bias
 xwcmc cmc 0 cparasitic c=30f
 xwibcore ibcore 0 cparasitic c=40f
 xwibcmfb ibcmfb 0 cparasitic c=40f
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 * SWEEP TABLE
 * One DC sweep of the counter covers up to three segments, so that only its first point

@@ -1,4 +1,4 @@
-noise: input-referred noise density at the sense pins
+noise: input-referred noise density at the sense pins, and the closed-loop bandwidth
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 
@@ -10,8 +10,7 @@ xshunt pa ret sensepx sensen bench_shunt
 vsense sensepx sensep dc 0 ac 1
 xrefs vcmref iref vdd 0 bench_refs
 xdut sensep sensen outp outn vcmref iref vdd 0 sense_channel
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 .control
 set wr_singlescale
@@ -19,5 +18,11 @@ set wr_vecnames
 noise v(outp,outn) vsense dec 20 500 2meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* closed-loop transfer from the sense pins for the -3 dB bandwidth, whose crossing is
+* interpolated between points: 100 a decade put it within 0.01% of a 2000-a-decade run
+ac dec 100 1k 100meg
+let vod = v(outp) - v(outn)
+wrdata transfer.txt vod
 .endc
 .end

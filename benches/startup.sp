@@ -27,8 +27,7 @@ iset irefdiode 0 pwl(0 0 {iref_start} {iref_delay > 0 ? 0 : 10u} {iref_start + r
 xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 * the record runs 25 us past the last arrival, so that a start-up at the 20 us limit still
 * shows the 5 us hold that the post script asks for

@@ -10,8 +10,7 @@ ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
 xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 .control
 option method=gear reltol=1e-4

@@ -11,8 +11,7 @@ ipa ret pa pwl(0 0 0.5u 0 0.51u -1.6 2.5u -1.6 2.51u -1.2 4.5u -1.2 4.51u -0.8 6
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
 xdut sensep sensen outp outn vcmref iref vdd 0 sense_channel
-cloadp outp 0 5p
-cloadn outn 0 5p
+xload outp outn 0 bench_load
 
 .control
 set wr_singlescale

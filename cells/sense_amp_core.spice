@@ -66,9 +66,12 @@ xpush_p drain_pa ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8    ; 40 uA
 xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 
 * OUTPUT LOAD, THE LOOP'S COMPENSATION
-* About 6.3 pF beside the 5 pF of the ADC holds the crossover at 11 to 16 MHz, where the
-* doubled quad drain capacitance leaves 60 degrees. Drawn over the core in MIM.
-xcoutp outp vss cap_cmim w=65u l=65u
-xcoutn outn vss cap_cmim w=65u l=65u
+* The loop must hold with the ADC's sampling capacitor disconnected, so the core's own
+* 12.6 pF per output sets the crossover. Two plates a side because one cmim stops at
+* 5625 um2. Drawn over the core in MIM.
+xcoutp1 outp vss cap_cmim w=60u l=70u      ; 6.3 pF
+xcoutp2 outp vss cap_cmim w=60u l=70u
+xcoutn1 outn vss cap_cmim w=60u l=70u
+xcoutn2 outn vss cap_cmim w=60u l=70u
 
 .ends sense_amp_core

@@ -444,13 +444,35 @@ box(NWELL, *vdd_well)
 box(TGO, -X - 1.0, Y_BOTTOM - 1.0, X + 1.0, thin_oxide[0])
 box(TGO, -X - 1.0, thin_oxide[1], X + 1.0, Y_TOP + 1.0)
 
+# OUTPUT CAPACITOR PLACES
+# The cmim of each output stack down from the top edge on its own net's side of the
+# spine, side B mirroring side A plate for plate.
+CAP_GAP = 2.0
+caps = [(n, d) for n, d in devices.items() if d["model"] == "cap_cmim"]
+plates = {}    # cap name: (x0, y0) of its PCell frame
+for name, dev in caps:
+    plus = dev["nodes"][0]
+    side = 1 if column[plus] > 0 else -1
+    level = sum(1 for other in plates if devices[other]["nodes"][0] == plus)
+    inner = abs(column[plus]) + 2.0
+    x0 = inner if side > 0 else -inner - dev["w"] - 1.2
+    y0 = Y_TOP - 2.0 - (level + 1) * (dev["l"] + 1.2) - level * CAP_GAP
+    plates[name] = (x0, y0)
+frames = sorted((devices[n]["w"], devices[n]["l"], round(abs(x + devices[n]["w"] / 2 + 0.6), 3), round(y, 3))
+                for n, (x, y) in plates.items())
+assert all(frames[k] == frames[k + 1] for k in range(0, len(frames), 2)), "output capacitors not mirrored"
+assert min(y for _, y in plates.values()) > Y_BOTTOM, "output capacitors overrun the core"
+plate_centres = {}
+for name, (x0, y0) in plates.items():
+    plate_centres.setdefault(devices[name]["nodes"][0], []).append(snap(y0 + 0.6 + devices[name]["l"] / 2))
+
 # COLUMNS
 PORTS_UP, PORTS_DOWN = ["outp", "outn", "cmc", "ibcore"], ["sump", "sumn"]
 for net, x in column.items():
     ys = [t[0] for t in tracks.get(net, [])]
     if not ys:
         continue
-    y0, y1 = min(ys) - 0.2, max(ys) + 0.2
+    y0, y1 = min(ys + plate_centres.get(net, [])) - 0.2, max(ys) + 0.2
     if net in PORTS_UP:
         y1 = Y_TOP
     if net in PORTS_DOWN:
@@ -474,8 +496,8 @@ for net, (a, b) in (("vss", VSS_X), ("vdd", VDD_X)):
     top.add(gdstk.Label(net, (-(a + b) / 2, (y0 + y1) / 2), layer=M3[0], texttype=TEXT))
 
 # OUTPUT CAPACITORS
-# cmim over the upper rows, one each side of the spine. The top plate reaches its
-# net's column through a TopVia1 stack, the bottom plate through a Metal4 strap.
+# The top plate reaches its net's column through a TopVia1 stack, the bottom plate
+# the vss rail through a Metal4 strap.
 def stack(x, y):
     for layer, half in ((TOPMETAL1, 0.82), (TOPVIA1, 0.21), (M5, 0.31), (VIA4, 0.095), (M4, 0.2), (VIA3, 0.095)):
         box(layer, x - half, y - half, x + half, y + half)
@@ -494,15 +516,12 @@ def strap(x_plate, x_to, y, net):
         box(VIA3, x_to - 0.095, y - 0.095, x_to + 0.095, y + 0.095)
 
 
-caps = [(n, d) for n, d in devices.items() if d["model"] == "cap_cmim"]
-assert len(caps) <= 2, "room for two output capacitors only"
-for side, (name, dev) in zip((-1, 1), caps):
-    cell = pcell("cmim", w=f"{dev['w']}u", l=f"{dev['l']}u")
-    inner = max(abs(column[n]) for n in dev["nodes"] if n in column) + 2.0
-    x0 = inner if side > 0 else -inner - dev["w"] - 1.2
-    y0 = Y_TOP - 2.0 - dev["l"] - 1.2
-    top.add(gdstk.Reference(cell, (snap(x0 + 0.6), snap(y0 + 0.6))))
+for name, (x0, y0) in plates.items():
+    dev = devices[name]
     plus, minus = dev["nodes"]
+    side = 1 if x0 > 0 else -1
+    cell = pcell("cmim", w=f"{dev['w']}u", l=f"{dev['l']}u")
+    top.add(gdstk.Reference(cell, (snap(x0 + 0.6), snap(y0 + 0.6))))
     yc = snap(y0 + 0.6 + dev["l"] / 2)
     edge = x0 + 0.6 + 0.47 if side > 0 else x0 + 0.6 + dev["w"] - 0.47
     box(TOPMETAL1, min(edge, column[plus]) - 0.82, yc - 0.82, max(edge, column[plus]) + 0.82, yc + 0.82)
