@@ -109,6 +109,38 @@ def phase_margin(freq, T):
     return float(180.0 + phase_cross), f_cross
 
 
+# CLOSED-LOOP BANDWIDTH
+
+def bandwidth_3db(freq, response):
+    """Frequency where |response| first falls 3 dB (half power) below its value at the lowest
+    frequency.
+
+    The crossing is found by interpolating log |response| against log f between the last
+    sample at or above the threshold and the first one below it, as phase_margin does.
+    """
+    freq = _real_array("freq", freq, minimum_length=2)
+    response = _complex_array("response", response)
+    _same_length(freq=freq, response=response)
+    if freq[0] <= 0:
+        raise ValueError("freq: must be positive")
+    _increasing("freq", freq)
+
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise ValueError("response: holds zeros")
+    threshold = magnitude[0] / np.sqrt(2)
+    crossings = np.flatnonzero((magnitude[:-1] >= threshold) & (magnitude[1:] < threshold))
+    if len(crossings) == 0:
+        raise ValueError(f"|response| does not fall 3 dB below its value at {freq[0]:g} Hz "
+                         f"by {freq[-1]:g} Hz")
+    index = crossings[0]
+
+    log_magnitude = np.log(magnitude[index:index + 2] / threshold)
+    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    log_freq = np.log(freq[index:index + 2])
+    return float(np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])))
+
+
 # TIME RESPONSE
 
 def settling_time(t, v, t_start, v_final, band):
@@ -137,6 +169,26 @@ def settling_time(t, v, t_start, v_final, band):
     fraction = (v[last] - edge) / (v[last] - v[last + 1])
     t_exit = t[last] + fraction * (t[last + 1] - t[last])
     return float(t_exit - t_start)
+
+
+def steepest_slope(t, v, direction):
+    """Largest slope of v between neighbouring samples in one direction, as a positive number.
+
+    direction is +1 for a rising edge and -1 for a falling one. Slopes the other way do not
+    count, and a record that never moves the given way fails.
+    """
+    t = _real_array("t", t, minimum_length=2)
+    v = _real_array("v", v, minimum_length=2)
+    _same_length(t=t, v=v)
+    _increasing("t", t)
+    if isinstance(direction, (bool, np.bool_)) or direction not in (1, -1):
+        raise ValueError(f"direction: must be +1 or -1, got {direction!r}")
+
+    slope = direction * np.diff(v) / np.diff(t)
+    steepest = float(np.max(slope))
+    if steepest <= 0:
+        raise ValueError(f"v never {'rises' if direction > 0 else 'falls'} in the record")
+    return steepest
 
 
 def startup_time(t, ok, t_ramp_end, hold=0.0):
@@ -285,3 +337,39 @@ def headroom_margin(cm, gain, gain_ref, cm_low, cm_high, drop=0.005):
     margin = min(low_margin, high_margin)
     lower_bound = (low_open and low_margin == margin) or (high_open and high_margin == margin)
     return HeadroomMargin(float(margin), bool(lower_bound))
+
+
+# OUTPUT SWING
+
+def swing_within_gain(amplitude, gain, swing, gain_min, gain_max):
+    """Output swing at the largest input amplitude up to which the gain stays in its limits.
+
+    amplitude rises from point to point, and gain and swing are the end-point gain and the
+    output swing at each amplitude. Every point up to the first one outside gain_min to
+    gain_max passes. The crossing of the limit that this point breaks is interpolated
+    linearly in the gain between it and the last passing point, and the swing is taken at the
+    same fraction of the way. A gain outside the limits at the first point, or inside them at
+    every point, fails.
+    """
+    amplitude = _real_array("amplitude", amplitude, minimum_length=2)
+    gain = _real_array("gain", gain, minimum_length=2)
+    swing = _real_array("swing", swing, minimum_length=2)
+    _same_length(amplitude=amplitude, gain=gain, swing=swing)
+    _increasing("amplitude", amplitude)
+    gain_min = _scalar("gain_min", gain_min)
+    gain_max = _scalar("gain_max", gain_max)
+    if not gain_min < gain_max:
+        raise ValueError("gain_min must be below gain_max")
+
+    outside = np.flatnonzero((gain < gain_min) | (gain > gain_max))
+    if len(outside) == 0:
+        raise ValueError(f"the gain stays within {gain_min:g} to {gain_max:g} up to the largest "
+                         f"amplitude, {amplitude[-1]:g}, so the sweep must reach further")
+    failing = outside[0]
+    if failing == 0:
+        raise ValueError(f"the gain is {gain[0]:.6g}, outside {gain_min:g} to {gain_max:g}, "
+                         f"already at the smallest amplitude, {amplitude[0]:g}")
+    passing = failing - 1
+    limit = gain_min if gain[failing] < gain_min else gain_max
+    fraction = (limit - gain[passing]) / (gain[failing] - gain[passing])
+    return float(swing[passing] + fraction * (swing[failing] - swing[passing]))

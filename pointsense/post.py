@@ -10,6 +10,8 @@ from pointsense.wrdata import read_wrdata
 
 NOMINAL_GAIN = 10.0
 FULL_SCALE_V = 0.8  # output at the +-80 mV end points
+FULL_SCALE_IN_V = 0.08
+GAIN_LIMITS = (9.8, 10.2)  # the gain row's limits, V/V
 STEP_BAND_V = 1e-3  # 0.1% of the 1 V step
 CM_RANGE_V = (-0.05, 0.1)
 STARTUP_VOCM_V = 0.05
@@ -79,7 +81,7 @@ def step(folder):
     ends = plateau_ends(time, vshunt)
     if len(ends) != 3:
         raise ValueError(f"step.txt holds {len(ends) - 1} input edges, the bench makes 2")
-    times = []
+    times, slopes = [], []
     for start, stop in zip(ends[:-1], ends[1:]):
         window = slice(start, stop + 1)
         t_window, v_window = time[window], vod[window]
@@ -93,9 +95,13 @@ def step(folder):
             raise ValueError(f"the output leaves the 0.1% band {settle * 1e9:.4g} ns after the edge, "
                              "inside the window that sets its final value")
         times.append(settle)
+        slopes.append(measure.steepest_slope(t_window, v_window, np.sign(size)))
     print(f"settle_rise_ns = {times[0] * 1e9:.4g}")
     print(f"settle_fall_ns = {times[1] * 1e9:.4g}")
     print(f"settle_ns = {max(times) * 1e9:.4g}")
+    print(f"slope_rise_v_us = {slopes[0] * 1e-6:.4g}")
+    print(f"slope_fall_v_us = {slopes[1] * 1e-6:.4g}")
+    print(f"slope_v_us = {min(slopes) * 1e-6:.4g}")
 
 
 def offset(folder):
@@ -110,7 +116,10 @@ def offset(folder):
 def noise(folder):
     data = read_wrdata(os.path.join(folder, "noise.txt"))
     rms = measure.integrate_noise(data["frequency"], data["inoise_spectrum"], 1e3, 1e6)
+    transfer = read_wrdata(os.path.join(folder, "transfer.txt"))
+    bandwidth = measure.bandwidth_3db(transfer["frequency"], transfer["vod"])
     print(f"noise_uvrms = {rms * 1e6:.4g}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4g}")
 
 
 def headroom(folder):
@@ -124,6 +133,38 @@ def headroom(folder):
         print("note: the gain did not fall 0.5% within the sweep, so the margin is the sweep's reach")
     print(f"gain_ref_vv = {gain_ref:.6g}")
     print(f"margin_mv = {margin * 1000:.4g}")
+
+
+def swing(folder):
+    data = read_wrdata(os.path.join(folder, "swing.txt"))
+    cm, gains = pair_gains(data)
+    vsense, vout = data["vsense"], data["vout"]
+    # either end point may come first in a pair
+    flip = vsense[0::2] > vsense[1::2]
+    sense_low = np.where(flip, vsense[1::2], vsense[0::2])
+    sense_high = np.where(flip, vsense[0::2], vsense[1::2])
+    out_low = np.where(flip, vout[1::2], vout[0::2])
+    out_high = np.where(flip, vout[0::2], vout[1::2])
+    amplitude = (sense_high - sense_low) / 2
+    if np.any(np.abs(sense_high + sense_low) > 0.01 * amplitude):
+        raise ValueError("a pair of end points is not symmetric about 0 V on the shunt")
+    levels = list(dict.fromkeys(cm))
+    if len(levels) != 3:
+        raise ValueError(f"swing.txt holds {len(levels)} common modes, the bench sets 3")
+    swings = []
+    for level in levels:
+        at = cm == level
+        if abs(amplitude[at][0] - FULL_SCALE_IN_V) > 1e-3:
+            raise ValueError(f"the pairs at {level * 1000:+.0f} mV common mode start at "
+                             f"+-{amplitude[at][0] * 1000:.4g} mV, not at full scale")
+        try:
+            swings.append(measure.swing_within_gain(amplitude[at], gains[at],
+                                                    out_high[at] - out_low[at], *GAIN_LIMITS))
+        except ValueError as error:
+            raise ValueError(f"at {level * 1000:+.0f} mV common mode: {error}") from None
+    for level, value in zip(levels, swings):
+        print(f"swing_at_cm_{level * 1000:+.0f}mv_vpp = {value:.4g}")
+    print(f"swing_vpp = {min(swings):.4g}")
 
 
 def common_mode_peak(time, vocm, arrival):
@@ -197,7 +238,8 @@ def track(folder):
 
 
 BENCHES = {"gain": gain, "loop": loop, "step": step, "offset": offset, "noise": noise,
-           "headroom": headroom, "startup": startup, "track": track, "quiescent": quiescent}
+           "headroom": headroom, "startup": startup, "track": track, "quiescent": quiescent,
+           "swing": swing}
 
 
 def main(argv):

@@ -105,6 +105,65 @@ def test_phase_margin_rejects_bad_input(freq, loop):
         measure.phase_margin(freq, loop)
 
 
+# BANDWIDTH
+
+def test_bandwidth_of_one_pole():
+    freq = np.logspace(3, 8, 501)
+    response = -9.88 / (1 + 1j * freq / 4.4e6)
+    assert measure.bandwidth_3db(freq, response) == pytest.approx(4.4e6, rel=1e-4)
+
+
+def test_bandwidth_of_two_real_poles():
+    freq = np.logspace(3, 8, 501) * 1.0037
+    response = two_pole(freq, 9.88, 5e6, 8e6)
+    # |H| = A0 / sqrt(2) where |H| sqrt(2) / A0 crosses 1
+    expected = two_pole_crossing(np.sqrt(2), 5e6, 8e6)
+    assert expected == pytest.approx(3.916e6, rel=1e-4)
+    assert measure.bandwidth_3db(freq, response) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("q", [0.5, 0.707, 1.0, 1.5])
+def test_bandwidth_of_a_pole_pair_with_peaking(q):
+    f0 = 4e6
+    freq = np.logspace(3, 8, 501) * 1.0037
+    response = 9.88 / (1 + 1j * freq / (q * f0) - (freq / f0) ** 2)
+    # (1 - x)^2 + x / q^2 = 2 with x = (f / f0)^2
+    b = 2 - 1 / q ** 2
+    expected = f0 * np.sqrt((b + np.sqrt(b * b + 4)) / 2)
+    assert measure.bandwidth_3db(freq, response) == pytest.approx(expected, rel=2e-4)
+
+
+def test_bandwidth_takes_the_first_crossing():
+    # |H| = 1 up to 1 MHz and f0 / f above it, so 1/sqrt(2) at sqrt(2) MHz, after a 2 dB
+    # peak at 0.5 MHz and before a bump back to 1 at 5 to 20 MHz
+    freq = np.logspace(4, 8, 401) * 1.0037
+    magnitude = np.minimum(1.0, 1e6 / freq)
+    magnitude[(freq > 0.4e6) & (freq < 0.6e6)] = 10 ** 0.1
+    magnitude[(freq > 5e6) & (freq < 20e6)] = 1.0
+    response = magnitude * np.exp(-1j * freq / 1e7)
+    assert measure.bandwidth_3db(freq, response) == pytest.approx(np.sqrt(2) * 1e6, rel=1e-9)
+
+
+def test_bandwidth_beyond_the_record_fails():
+    freq = np.logspace(3, 6, 301)
+    with pytest.raises(ValueError):
+        measure.bandwidth_3db(freq, 10 / (1 + 1j * freq / 4.4e6))
+
+
+@pytest.mark.parametrize("freq, response", [
+    (np.logspace(3, 8, 11), 10 / (1 + 1j * np.logspace(3, 8, 10) / 1e6)),
+    (np.logspace(8, 3, 11), 10 / (1 + 1j * np.logspace(8, 3, 11) / 1e6)),
+    (np.linspace(0, 1e8, 11), 10 / (1 + 1j * np.linspace(0, 1e8, 11) / 1e6)),
+    (np.logspace(3, 8, 11), np.append(np.full(10, 10.0 + 0j), np.nan)),
+    (np.logspace(3, 8, 11), np.append(np.full(10, 10.0 + 0j), 0)),
+    (np.logspace(3, 8, 11), np.full(11, "10")),
+    ([1e3], [10.0 + 0j]),
+])
+def test_bandwidth_rejects_bad_input(freq, response):
+    with pytest.raises(ValueError):
+        measure.bandwidth_3db(freq, response)
+
+
 # SETTLING
 
 def exponential_step(t, t_step, start, final, tau):
@@ -154,6 +213,67 @@ def test_settling_rejects_mismatched_input():
         measure.settling_time([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 1.0, 0.1)
     with pytest.raises(ValueError):
         measure.settling_time([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0, 0.1)
+
+
+# SLOPE
+
+def trapezoid(t, rise, fall, top=1.0):
+    # from 0 V up at rise V/s, held at top, then down at fall V/s, from 1 us on
+    up = np.clip(rise * (t - 1e-6), 0, top)
+    t_fall = 1e-6 + top / rise + 1e-6
+    return up - np.clip(fall * (t - t_fall), 0, top)
+
+
+def test_slope_of_a_ramp():
+    t = np.linspace(0, 3e-6, 3001)
+    v = 0.2 + 16e6 * t
+    assert measure.steepest_slope(t, v, 1) == pytest.approx(16e6, rel=1e-9)
+    assert measure.steepest_slope(t, -v, -1) == pytest.approx(16e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(20e6, 8e6), (8e6, 20e6)])
+def test_slope_of_unequal_edges(rise, fall):
+    t = np.linspace(0, 5e-6, 5001)
+    v = trapezoid(t, rise, fall)
+    assert measure.steepest_slope(t, v, 1) == pytest.approx(rise, rel=1e-9)
+    assert measure.steepest_slope(t, v, -1) == pytest.approx(fall, rel=1e-9)
+    # falling first: the same edges mirrored
+    assert measure.steepest_slope(t, -v, 1) == pytest.approx(fall, rel=1e-9)
+    assert measure.steepest_slope(t, -v, -1) == pytest.approx(rise, rel=1e-9)
+
+
+def test_slope_on_uneven_time_steps():
+    # short steps on the edge, as a transient takes them
+    t = np.concatenate((np.linspace(0, 1e-6, 11), np.linspace(1.01e-6, 1.2e-6, 200),
+                        np.linspace(1.3e-6, 3e-6, 18)))
+    v = np.clip(10e6 * (t - 1e-6), 0, 1)
+    assert measure.steepest_slope(t, v, 1) == pytest.approx(10e6, rel=1e-9)
+
+
+def test_slope_ignores_the_other_direction():
+    # a fast glitch down on a slow rise
+    t = np.linspace(0, 1e-6, 1001)
+    v = 1e6 * t
+    v[500] -= 0.1
+    assert measure.steepest_slope(t, v, 1) == pytest.approx(0.1 / 1e-9 + 1e6, rel=1e-6)
+    assert measure.steepest_slope(t, v, -1) == pytest.approx(0.1 / 1e-9 - 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("t, v, direction", [
+    ([0.0], [1.0], 1),
+    ([], [], 1),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0], 1),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], 1),
+    ([0.0, 1e-9, 2e-9], [0.0, np.nan, 2.0], 1),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 0),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 2),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], True),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], -1),
+    ([0.0, 1e-9, 2e-9], [1.0, 1.0, 1.0], 1),
+])
+def test_slope_rejects_short_or_bad_records(t, v, direction):
+    with pytest.raises(ValueError):
+        measure.steepest_slope(t, v, direction)
 
 
 # NOISE
@@ -358,3 +478,79 @@ def test_headroom_rejects_gain_failing_everywhere():
 def test_headroom_rejects_bad_input(cm, gain):
     with pytest.raises(ValueError):
         measure.headroom_margin(cm, gain, 10.0, -0.05, 0.10)
+
+
+# OUTPUT SWING
+
+def compressing(amplitude, gain0=9.9, knee=0.15, curve=20.0):
+    # end-point gain flat to the knee, then falling as curve * (A - knee)^2
+    gain = gain0 - curve * np.clip(amplitude - knee, 0, None) ** 2
+    return gain, 2 * amplitude * gain
+
+
+def test_swing_where_the_gain_falls_out():
+    amplitude = np.round(np.arange(0.08, 0.3001, 0.005), 6)
+    gain, swing = compressing(amplitude)
+    # 9.9 - 20 (A - 0.15)^2 = 9.8 at A = 0.15 + sqrt(0.005), 0.2207 V
+    edge = 0.15 + np.sqrt(0.005)
+    result = measure.swing_within_gain(amplitude, gain, swing, 9.8, 10.2)
+    assert result == pytest.approx(2 * edge * 9.8, rel=2e-4)
+
+
+def test_swing_interpolates_between_the_last_good_and_first_bad_pair():
+    amplitude = [0.08, 0.09, 0.10, 0.11]
+    gain = [9.9, 9.9, 9.85, 9.75]
+    swing = [1.58, 1.78, 1.97, 2.145]
+    assert measure.swing_within_gain(amplitude, gain, swing, 9.8, 10.2) == pytest.approx(2.0575)
+
+
+@pytest.mark.parametrize("gain, expected", [
+    ([10.0, 10.1, 10.3, 10.0], 1.9),  # out through the upper limit first
+    ([10.0, 9.9, 9.7, 10.3], 1.9),  # out through the lower limit first
+])
+def test_swing_either_limit(gain, expected):
+    amplitude = [0.08, 0.09, 0.10, 0.11]
+    swing = [1.6, 1.8, 2.0, 2.2]
+    assert measure.swing_within_gain(amplitude, gain, swing, 9.8, 10.2) == pytest.approx(expected)
+
+
+def test_swing_ignores_a_return_into_the_limits():
+    amplitude = [0.08, 0.09, 0.10, 0.11, 0.12]
+    gain = [9.9, 9.7, 9.9, 9.9, 9.5]
+    swing = [1.6, 1.8, 2.0, 2.2, 2.4]
+    assert measure.swing_within_gain(amplitude, gain, swing, 9.8, 10.2) == pytest.approx(1.7)
+
+
+def test_swing_on_the_limit_passes():
+    amplitude = [0.08, 0.09, 0.10]
+    assert measure.swing_within_gain(amplitude, [9.8, 9.8, 9.7], [1.6, 1.8, 2.0],
+                                     9.8, 10.2) == pytest.approx(1.8)
+
+
+def test_swing_without_failure_in_the_sweep_fails():
+    amplitude = np.round(np.arange(0.08, 0.2001, 0.005), 6)
+    gain, swing = compressing(amplitude)
+    with pytest.raises(ValueError, match="further"):
+        measure.swing_within_gain(amplitude, gain, swing, 9.8, 10.2)
+
+
+@pytest.mark.parametrize("first", [9.75, 10.25])
+def test_swing_out_at_the_first_point_fails(first):
+    with pytest.raises(ValueError, match="smallest"):
+        measure.swing_within_gain([0.08, 0.09, 0.1], [first, 9.9, 9.7], [1.6, 1.8, 2.0],
+                                  9.8, 10.2)
+
+
+@pytest.mark.parametrize("amplitude, gain, swing, limits", [
+    ([0.08], [9.9], [1.6], (9.8, 10.2)),
+    ([0.08, 0.09, 0.1], [9.9, 9.7], [1.6, 1.8, 2.0], (9.8, 10.2)),
+    ([0.08, 0.1, 0.09], [9.9, 9.9, 9.7], [1.6, 1.8, 2.0], (9.8, 10.2)),
+    ([0.08, 0.09, 0.1], [9.9, np.nan, 9.7], [1.6, 1.8, 2.0], (9.8, 10.2)),
+    ([0.08, 0.09, 0.1], [9.9, 9.9, 9.7], [1.6, 1.8, np.inf], (9.8, 10.2)),
+    ([0.08, 0.09, 0.1], [9.9, 9.9, 9.7], ["1.6", "1.8", "2.0"], (9.8, 10.2)),
+    ([0.08, 0.09, 0.1], [9.9, 9.9, 9.7], [1.6, 1.8, 2.0], (10.2, 9.8)),
+    ([0.08, 0.09, 0.1], [9.9, 9.9, 9.7], [1.6, 1.8, 2.0], (9.8, None)),
+])
+def test_swing_rejects_bad_input(amplitude, gain, swing, limits):
+    with pytest.raises(ValueError):
+        measure.swing_within_gain(amplitude, gain, swing, *limits)

@@ -252,6 +252,30 @@ def test_step_unsettled_in_the_final_value_window_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+@pytest.mark.parametrize("rise, fall", [(0.4e-6, 0.25e-6), (0.25e-6, 0.4e-6)])
+def test_step_slope_is_the_slower_edge(tmp_path, capsys, rise, fall):
+    # 1 V ramps over 0.4 us and 0.25 us are 2.5 and 4 V/us
+    write_step(tmp_path, linear(rise), linear(fall))
+    post.step(str(tmp_path))
+    result = figures(capsys)
+    assert result["slope_rise_v_us"] == pytest.approx(1e-6 / rise, rel=1e-3)
+    assert result["slope_fall_v_us"] == pytest.approx(1e-6 / fall, rel=1e-3)
+    assert result["slope_v_us"] == pytest.approx(2.5, rel=1e-3)
+    # the settling is unchanged: the slower ramp enters the 1 mV band 399.6 ns into it,
+    # timed from the last flat input sample 2 ns earlier
+    assert result["settle_ns"] == pytest.approx(401.6, abs=0.1)
+
+
+def test_step_slope_of_exponential_edges(tmp_path, capsys):
+    # steepest at the edge, read over the first 2 ns time step
+    write_step(tmp_path, exponential(20e-9), exponential(40e-9))
+    post.step(str(tmp_path))
+    result = figures(capsys)
+    assert result["slope_rise_v_us"] == pytest.approx((1 - np.exp(-0.1)) / 2e-3, rel=1e-3)
+    assert result["slope_fall_v_us"] == pytest.approx((1 - np.exp(-0.05)) / 2e-3, rel=1e-3)
+    assert result["slope_v_us"] == result["slope_fall_v_us"]
+
+
 def test_step_wrong_size_fails(tmp_path):
     time = np.arange(0, 3.2e-6, 10e-9)
     vshunt = np.where((time >= 0.2e-6) & (time < 1.7e-6), 0.05, -0.05)
@@ -297,20 +321,53 @@ def test_loop_mismatched_frequencies_fail(tmp_path):
 
 
 # NOISE
-def test_noise_white_density(tmp_path, capsys):
-    freq = np.logspace(np.log10(500), np.log10(2e6), 81)
+def write_noise(folder, freq=None):
+    if freq is None:
+        freq = np.logspace(np.log10(500), np.log10(2e6), 81)
     rows = "".join(f" {f} 20e-9\n" for f in freq)
-    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows)
+    (folder / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows)
+
+
+def write_transfer(folder, corner, stop=1e8):
+    # one pole, inverting as the bench's vsense source makes it
+    freq = np.logspace(3, np.log10(stop), 501)
+    vod = -9.88 / (1 + 1j * freq / corner)
+    rows = "".join(f" {f} {z.real} {z.imag}\n" for f, z in zip(freq, vod))
+    (folder / "transfer.txt").write_text(" frequency vod vod\n" + rows)
+
+
+def test_noise_white_density(tmp_path, capsys):
+    write_noise(tmp_path)
+    write_transfer(tmp_path, 4.4e6)
     post.noise(str(tmp_path))
-    assert figures(capsys)["noise_uvrms"] == pytest.approx(20e-3 * np.sqrt(1e6 - 1e3), rel=1e-3)
+    result = figures(capsys)
+    assert result["noise_uvrms"] == pytest.approx(20e-3 * np.sqrt(1e6 - 1e3), rel=1e-3)
+    assert result["bandwidth_mhz"] == pytest.approx(4.4, rel=1e-3)
 
 
 def test_noise_short_band_fails(tmp_path):
-    freq = np.logspace(4, 6.5, 41)
-    rows = "".join(f" {f} 20e-9\n" for f in freq)
-    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n" + rows)
+    write_noise(tmp_path, np.logspace(4, 6.5, 41))
+    write_transfer(tmp_path, 4.4e6)
     with pytest.raises(ValueError):
         post.noise(str(tmp_path))
+
+
+def test_noise_bandwidth_beyond_the_record_fails(tmp_path, capsys):
+    write_noise(tmp_path)
+    write_transfer(tmp_path, 4.4e6, stop=3e6)
+    with pytest.raises(ValueError):
+        post.noise(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_noise_without_transfer_fails(tmp_path, capsys, monkeypatch):
+    write_noise(tmp_path)
+    with pytest.raises(ValueError):
+        post.noise(str(tmp_path))
+    assert capsys.readouterr().out == ""
+    (tmp_path / "transfer.txt").write_text(" frequency vod vod\n 1000 -9.88 0\n 2000 -9.88\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 1
 
 
 # HEADROOM
@@ -342,6 +399,124 @@ def test_headroom_without_zero_point_fails(tmp_path):
     (tmp_path / "headroom.txt").write_text(" index vcm vsense vout\n" + rows)
     with pytest.raises(ValueError):
         post.headroom(str(tmp_path))
+
+
+# SWING
+AMPLITUDES = np.round(np.arange(0.08, 0.3001, 0.005), 6)
+
+
+def falling_gain(knee, slope=2.0):
+    # 9.9 V/V up to the knee, then falling by slope V/V per volt of amplitude: 9.8 at
+    # knee + 0.05 V for the default slope
+    return lambda amplitude: 9.9 - slope * max(0.0, amplitude - knee)
+
+
+def write_swing(folder, gain_at, levels=(-0.05, 0.0, 0.1), amplitudes=AMPLITUDES,
+                high_first=False):
+    # gain_at maps each common mode to a function of the amplitude
+    rows = []
+    for cm in levels:
+        for amplitude in amplitudes:
+            gain = gain_at[cm](amplitude)
+            pair = [(-amplitude, -gain * amplitude), (amplitude, gain * amplitude)]
+            for vsense, vout in (pair[::-1] if high_first else pair):
+                rows.append(f" {len(rows)} {cm} {vsense} {vout}\n")
+    (folder / "swing.txt").write_text(HEADER_GAIN + "".join(rows))
+
+
+def swing_at(edge):
+    # the output swing 2 A g(A) where the gain crosses 9.8 V/V
+    return 2 * edge * 9.8
+
+
+@pytest.mark.parametrize("high_first", [False, True])
+def test_swing_prints_the_smallest_common_mode(tmp_path, capsys, high_first):
+    gains = {-0.05: falling_gain(0.20), 0.0: falling_gain(0.19), 0.1: falling_gain(0.17)}
+    write_swing(tmp_path, gains, high_first=high_first)
+    post.swing(str(tmp_path))
+    result = figures(capsys)
+    assert result["swing_at_cm_-50mv_vpp"] == pytest.approx(swing_at(0.25), abs=1e-3)
+    assert result["swing_at_cm_+0mv_vpp"] == pytest.approx(swing_at(0.24), abs=1e-3)
+    assert result["swing_at_cm_+100mv_vpp"] == pytest.approx(swing_at(0.22), abs=1e-3)
+    assert result["swing_vpp"] == pytest.approx(swing_at(0.22), abs=1e-3)
+
+
+def test_swing_smallest_in_either_order(tmp_path, capsys):
+    gains = {-0.05: falling_gain(0.1723), 0.0: falling_gain(0.19), 0.1: falling_gain(0.2)}
+    write_swing(tmp_path, gains)
+    post.swing(str(tmp_path))
+    result = figures(capsys)
+    assert result["swing_vpp"] == result["swing_at_cm_-50mv_vpp"]
+    assert result["swing_vpp"] == pytest.approx(swing_at(0.2223), abs=1e-3)
+
+
+def test_swing_interpolates_between_pairs(tmp_path, capsys):
+    # the gain steps from 9.9 to 9.75 between the pairs at 200 and 205 mV, so 9.8 is two
+    # thirds of the way, and the swing from 3.96 to 3.9975 V there
+    def step(amplitude):
+        return 9.9 if amplitude < 0.2025 else 9.75
+
+    write_swing(tmp_path, {-0.05: step, 0.0: step, 0.1: step})
+    post.swing(str(tmp_path))
+    assert figures(capsys)["swing_vpp"] == pytest.approx(3.985, abs=1e-6)
+
+
+def test_swing_through_the_upper_limit(tmp_path, capsys):
+    rising = falling_gain(0.15, slope=-3.0)  # 10.2 V/V at 0.25 V
+    write_swing(tmp_path, {-0.05: rising, 0.0: rising, 0.1: rising})
+    post.swing(str(tmp_path))
+    assert figures(capsys)["swing_vpp"] == pytest.approx(2 * 0.25 * 10.2, abs=1e-3)
+
+
+def test_swing_inside_the_limit_over_the_whole_sweep_fails(tmp_path, capsys):
+    gains = {-0.05: falling_gain(0.2), 0.0: falling_gain(0.28), 0.1: falling_gain(0.2)}
+    write_swing(tmp_path, gains)
+    with pytest.raises(ValueError, match="reach further"):
+        post.swing(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_swing_out_at_full_scale_fails(tmp_path, capsys):
+    gains = {-0.05: falling_gain(0.2), 0.0: falling_gain(0.2), 0.1: lambda amplitude: 9.75}
+    write_swing(tmp_path, gains)
+    with pytest.raises(ValueError, match="smallest"):
+        post.swing(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_swing_not_starting_at_full_scale_fails(tmp_path):
+    gains = {level: falling_gain(0.2) for level in (-0.05, 0.0, 0.1)}
+    write_swing(tmp_path, gains, amplitudes=AMPLITUDES[2:])
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+
+
+def test_swing_missing_common_mode_fails(tmp_path):
+    gains = {level: falling_gain(0.2) for level in (-0.05, 0.0)}
+    write_swing(tmp_path, gains, levels=(-0.05, 0.0))
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+
+
+def test_swing_garbled_or_missing_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+    # an unpaired end point
+    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0.1 0.08 0.8\n")
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+    # a pair that is not +-A
+    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0 0.09 0.9\n")
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+    # amplitudes out of order
+    gains = {level: falling_gain(0.2) for level in (-0.05, 0.0, 0.1)}
+    write_swing(tmp_path, gains, amplitudes=np.append(AMPLITUDES, 0.2))
+    with pytest.raises(ValueError):
+        post.swing(str(tmp_path))
+    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0 0.08 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "swing"]) == 1
 
 
 # QUIESCENT
