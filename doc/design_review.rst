@@ -7,6 +7,8 @@ reviewed again after the first core had run at every corner; those findings are 
 The second gain, the gain-select logic and the drawn macro were reviewed a third time, with short
 loop, step and mode-change runs on a copy of the schematic core with its own low-gain network and
 hv NMOS switches; those findings are NR1 to NR8.
+The landed channel was reviewed a fourth time as a radio team would read it, with runs of the
+sign-off's extracted decks changed only in load or stimulus; that finding is FR1.
 Each finding below is stated in our own words, with the fix that the design carries and the bench,
 row or run that covers it. Where coverage is still missing, the entry says so and the item is on
 ``signoff/pending``.
@@ -214,8 +216,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The benches' cost is cut first without removing a row, point, sample or corner, each cut
        shown at one corner in the design note "Bench cost". The low gain's rows and
        ``mode_change`` run at the points found worst by a first run over every point.
-     - The CPU-minute column of the README's bench time table. The choice of the low gain's
-       points is not yet covered.
+     - The CI time and bench time tables of the design note "Bench cost". The choice of the low
+       gain's points is not yet covered.
    * - NR6
      - minor
      - During the make-before-break clock both tap switches short the first feedback unit, so the
@@ -241,3 +243,17 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        reset still held.
      - ``logic.failures`` (row ``logic_bench``) and ``logic_reset.unknown_outputs`` (row
        ``logic_reset``), whose reset test clocks during reset.
+   * - FR1
+     - serious
+     - A sampling ADC connects its 5 pF only while it tracks. With that load removed, the
+       extracted channel's differential margin at -40 C, 3.6 V fell from 60.3 to 48.2 degrees at
+       fast (crossover 16.8 to 26.6 MHz), and to 49.1 and 49.6 degrees at typical and slow. Every
+       loop, step and track bench held a fixed 5 pF, so no row saw it.
+     - The core's own output cmim grew from 6.3 to 12.6 pF per output (two 60 x 70 um plates a
+       side), sized by schematic loop runs with no external load, so the compensation no longer
+       leans on the ADC. The ADC's load is the bench fixture's parameter ``cload``. The low gain's
+       switched load will be sized on top of it by the same rule.
+     - Project rows ``phase_margin_no_load`` and ``cm_phase_margin_no_load`` (``cload`` = 0, every
+       corner at its point of least margin) and ``settling_heavy_load`` (``cload`` = 10 pF, every
+       corner at its slowest point), from the first run over every point recorded in the design
+       note "Margin without the ADC's load". The low gain's rows come with its circuits.

@@ -17,7 +17,8 @@ LIMITS = "signoff/sense_channel.limits.toml"
 RUN_NAME = "`signoff run signoff/sense_channel.toml`"
 MODEL_ROWS = {"model_agreement", "model_agreement_ends", "model_offset", "thd"}
 SCHEMATIC_ROWS = {"offset", "noise", "supply_current"}  # the specification holds these on the schematic
-CHARACTERISTICS = ("gain", "gain_mismatch", "phase_margin", "cm_phase_margin", "settling", "offset",
+CHARACTERISTICS = ("gain", "gain_mismatch", "phase_margin", "cm_phase_margin", "phase_margin_no_load",
+                   "cm_phase_margin_no_load", "settling", "settling_heavy_load", "offset",
                    "offset_corners", "model_offset", "noise", "supply_current", "quiescent_common_mode",
                    "headroom", "startup", "late_iref", "late_vcmref", "function", "output_common_mode",
                    "psrr", "thd", "model_agreement", "model_agreement_ends")

@@ -14,3 +14,16 @@ The kit's Magic extraction gives no capacitance from an n-well to the substrate.
 The wells cost about 0.5 degrees at every point, so the extracted core's worst margin of 60.26 degrees (fast, -40 C, 3.6 V) becomes about 59.8 degrees with them, still above the specification's 55.
 
 Runs: `signoff sim crossings/channel_crossings.toml loop_wells --corner typical,slow,fast --at vdd=3.0,3.6 --at temp=-40,105` and `signoff sim crossings/channel_crossings.toml loop --schematic` at the same points. The copy of the schematic must follow the core's schematic whenever the core is resized.
+
+## With the larger output cmim
+
+The table above is from the core with one 6.3 pF cmim per output. With 12.6 pF per output (design note "Margin without the ADC's load") we ran the worst point again, with and without the ADC's load.
+
+| fast, -40 C, 3.6 V | Core schematic | With the wells |
+|---|---|---|
+| no load | 62.02 deg | 61.58 deg |
+| 5 pF per output | 67.79 deg | 67.46 deg |
+
+The wells cost 0.44 degrees with no load, so the extracted core's worst margin with no load (61.43 degrees) becomes about 61.0 degrees with them.
+
+Run: `signoff sim crossings/channel_crossings.toml loop_wells loop --schematic --corner fast --at vdd=3.6 --at temp=-40 --at cload=0,5p`.
