@@ -78,6 +78,24 @@ def loop_gain_middlebrook(tv, ti):
     return (tv * ti - 1) / denominator
 
 
+def _falling_through_one(freq, ratio, what):
+    """First downward crossing of ratio through 1, interpolated in log ratio against log f.
+
+    Returns the index of the last sample at or above 1, the fraction of the way to the next
+    sample, and the frequency of the crossing.
+    """
+    if np.any(ratio == 0):
+        raise ValueError(f"{what}: holds zeros")
+    crossings = np.flatnonzero((ratio[:-1] >= 1) & (ratio[1:] < 1))
+    if len(crossings) == 0:
+        return None
+    index = crossings[0]
+    log_ratio = np.log(ratio[index:index + 2])
+    fraction = log_ratio[0] / (log_ratio[0] - log_ratio[1])
+    log_freq = np.log(freq[index:index + 2])
+    return index, fraction, float(np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])))
+
+
 def phase_margin(freq, T):
     """Phase margin in degrees and the unity-gain frequency.
 
@@ -91,18 +109,10 @@ def phase_margin(freq, T):
         raise ValueError("freq: must be positive")
     _increasing("freq", freq)
 
-    magnitude = np.abs(loop_gain)
-    if np.any(magnitude == 0):
-        raise ValueError("T: holds zeros")
-    crossings = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if len(crossings) == 0:
+    crossing = _falling_through_one(freq, np.abs(loop_gain), "T")
+    if crossing is None:
         raise ValueError("|T| never falls through 1 in the data")
-    index = crossings[0]
-
-    log_magnitude = np.log(magnitude[index:index + 2])
-    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
-    log_freq = np.log(freq[index:index + 2])
-    f_cross = float(np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])))
+    index, fraction, f_cross = crossing
 
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
@@ -126,19 +136,13 @@ def bandwidth_3db(freq, response):
     _increasing("freq", freq)
 
     magnitude = np.abs(response)
-    if np.any(magnitude == 0):
+    if magnitude[0] == 0:
         raise ValueError("response: holds zeros")
-    threshold = magnitude[0] / np.sqrt(2)
-    crossings = np.flatnonzero((magnitude[:-1] >= threshold) & (magnitude[1:] < threshold))
-    if len(crossings) == 0:
+    crossing = _falling_through_one(freq, magnitude * np.sqrt(2) / magnitude[0], "response")
+    if crossing is None:
         raise ValueError(f"|response| does not fall 3 dB below its value at {freq[0]:g} Hz "
                          f"by {freq[-1]:g} Hz")
-    index = crossings[0]
-
-    log_magnitude = np.log(magnitude[index:index + 2] / threshold)
-    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
-    log_freq = np.log(freq[index:index + 2])
-    return float(np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0])))
+    return crossing[2]
 
 
 # TIME RESPONSE
