@@ -181,3 +181,58 @@ The gain bench prints 34 of its 36 runs at typical the same. Two move by one cou
 The cause is the solver's tolerance, not the cut. With reltol=1e-4 a sweep point converged from its neighbour stops up to about 1 uV short of its settled output, in the direction that the sweep came from, and a cold operating point can be up to 10 uV off. Each form of the gain deck leaves up to two end points as much as 0.8 uV off, at different points, so each prints within 2e-5 of the reltol=1e-7 gain. That is one count of the sixth digit of the gain and 1e-4 percentage points of the model's agreement, against a limit of 0.2. The model's own gain (model_gain_vv, model_gain_error_pct) prints the same before and after at every point, and core_gain_at_cm, loop_gain_at_cm and small_signal_gain_at_cm move by one count of their sixth digit at a few points, from the same lag in the core's curve. core_offset_uv and offset_mv of the model bench at the nominal corners are numerical zeros (below 2e-5 uV, with no mismatch) and differ between the two forms.
 
 Runs: the gain decks of `signoff sim signoff/sense_channel.toml gain --corner typical` in both forms, run again by ngspice with `.option reltol=1e-7 vntol=1e-10 abstol=1e-15`, and the model_offset bench run again in its sample folders with the same option.
+
+## CI time of the run of f5855ac
+
+The core's output cmim grew to 12.6 pF per output in f5855ac, which added the rows phase_margin_no_load and cm_phase_margin_no_load (10 loop runs) and settling_heavy_load (5 step runs), and the noise bench gained an AC run of the channel for the closed-loop bandwidth. That AC run needs a second cold operating point and took one noise run on the extracted core from about 3.6 to 6.3 s at typical. The model bench runs the same noise deck, so its 25 runs pay it too. The run below is `.ci/run` on a clean clone of f5855ac with an empty HOME and no shared/ beside it, on an 8-core machine.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (297 tests) | 9 s | 0.2 min |
+| make layout | 3 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml | 24 s | 1.9 min |
+| signoff run signoff/sense_channel.toml (30 rows in 907 s, four faults in 87 s) | 994 s | 109.2 min |
+| whole .ci/run, with the apt step | 1034 s (17.2 min) | 111.4 min |
+
+The channel's configuration took 109.2 CPU minutes against 78.4 in the run of 573037d. The new runs above account for about 6.5 minutes of that, at the wall times that each run folder shows. The rest is the machine, since the same configuration run in the checkout an hour earlier, with other simulations beside it, took 99.8 CPU minutes for the same figures, and a whole CI run of 0787409, whose benches are those of 573037d, took 95.4 CPU minutes.
+
+## CI time of the run of 573037d
+
+CI's cost is counted in wall time and in CPU time (user plus system of `time bash .ci/run`), because a later machine may have only two cores. `.ci/run` prints both for each of its steps. The run below is `.ci/run` on a clean clone of commit 573037d, with an empty HOME, on an 8-core machine. It is the last run before the core's output cmim grew to 12.6 pF per output.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (235 tests) | 9 s | 0.1 min |
+| make layout | 4 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml (DRC, LVS, extraction, 16 core gain runs, layout fault) | 34 s | 2.0 min |
+| signoff run signoff/sense_channel.toml (29 rows in 652 s, four faults in 50 s) | 702 s | 78.4 min |
+| whole .ci/run, with the apt step | 752 s (12.5 min) | 80.6 min |
+
+The logic's three benches took 58 s of CPU in that run (the flow 57.6 s, printed by the flow bench as flow_cpu_s, and the RTL bench and reset test about a second), so CI without the logic took about 79.6 CPU minutes. The last CI run before the benches' cost was cut took 222 CPU minutes and 31.5 minutes on 8 cores, on a machine where every run cost more: the old step deck took 93 s a run there and 57 s here. Scaled by the per-run ratios measured above on one machine, the same benches come to about 130 CPU minutes on that run's scale.
+
+## Bench times
+
+One ngspice run of each bench at the typical corner on the extracted core, on one thread. The extracted core holds one device per finger (617 in all since the output plates doubled), so every run is several times slower than on the schematic. Each run parses the extracted netlist (about 1.4 s) and solves a cold operating point for every analysis (1.5 to 3.5 s), and these two costs set most benches' time. The gain, offset and headroom benches step their points with DC sweeps, which start every point from its neighbour's solution, and the gain bench takes all its end points in one sweep. The three model benches run the network deck and then the core deck in one ngspice session (`benches/model_network.sp`, `benches/model_core.sp`), and the model bench also the gain and noise decks of the whole channel. The rows for gain, step, track, start-up, quiescent and the model benches are from the sections above, taken with `signoff sim` at typical on a shared machine. The noise row is from one run at typical after the bench gained its AC run. The other benches are unchanged, and their rows are the earlier single-run times. The runs-in-CI column is that of f5855ac.
+
+| Bench | Runs in CI | One run |
+|---|---|---|
+| gain (rows gain and gain_mismatch) | 90 | 3.6 to 4.5 s |
+| loop (rows phase_margin, cm_phase_margin and the two no-load rows) | 30 | 56 s |
+| step (rows settling and settling_heavy_load) | 25 | 15 s |
+| offset (rows offset and offset_corners) | 180 | 6.3 s |
+| noise, with the AC run for the bandwidth | 5 | 6.3 s |
+| supply | 5 | 6.6 s |
+| headroom | 10 | 11 s |
+| startup, 1 us ramp | 10 | 5.7 s |
+| startup, 1 ms ramp | 10 | 43 s |
+| startup, late iref or vcmref | 20 | 6.8 to 7.6 s |
+| quiescent | 20 | 5.3 to 6.5 s |
+| track | 21 | 8.2 s |
+| psrr | 30 | 6.3 s |
+| model (block runs, model, whole-channel gain and noise) | 25 | 24 to 29 s |
+| model_offset | 150 | 4.0 to 6.1 s |
+| thd | 5 | 8 to 11 s |
+| core_gain (core configuration) | 16 | 5.1 s |
+| DRC of the core (kit deck, one thread) | 1 | 8 to 10 s |
+| LVS of the core (Magic and Netgen) | 1 | 2 to 3 s |
+| extraction of the core (capacitance) | 1 | 2 to 3 s |
