@@ -57,9 +57,9 @@ Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out bui
 
 | Row | Limit | Cf -10% | Cf nominal | Cf +10% |
 |---|---|---|---|---|
-| phase_margin (deg) | >= 55 | 60.04 (fast temp=-40 vdd=3.6) | 60.26 (fast temp=-40 vdd=3.6) | 59.86 (slow temp=-40 vdd=3.6) |
-| cm_phase_margin (deg) | >= 55 | 69 (fast temp=105 vdd=3.0) | 69 (fast temp=105 vdd=3.0) | 69 (fast temp=105 vdd=3.0) |
-| settling (ns) | <= 1000 | 268.2 (slow temp=105 vdd=3.0) | 303.8 (slow temp=105 vdd=3.0) | 337.9 (slow temp=105 vdd=3.0) |
+| phase_margin (deg) | >= 55 | 66.84 (fast temp=-40 vdd=3.6) | 68.03 (fast temp=-40 vdd=3.6) | 68.56 (fast temp=-40 vdd=3.6) |
+| cm_phase_margin (deg) | >= 55 | 66.24 (fast temp=105 vdd=3.0) | 66.23 (fast temp=105 vdd=3.0) | 66.22 (fast temp=105 vdd=3.0) |
+| settling (ns) | <= 1000 | 290.5 (slow temp=105 vdd=3.0) | 329.6 (slow temp=105 vdd=3.0) | 366.2 (slow temp=105 vdd=3.0) |
 
 Made by:
 
@@ -69,7 +69,7 @@ Made by:
 
 ## Offset over 300 samples
 
-Mean - 3 sigma is -2.46 mV and mean + 3 sigma 2.49 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out build/crossings/nominal`.
+Mean - 3 sigma is -2.67 mV and mean + 3 sigma 2.71 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out build/crossings/nominal`.
 
 On the core's schematic, where the specification holds the offset, mean - 3 sigma is -3.01 mV and mean + 3 sigma 3 mV. The extracted core draws the kit's fixed width and length mismatch once for every finger, so that part of the mismatch averages over the fingers and the extracted figure is lower. Made by `signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 3 --out build/crossings/offset_schematic`.
 

@@ -4,13 +4,13 @@
 
 The channel measures the current in a power amplifier's ground return from the voltage across a low-side shunt, and hands it to the housekeeping ADC as a differential voltage at a 1.5 V common mode. Full scale is +-80 mV at the shunt and 1.6 Vpp differential at the outputs, for a closed-loop gain of 10 V/V.
 
-It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone: a 6.3 pF MIM capacitor from each output to vss, drawn over the core, sets the dominant pole and holds the crossover at 11 to 16 MHz. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone: 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. The ADC's sampling capacitor is connected only while it tracks, so the core's own capacitance is sized to hold the loop without it, and the crossover is 8.2 to 11.9 MHz with the ADC's 5 pF and up to 16 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
 The gain error is mostly the finite loop gain, about 1% of the 10 V/V, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
 
 ![Layout of the amplifier core](img/sense_amp_core_layout.png)
 
-The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells.
+The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half.
 
 ## Pins
 
@@ -36,43 +36,75 @@ The gain is positive from (sensep - sensen) to (outp - outn).
 | Input common mode | -50 | 0 | 100 | mV |
 | vcmref | | 1.5 | | V |
 | iref | | 10 | | uA |
-| Load on each output | | 5 | | pF |
+| Load on each output, stable | 0 | 5 | 5 | pF |
+| Load on each output, settling within 1 us | 0 | 5 | 10 | pF |
 | Kelvin lead resistance, each | | 2 | | ohm |
 
 The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and the input through a 50 mohm shunt with its two 2 ohm leads.
 
 ## Electrical characteristics
 
-Every figure below is from one run of `signoff run signoff/sense_channel.toml` (in `.ci/run` on a clean clone of commit 573037d), at the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), and at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings` (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`).
+Every figure below is from one run of `signoff run signoff/sense_channel.toml` (in `.ci/run` on a clean clone of commit f5855ac), at the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), and at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings` (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`).
 
 <!-- generated by make datasheet: characteristics -->
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Closed-loop gain, end points of the +-80 mV input | 9.866 | 9.899 | 9.922 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.847 | not run at typical | 9.893 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Differential loop phase margin with the gain network and 5 pF loads | 60.26 | 62.67 | 64.77 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the gain network and 5 pF loads | 68.8 | 75.49 | 79.01 | deg | at least 55 | extracted core |
-| 1 V differential output step to 0.1% | 182.8 | 239.3 | 303.8 | ns | at most 1000 | extracted core |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.004 | -0.01054 | 1.983 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
-| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -3.013 | -0.004661 | 3.003 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.041 | -0.01054 | 2.027 | mV | at least -6 and at most 6 | extracted core |
-| Input offset from the model, mean and 3 sigma of 30 samples | -2.471 | -0.1521 | 2.174 | mV | at least -6 and at most 6 | model |
+| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.894 | V/V | at least 9.8 and at most 10.2 | extracted core |
+| Differential loop phase margin with the gain network and 5 pF loads | 68.03 | 71.91 | 75.46 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the gain network and 5 pF loads | 66.1 | 74.18 | 79.39 | deg | at least 55 | extracted core |
+| Differential loop phase margin with the ADC's loads removed | 61.43 | 63.18 | 64.33 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the ADC's loads removed | 68.46 | 73.35 | 76.45 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% | 189 | 254.6 | 329.6 | ns | at most 1000 | extracted core |
+| 1 V differential output step to 0.1% with 10 pF on each output | 212.3 | 281.8 | 351 | ns | at most 1000 | extracted core |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples | -1.849 | 0.1746 | 2.198 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
+| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -3.012 | -0.004689 | 3.003 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -1.883 | 0.1746 | 2.229 | mV | at least -6 and at most 6 | extracted core |
+| Input offset from the model, mean and 3 sigma of 30 samples | -2.447 | 0.03315 | 2.511 | mV | at least -6 and at most 6 | model |
 | Input-referred noise, 1 kHz to 1 MHz, at 105 C | 23.78 | 24.87 | 25.93 | uVrms | at most 60 | extracted core (the specification holds it on the schematic) |
 | Supply current at 3.3 V and 27 C | 0.9339 | 0.9464 | 0.9591 | mA | at most 1.2 | extracted core (the specification holds it on the schematic) |
 | Change of the idle supply current at -50 and +100 mV input common mode against 0 mV, the larger one | 0.2755 | 0.5764 | 0.9551 | % | at most 10 | extracted core |
 | Input common-mode margin beyond -50 and +100 mV before the end-point gain falls 0.5%, outputs at both extremes, 3.0 V | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.623 | 2.064 | us | at most 20 | extracted core |
-| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.9757 | 1.385 | 1.985 | us | at most 20 | extracted core |
-| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.3401 | 0.7431 | 1.39 | us | at most 20 | extracted core |
+| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.756 | 2.304 | us | at most 20 | extracted core |
+| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.267 | 1.63 | 2.293 | us | at most 20 | extracted core |
+| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.5952 | 0.9493 | 1.54 | us | at most 20 | extracted core |
 | Whole channel on transistors, worst settled error of a full-scale staircase | 0.7771 | 1.029 | 1.335 | % of full scale | at most 2 | extracted core |
-| Worst settled output common-mode error against vcmref | 0.4563 | 9.122 | 26.66 | mV | at most 50 | extracted core |
-| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 74.76 | 78.24 | 81.73 | dB | at least 50 | extracted core |
+| Worst settled output common-mode error against vcmref | 0.4571 | 9.122 | 26.66 | mV | at most 50 | extracted core |
+| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 74.47 | 78.07 | 81.67 | dB | at least 50 | extracted core |
 | THD at 1.6 Vpp differential and 10 kHz, on the model | -108.2 | -106.3 | -101.4 | dB | at most -60 | model |
-| Model gain error against the transistors | 1.512e-06 | 4.329e-05 | 4.529e-05 | percentage points | at most 0.2 | model |
-| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.512e-06 | 1.729e-05 | 0.0002145 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors | 1.502e-06 | 4.328e-05 | 4.528e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.502e-06 | 1.73e-05 | 0.0002146 | percentage points | at most 0.2 | model |
 <!-- end of generated table -->
 
 The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. The noise and supply current agree between the schematic and the extracted core within 0.4% (`signoff sim signoff/sense_channel.toml offset noise supply --schematic`, every corner).
+
+## Load range
+
+The ADC connects its sampling capacitor to the outputs only while it tracks, so the loop must hold with anything from no load to the ADC's 5 pF on each output. The core's own 12.6 pF per output sets the crossover, and the ADC's load only lowers it. The table gives each end of the range at its worst point over every corner, from the same run.
+
+| Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
+|---|---|---|---|
+| none | 61.43 deg (fast, -40 C, 3.6 V) | 68.46 deg (sf, 105 C, 3.0 V) | |
+| 5 pF | 68.03 deg (fast, -40 C, 3.6 V) | 66.1 deg (sf, 105 C, 3.0 V) | 329.6 ns (slow, 105 C, 3.0 V) |
+| 10 pF | | | 351 ns (slow, 105 C, 3.0 V) |
+
+The rows with no load and with 10 pF run at the points where a first run over every corner, supply and temperature found them worst (design note "Margin without the ADC's load"). The specification asks for 55 degrees and 1000 ns.
+
+## Bandwidth, slew rate and swing
+
+These figures come from runs of the channel with the ADC's 5 pF on each output, core extracted.
+
+| Corner | Closed-loop -3 dB bandwidth | Slew rate of the differential output | Output swing with the gain within 9.8 to 10.2 V/V |
+|---|---|---|---|
+| typical | 4.39 to 4.81 MHz | 16.7 to 19.5 V/us | 4.01 to 5.15 Vpp |
+| slow | 3.52 to 3.84 MHz | 14.5 to 16.9 V/us | 4.01 to 5.16 Vpp |
+| fast | 5.65 to 6.24 MHz | 19.3 to 22.7 V/us | 3.98 to 5.14 Vpp |
+| sf | 5.60 to 6.18 MHz | 19.2 to 22.6 V/us | 3.93 to 5.10 Vpp |
+| fs | 3.55 to 3.87 MHz | 14.5 to 17.0 V/us | 4.04 to 5.19 Vpp |
+
+Each range covers 3.0 and 3.6 V and -40 and 105 C. The bandwidth is that of the differential output against the shunt voltage, from an AC run of the whole channel, and is set mostly by the pole of Rf and Cf at about 4.7 MHz, so it follows the passives' corner. The slew rate is the steepest slope of the differential output during the 1 V step of the settling row. That step may not drive the output stage to its current limit, so the figure is a lower bound. The swing is the differential output swing at the largest symmetric input at which the end-point gain stays within the specification's limit, the least of -50, 0 and +100 mV input common mode. It is lowest hot and at 3.0 V, 3.93 Vpp at sf, well beyond the 1.6 Vpp full scale.
+
+Runs: the noise bench, `signoff sim signoff/sense_channel.toml noise --at vdd=3.0,3.6 --at temp=-40,105`, the step runs of the sign-off run above, and `signoff sim signoff/sense_channel.toml swing --at vdd=3.0,3.6 --at temp=-40,105`, every corner, on the tree of f5855ac.
 
 ## Error split
 
@@ -81,16 +113,16 @@ The model takes the core's open-loop curve, the network's resistances and the co
 <!-- generated by make datasheet: split -->
 | Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, model | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, model |
 |---|---|---|---|---|---|---|---|
-| typical | 1.011% | 1.011% | 3.055% | 2.505% | 0.027% | 0.027% | 4.147% |
-| slow | 0.854% | 0.854% | 3.035% | 2.520% | 0.024% | 0.024% | 3.962% |
-| fast | 1.271% | 1.271% | 3.057% | 2.456% | 0.030% | 0.030% | 4.417% |
-| sf | 1.117% | 1.117% | 3.018% | 2.455% | 0.026% | 0.026% | 4.212% |
-| fs | 0.928% | 0.928% | 3.089% | 2.551% | 0.028% | 0.028% | 4.102% |
+| typical | 1.011% | 1.011% | 3.089% | 2.748% | 0.027% | 0.027% | 4.181% |
+| slow | 0.854% | 0.854% | 3.138% | 2.775% | 0.024% | 0.024% | 4.065% |
+| fast | 1.271% | 1.271% | 3.022% | 2.722% | 0.030% | 0.030% | 4.383% |
+| sf | 1.117% | 1.117% | 3.046% | 2.707% | 0.026% | 0.026% | 4.240% |
+| fs | 0.928% | 0.928% | 3.130% | 2.787% | 0.028% | 0.028% | 4.142% |
 <!-- end of generated table -->
 
 The gain error is systematic and always low, so a one-point gain calibration removes most of it, and a reading at zero current removes the offset. Noise is negligible at full scale.
 
-The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`), mean - 3 sigma and mean + 3 sigma are -2.65 and 2.67 mV on the transistors and -2.78 and 2.70 mV from the model.
+The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`), mean - 3 sigma and mean + 3 sigma are -2.71 and 2.76 mV on the transistors and -2.78 and 2.73 mV from the model.
 
 The model's gain error agrees with the transistors' to within a small fraction of the specification's 0.2 percentage points. The last column shows what a single small-signal loop gain at 0 V common mode would miss against the end-point solution.
 
@@ -145,10 +177,10 @@ The excursion is from `signoff sim signoff/sense_channel.toml startup` over ever
 
 ## Limits of use
 
-- Inputs beyond +-80 mV are not characterised. The input common-mode range holds at least 250 mV beyond -50 and +100 mV before the end-point gain falls by 0.5% (the reach of the headroom sweep).
-- Loads above 5 pF per output lower the phase margin and were not simulated.
+- Inputs beyond +-80 mV are characterised only by the output swing above. The input common-mode range holds at least 250 mV beyond -50 and +100 mV before the end-point gain falls by 0.5% (the reach of the headroom sweep).
+- The loop was run with 0 and 5 pF per output and the step with 5 and 10 pF. Loads above 10 pF were not simulated.
 - The figures hold for vcmref at 1.5 V and iref at 10 uA. Other values were not simulated.
 - Start-up was simulated with 1 us and 1 ms supply ramps, and with iref or vcmref arriving 10 us after the supply.
 - THD is from the model only, with the input common mode held while the differential input swings, as in the gain bench. A transient THD on the transistors was not run.
-- The kit's extraction holds no n-well capacitance. A loop run on a copy of the core schematic with the drawn wells shows 0.5 degrees less phase margin than the schematic alone, which the extracted phase margin does not include.
+- The kit's extraction holds no n-well capacitance. Loop runs on a copy of the core schematic with the drawn wells show 0.33 degrees less phase margin than the schematic alone with 5 pF per output and 0.44 degrees less with no load, which the extracted phase margin does not include.
 - The offset is untrimmed, and the channel has no second gain setting.
