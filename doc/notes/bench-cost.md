@@ -194,7 +194,7 @@ The core's output cmim grew to 12.6 pF per output in f5855ac, which added the ro
 | signoff run signoff/sense_channel.toml (30 rows in 907 s, four faults in 87 s) | 994 s | 109.2 min |
 | whole .ci/run, with the apt step | 1034 s (17.2 min) | 111.4 min |
 
-The channel's configuration took 109.2 CPU minutes against 78.4 in the run of 573037d. The new runs above account for about 6.5 minutes of that, at the wall times that each run folder shows. The rest is the machine, since the same configuration run in the checkout an hour earlier, with other simulations beside it, took 99.8 CPU minutes for the same figures, and a whole CI run of 0787409, whose benches are those of 573037d, took 95.4 CPU minutes.
+The channel's configuration took 109.2 CPU minutes against 78.4 in the run of 573037d. The new runs above account for about 6.5 minutes of that, at the wall times that each run folder shows. The rest is the machine, since the same configuration run in the checkout an hour earlier, with other simulations beside it, took 99.8 CPU minutes for the same figures, and a whole CI run of 0787409, whose benches are those of 573037d, took 95.4 CPU minutes. A later `.ci/run` on a clean clone of 1702d1f, with the same benches and identical figures, took 12.0 minutes and 85.0 CPU minutes in all, 83.3 of them in the channel's configuration.
 
 ## CI time of the run of 573037d
 
