@@ -78,6 +78,17 @@ def loop_gain_middlebrook(tv, ti):
     return (tv * ti - 1) / denominator
 
 
+def _frequency_response(freq, values, name):
+    """A positive, rising frequency axis and the complex values of one response on it."""
+    freq = _real_array("freq", freq, minimum_length=2)
+    values = _complex_array(name, values)
+    _same_length(freq=freq, **{name: values})
+    if freq[0] <= 0:
+        raise ValueError("freq: must be positive")
+    _increasing("freq", freq)
+    return freq, values
+
+
 def _falling_through_one(freq, ratio, what):
     """First downward crossing of ratio through 1, interpolated in log ratio against log f.
 
@@ -102,12 +113,7 @@ def phase_margin(freq, T):
     The first downward crossing of |T| = 1 is found by interpolating
     log |T| against log f. The phase is unwrapped from the lowest frequency.
     """
-    freq = _real_array("freq", freq, minimum_length=2)
-    loop_gain = _complex_array("T", T)
-    _same_length(freq=freq, T=loop_gain)
-    if freq[0] <= 0:
-        raise ValueError("freq: must be positive")
-    _increasing("freq", freq)
+    freq, loop_gain = _frequency_response(freq, T, "T")
 
     crossing = _falling_through_one(freq, np.abs(loop_gain), "T")
     if crossing is None:
@@ -128,12 +134,7 @@ def bandwidth_3db(freq, response):
     The crossing is found by interpolating log |response| against log f between the last
     sample at or above the threshold and the first one below it, as phase_margin does.
     """
-    freq = _real_array("freq", freq, minimum_length=2)
-    response = _complex_array("response", response)
-    _same_length(freq=freq, response=response)
-    if freq[0] <= 0:
-        raise ValueError("freq: must be positive")
-    _increasing("freq", freq)
+    freq, response = _frequency_response(freq, response, "response")
 
     magnitude = np.abs(response)
     if magnitude[0] == 0:
