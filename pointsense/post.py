@@ -138,16 +138,12 @@ def headroom(folder):
 def swing(folder):
     data = read_wrdata(os.path.join(folder, "swing.txt"))
     cm, gains = pair_gains(data)
-    vsense, vout = data["vsense"], data["vout"]
-    # either end point may come first in a pair
-    flip = vsense[0::2] > vsense[1::2]
-    sense_low = np.where(flip, vsense[1::2], vsense[0::2])
-    sense_high = np.where(flip, vsense[0::2], vsense[1::2])
-    out_low = np.where(flip, vout[1::2], vout[0::2])
-    out_high = np.where(flip, vout[0::2], vout[1::2])
-    amplitude = (sense_high - sense_low) / 2
-    if np.any(np.abs(sense_high + sense_low) > 0.01 * amplitude):
+    first, second = data["vsense"][0::2], data["vsense"][1::2]
+    amplitude = np.abs(second - first) / 2
+    if np.any(np.abs(first + second) > 0.01 * amplitude):
         raise ValueError("a pair of end points is not symmetric about 0 V on the shunt")
+    # the end-point gain times the input span is the output swing, in either order of a pair
+    swing_vpp = 2 * amplitude * gains
     levels = list(dict.fromkeys(cm))
     if len(levels) != 3:
         raise ValueError(f"swing.txt holds {len(levels)} common modes, the bench sets 3")
@@ -158,8 +154,8 @@ def swing(folder):
             raise ValueError(f"the pairs at {level * 1000:+.0f} mV common mode start at "
                              f"+-{amplitude[at][0] * 1000:.4g} mV, not at full scale")
         try:
-            swings.append(measure.swing_within_gain(amplitude[at], gains[at],
-                                                    out_high[at] - out_low[at], *GAIN_LIMITS))
+            swings.append(measure.swing_within_gain(amplitude[at], gains[at], swing_vpp[at],
+                                                    *GAIN_LIMITS))
         except ValueError as error:
             raise ValueError(f"at {level * 1000:+.0f} mV common mode: {error}") from None
     for level, value in zip(levels, swings):
