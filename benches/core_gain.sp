@@ -15,7 +15,7 @@ xbench pa ret outp outn vdd 0 bench_channel
 .control
 ac lin 1 100 100
 let vod = v(outp) - v(outn)
-let vid = v(xbench.xdut.xchannel.sump) - v(xbench.xdut.xchannel.sumn)
+let vid = v(xbench.xdut.xchannel.inp) - v(xbench.xdut.xchannel.inn)
 let a_dm = abs(vod / vid)
 let phase_deg = 180 / pi * cph(vod / vid)
 echo "a_dm = $&a_dm"

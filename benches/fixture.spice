@@ -24,10 +24,32 @@ xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 .ends bench_refs
 
+* the gain in force, 0 for 10 V/V (the reset state) and 1 for 4.5 V/V
+.param gain_low=0
+.param vddd=1.2
+
+* full scale at the sense pins, and the shunt current (50 mohm) that gives it
+.param full_scale={gain_low ? 0.1778 : 0.08}
+.param nominal_gain={gain_low ? 4.5 : 10}
+.param shunt_full_scale={full_scale / 50m}
+
+* the logic's three controls, held in the gain that gain_low selects, from the logic supply
+* through the logic's output impedance
+.subckt bench_controls tap_high tap_low comp_low vddd vss
+vlogic vddd vss {vddd}
+vtap_high tap_high_src vss {gain_low ? 0 : vddd}
+vtap_low tap_low_src vss {gain_low ? vddd : 0}
+vcomp_low comp_low_src vss {gain_low ? vddd : 0}
+rtap_high tap_high_src tap_high 1k
+rtap_low tap_low_src tap_low 1k
+rcomp_low comp_low_src comp_low 1k
+.ends bench_controls
+
 * channel in its bench: shunt, references, ADC loads
 .subckt bench_channel pa ret outp outn vdd vss
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd vss bench_refs
-xdut sensep sensen outp outn vcmref iref vdd vss sense_channel
+xcontrols tap_high tap_low comp_low vddd vss bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vdd vss sense_channel
 xload outp outn vss bench_load
 .ends bench_channel

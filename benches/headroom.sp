@@ -7,17 +7,25 @@ vret ret 0 0
 ipa ret pa 0
 xbench pa ret outp outn vdd 0 bench_channel
 
+.csparam shunt_current = {shunt_full_scale}
+.csparam half_scale = {full_scale / 2}
+
 * -300 to +400 mV common mode in 10 mV steps, one DC sweep for each end point
 * The sweeps carry each solution to the next point, which an op per point does not.
 .control
 set wr_singlescale
 set wr_vecnames
-alter ipa dc = -1.6
-dc vret -0.26 0.44 0.01
+let current = shunt_current
+let low_start = -0.3 + half_scale
+let low_stop = 0.4 + half_scale + 1e-6
+let high_start = -0.3 - half_scale
+let high_stop = 0.4 - half_scale + 1e-6
+alter ipa dc = -$&current
+dc vret $&low_start $&low_stop 0.01
 let vsense_low = v(pa) - v(ret)
 let vout_low = v(outp) - v(outn)
-alter ipa dc = 1.6
-dc vret -0.34 0.36 0.01
+alter ipa dc = $&current
+dc vret $&high_start $&high_stop 0.01
 let vsense_high = v(pa) - v(ret)
 let vout_high = v(outp) - v(outn)
 

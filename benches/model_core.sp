@@ -14,7 +14,7 @@ esump sump cm dm 0 0.5
 esumn sumn cm dm 0 -0.5
 
 * the network loads the outputs through Rf and Cf, its summing nodes held by the drive
-xnet in in sump sumn outp outn 0 sense_gain_network
+xnet in in sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
 xcore sump sumn outp outn cmc ibcore vdd 0 sense_amp_core
 xcmfb outp outn vcmref cmc ibcmfb vdd 0 sense_cmfb
 xbias iref ibcore ibcmfb vdd 0 sense_bias

@@ -11,7 +11,8 @@ voutn outn o 0
 vs s 0 0
 vsensep sensep s 0
 vsensen sensen s 0
-xnet sensep sensen sump sumn outp outn 0 sense_gain_network
+* the high gain's Cf on the summing nodes, the low gain's grounded as its switches leave it
+xnet sensep sensen sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
 
 .control
 set wr_singlescale

@@ -7,7 +7,8 @@ vsump sump 0 0
 vsumn sumn 0 0
 voutp outp 0 1.5
 voutn outn 0 1.5
-xnet sensep sensen sump sumn outp outn 0 sense_gain_network
+* the high gain's Cf on the summing nodes, the low gain's grounded as its switches leave it
+xnet sensep sensen sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
 
 .control
 let ratio = vector(8)

@@ -26,7 +26,9 @@ rcm vcmsrc vcmref 10k
 iset irefdiode 0 pwl(0 0 {iref_start} {iref_delay > 0 ? 0 : 10u} {iref_start + reference_ramp} 10u)
 xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-xdut sensep sensen outp outn vcmref iref vddchannel 0 sense_channel
+xcontrols tap_high tap_low comp_low vddd 0 bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vddchannel 0
++ sense_channel
 xload outp outn 0 bench_load
 
 * the record runs 25 us past the last arrival, so that a start-up at the 20 us limit still

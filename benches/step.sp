@@ -2,12 +2,15 @@ step: 1 V differential output step, both directions
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 
-* shunt voltage -50 mV to +50 mV and back, 10 ns edges, 1.5 us a step
+* shunt voltage +-50 mV in the high gain (+-111 mV in the low gain) and back, 10 ns edges,
+* 1.5 us a step
 * the final value is the mean of each step's last 0.5 us, and a step still leaving the band
 * in that window fails, which keeps any settling up to 1 us readable in full
 vdd vdd 0 {vdd}
 vret ret 0 0
-ipa ret pa pwl(0 -1 0.2u -1 0.21u 1 1.7u 1 1.71u -1 3.2u -1)
+.param step_current={0.5 / nominal_gain / 50m}
+ipa ret pa pwl(0 {-step_current} 0.2u {-step_current} 0.21u {step_current} 1.7u {step_current}
++ 1.71u {-step_current} 3.2u {-step_current})
 xbench pa ret outp outn vdd 0 bench_channel
 
 .control

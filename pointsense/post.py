@@ -9,6 +9,7 @@ from pointsense import measure
 from pointsense.wrdata import read_wrdata
 
 NOMINAL_GAIN = 10.0
+NOMINAL_GAINS = (10.0, 4.5)  # high (reset) and low gain, V/V
 FULL_SCALE_V = 0.8  # output at the +-80 mV end points
 FULL_SCALE_IN_V = 0.08
 GAIN_LIMITS = (9.8, 10.2)  # the gain row's limits, V/V
@@ -55,11 +56,20 @@ def pair_gains(data):
     return cm, gains
 
 
+def nominal_gain(data):
+    """The gain in force, from the column that the deck writes beside its points."""
+    values = np.unique(data["nominal"])
+    if len(values) != 1 or values[0] not in NOMINAL_GAINS:
+        raise ValueError(f"the nominal gain column holds {values}, not one of {NOMINAL_GAINS}")
+    return float(values[0])
+
+
 def gain(folder):
-    cm, gains = pair_gains(read_wrdata(os.path.join(folder, "gain.txt")))
+    data = read_wrdata(os.path.join(folder, "gain.txt"))
+    cm, gains = pair_gains(data)
     for level, value in zip(cm, gains):
         print(f"gain_at_cm_{level * 1000:+.0f}mv = {value:.6g}")
-    print(f"gain_vv = {measure.furthest_from(gains, NOMINAL_GAIN):.6g}")
+    print(f"gain_vv = {measure.furthest_from(gains, nominal_gain(data)):.6g}")
 
 
 def loop(folder):

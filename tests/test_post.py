@@ -3,14 +3,15 @@ import pytest
 
 from pointsense import post
 
-HEADER_GAIN = " index           vcm             vsense          vout\n"
+HEADER_GAIN = " index           vcm             vsense          vout            nominal\n"
+HEADER_PAIRS = " index           vcm             vsense          vout\n"
 
 
-def write_gain(folder, gains):
+def write_gain(folder, gains, nominal=10.0, full_scale=0.08):
     rows = []
     for index, (cm, gain) in enumerate(gains):
-        for vsense in (-0.08, 0.08):
-            rows.append(f" {len(rows)} {cm} {vsense} {gain * vsense}\n")
+        for vsense in (-full_scale, full_scale):
+            rows.append(f" {len(rows)} {cm} {vsense} {gain * vsense} {nominal}\n")
     (folder / "gain.txt").write_text(HEADER_GAIN + "".join(rows))
 
 
@@ -63,8 +64,20 @@ def test_gain_worst_in_either_order(tmp_path, capsys):
     assert figures(capsys)["gain_vv"] == pytest.approx(10.35)
 
 
+def test_gain_low_judged_against_its_own_nominal(tmp_path, capsys):
+    write_gain(tmp_path, [(-0.05, 4.44), (0.0, 4.5), (0.1, 4.52)], nominal=4.5, full_scale=0.1778)
+    post.gain(str(tmp_path))
+    assert figures(capsys)["gain_vv"] == pytest.approx(4.44)
+
+
+def test_gain_rejects_unknown_nominal(tmp_path):
+    write_gain(tmp_path, [(-0.05, 9.9), (0.0, 10.0), (0.1, 9.95)], nominal=7.0)
+    with pytest.raises(ValueError):
+        post.gain(str(tmp_path))
+
+
 def test_gain_rejects_unpaired_points(tmp_path):
-    (tmp_path / "gain.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0.1 0.08 0.8\n")
+    (tmp_path / "gain.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8 10\n 1 0.1 0.08 0.8 10\n")
     with pytest.raises(ValueError):
         post.gain(str(tmp_path))
 
@@ -421,7 +434,7 @@ def write_swing(folder, gain_at, levels=(-0.05, 0.0, 0.1), amplitudes=AMPLITUDES
             pair = [(-amplitude, -gain * amplitude), (amplitude, gain * amplitude)]
             for vsense, vout in (pair[::-1] if high_first else pair):
                 rows.append(f" {len(rows)} {cm} {vsense} {vout}\n")
-    (folder / "swing.txt").write_text(HEADER_GAIN + "".join(rows))
+    (folder / "swing.txt").write_text(HEADER_PAIRS + "".join(rows))
 
 
 def swing_at(edge):
@@ -502,11 +515,11 @@ def test_swing_garbled_or_missing_file_fails(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         post.swing(str(tmp_path))
     # an unpaired end point
-    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0.1 0.08 0.8\n")
+    (tmp_path / "swing.txt").write_text(HEADER_PAIRS + " 0 0 -0.08 -0.8\n 1 0.1 0.08 0.8\n")
     with pytest.raises(ValueError):
         post.swing(str(tmp_path))
     # a pair that is not +-A
-    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0 0.09 0.9\n")
+    (tmp_path / "swing.txt").write_text(HEADER_PAIRS + " 0 0 -0.08 -0.8\n 1 0 0.09 0.9\n")
     with pytest.raises(ValueError):
         post.swing(str(tmp_path))
     # amplitudes out of order
@@ -514,7 +527,7 @@ def test_swing_garbled_or_missing_file_fails(tmp_path, monkeypatch):
     write_swing(tmp_path, gains, amplitudes=np.append(AMPLITUDES, 0.2))
     with pytest.raises(ValueError):
         post.swing(str(tmp_path))
-    (tmp_path / "swing.txt").write_text(HEADER_GAIN + " 0 0 -0.08 -0.8\n 1 0 0.08 nan\n")
+    (tmp_path / "swing.txt").write_text(HEADER_PAIRS + " 0 0 -0.08 -0.8\n 1 0 0.08 nan\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "swing"]) == 1
 
