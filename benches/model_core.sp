@@ -13,8 +13,13 @@ bcm cm 0 v = ({ratio} * v(in) + 0.5 * (v(outp) + v(outn))) / (1 + {ratio})
 esump sump cm dm 0 0.5
 esumn sumn cm dm 0 -0.5
 
-* the network loads the outputs through Rf and Cf, its summing nodes held by the drive
+* The network loads the outputs through the Rf and Cf of the gain in force, its tap held by
+* the drive and the other Cf grounded as its switches leave it.
+.if (gain_low == 1)
+xnet in in sump_high sumn_high sump sumn 0 0 sump sumn outp outn 0 sense_gain_network
+.else
 xnet in in sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
+.endif
 xcore sump sumn outp outn cmc ibcore vdd 0 sense_amp_core
 xcmfb outp outn vcmref cmc ibcmfb vdd 0 sense_cmfb
 xbias iref ibcore ibcmfb vdd 0 sense_bias

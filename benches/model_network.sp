@@ -1,6 +1,10 @@
 model_network: resistances and admittances of the gain network for the channel model
-* The summing nodes sit at (10 vcm + 1.5)/11 as in the loop, and the outputs and sense
-* pins are swept over their range, so that the rppd strings' voltage dependence is kept.
+.include benches/fixture.spice
+
+* sump and sumn are the core's inputs at the tap of the gain in force. They sit at
+* (10 vcm + 1.5)/11 in the high gain and (4.5 vcm + 1.5)/5.5 in the low gain as in the loop,
+* and the outputs and sense pins are swept over their range, so that the rppd strings'
+* voltage dependence is kept.
 
 vsm sm 0 0
 vsump sump sm 0
@@ -11,8 +15,16 @@ voutn outn o 0
 vs s 0 0
 vsensep sensep s 0
 vsensen sensen s 0
-* the high gain's Cf on the summing nodes, the low gain's grounded as its switches leave it
+* the Cf of the gain in force on its tap, the other one grounded as its switches leave it
+.if (gain_low == 1)
+xnet sensep sensen sump_high sumn_high sump sumn 0 0 sump sumn outp outn 0 sense_gain_network
+.else
 xnet sensep sensen sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
+.endif
+
+* the sense pins run 20 mV past the full-scale end points
+.csparam nominal = {nominal_gain}
+.csparam sense_span = {full_scale / 2 + 0.02}
 
 .control
 set wr_singlescale
@@ -22,9 +34,9 @@ set wr_vecnames
 compose levels values -0.05 0 0.1
 foreach k 0 1 2
   let cm = levels[$k]
-  let sum_level = (10 * cm + 1.5) / 11
-  let sense_low = cm - 0.06
-  let sense_high = cm + 0.06
+  let sum_level = (nominal * cm + 1.5) / (nominal + 1)
+  let sense_low = cm - sense_span
+  let sense_high = cm + sense_span
   alter vsm dc = $&sum_level
   alter vs dc = $&cm
   alter vo dc = 1.5
@@ -47,7 +59,7 @@ foreach k 0 1 2
 end
 
 * ADMITTANCES INTO THE SUMMING NODES AT 0 V COMMON MODE
-let sum_zero = 1.5 / 11
+let sum_zero = 1.5 / (nominal + 1)
 alter vs dc = 0
 alter vsm dc = $&sum_zero
 alter vo dc = 1.5

@@ -9,9 +9,35 @@ from pointsense import measure
 NOMINAL_GAIN = 10.0
 END_POINT_V = 0.08  # shunt voltage at full scale
 COMMON_MODES_V = (-0.05, 0.0, 0.1)
+OUTPUT_COMMON_MODE_V = 1.5
 LEAD_OHM = 2.0  # each Kelvin lead adds to Rin
 BOLTZMANN = 1.380649e-23
 SOLVE_TOLERANCE_V = 1e-10  # on the output
+
+
+@dataclass(frozen=True)
+class Mode:
+    """One gain of the channel, set by the tap of the feedback string that feeds the core."""
+
+    gain_low: int  # the bench fixture's parameter
+    nominal: float
+    full_scale: float  # at the sense pins
+
+    def summing_node(self, common_mode, output_common_mode=OUTPUT_COMMON_MODE_V):
+        """The tap's level with no signal, from the ideal ratio of its units."""
+        return (self.nominal * common_mode + output_common_mode) / (self.nominal + 1)
+
+
+HIGH = Mode(gain_low=0, nominal=NOMINAL_GAIN, full_scale=END_POINT_V)
+LOW = Mode(gain_low=1, nominal=4.5, full_scale=0.1778)
+
+
+def mode_of(gain_low):
+    """The mode that the bench fixture's gain_low selects, 0 for the high gain and 1 for the low."""
+    for mode in (HIGH, LOW):
+        if gain_low == mode.gain_low:
+            return mode
+    raise ValueError(f"gain_low is {gain_low}, not 0 or 1")
 
 
 @dataclass
@@ -129,19 +155,19 @@ def loop_output(curve, network, vsensep, vsensen):
 # GAIN
 
 def end_point_gain(curve, network, half_span=END_POINT_V):
-    """Difference quotient over the +-80 mV end points, sense pins split about the common mode."""
+    """Difference quotient over the full-scale end points, sense pins split about the common mode."""
     cm = network.common_mode
     outputs = [loop_output(curve, network, cm + vsense / 2, cm - vsense / 2)
                for vsense in (-half_span, half_span)]
     return (outputs[1] - outputs[0]) / (2 * half_span)
 
 
-def channel_gain(curves, networks):
-    """End-point gain at each input common mode, and the one furthest from 10."""
+def channel_gain(curves, networks, mode=HIGH):
+    """End-point gain at each input common mode, and the one furthest from the nominal."""
     if set(curves) != set(networks):
         raise ValueError("core curves and network runs cover different common modes")
-    gains = {cm: end_point_gain(curves[cm], networks[cm]) for cm in sorted(curves)}
-    return gains, measure.furthest_from(list(gains.values()), NOMINAL_GAIN)
+    gains = {cm: end_point_gain(curves[cm], networks[cm], mode.full_scale) for cm in sorted(curves)}
+    return gains, measure.furthest_from(list(gains.values()), mode.nominal)
 
 
 def small_signal_gain(ratio, loop_gain):
@@ -149,12 +175,12 @@ def small_signal_gain(ratio, loop_gain):
     return ratio * loop_gain / (1 + loop_gain)
 
 
-def gain_error_pct(gain):
-    return (gain / NOMINAL_GAIN - 1) * 100
+def gain_error_pct(gain, nominal=NOMINAL_GAIN):
+    return (gain / nominal - 1) * 100
 
 
-def gain_agreement_pp(model_gain, transistor_gain):
-    return abs(gain_error_pct(model_gain) - gain_error_pct(transistor_gain))
+def gain_agreement_pp(model_gain, transistor_gain, nominal=NOMINAL_GAIN):
+    return abs(gain_error_pct(model_gain, nominal) - gain_error_pct(transistor_gain, nominal))
 
 
 # OFFSET

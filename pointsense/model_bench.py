@@ -26,6 +26,7 @@ OFFSET_WINDOW_VOD_V = 0.2
 OFFSET_STEP_V = 0.01  # output targets of the offset bench's curve
 OFFSET_MARGIN_V = 0.01
 SERVO_GAIN = 1.0  # from the output error to the core's input
+HEADER_GAIN = re.compile(r"^\s*\.param\s+gain_low\s*=\s*(\S+)\s*$", re.IGNORECASE)
 SPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|cannot"
                          r"|not available", re.IGNORECASE)
 NGSPICE_MINUTES = 20
@@ -50,14 +51,21 @@ def prepare(folder):
 
 
 def write_deck(folder, deck, name, params=None, includes=()):
-    """Copy a bench deck into the run folder under the run's includes."""
+    """Copy a bench deck into the run folder under the run's includes.
+
+    The parameters go after the deck's body, because ngspice keeps the last .param of a name
+    and the bench fixture sets its own defaults.
+    """
     with open(os.path.join(ROOT, "benches", deck)) as handle:
         title, body = handle.read().split("\n", 1)
+    match = re.fullmatch(r"(.*\n)\.end\s*", body, re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{deck} does not end with .end")
     lines = [title, ".include model_run.spice"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in includes]
-    lines += [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
+    tail = [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body)
+        handle.write("\n".join(lines) + "\n" + match[1] + "\n".join(tail + [".end"]) + "\n")
 
 
 def run_deck(folder, deck, name, params=None, includes=()):
@@ -175,9 +183,34 @@ class Session:
             raise ValueError(f"{self.name}: ngspice exit status {code}")
 
 
+# GAIN IN FORCE
+
+def gain_in_force():
+    """The mode that the run's gain_low selects, which signoff sets in the environment and
+    writes into the header as well. A run where the two disagree stops."""
+    value = os.environ.get("SIGNOFF_GAIN_LOW", "0")
+    try:
+        mode = model.mode_of(float(value))
+    except ValueError:
+        raise ValueError(f"SIGNOFF_GAIN_LOW is {value!r}, not 0 or 1") from None
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        for line in handle:
+            match = HEADER_GAIN.match(line)
+            if match and float(match[1]) != mode.gain_low:
+                raise ValueError(f"the header sets gain_low={match[1]} and the environment {value}")
+    return mode
+
+
+def high_gain_only(bench):
+    mode = gain_in_force()
+    if mode is not model.HIGH:
+        raise ValueError(f"the model's {bench} bench runs in the high gain alone")
+    return mode
+
+
 # BLOCK RESULTS
 
-def read_networks(folder):
+def read_networks(folder, mode=model.HIGH):
     networks = {}
     for index in range(len(model.COMMON_MODES_V)):
         rf = read_wrdata(os.path.join(folder, f"network_rf_{index}.txt"))
@@ -186,6 +219,11 @@ def read_networks(folder):
         level = min(model.COMMON_MODES_V, key=lambda cm: abs(cm - common_mode))
         if abs(level - common_mode) > 1e-9:
             raise ValueError(f"network_rf_{index}.txt is at {common_mode} V, no model common mode")
+        for name, run in (("rf", rf), ("rin", rin)):
+            if np.max(np.abs(run["vsum"] - mode.summing_node(level))) > 1e-6:
+                raise ValueError(f"network_{name}_{index}.txt holds its tap at {run['vsum'][0]} V, "
+                                 f"not at {mode.summing_node(level):.6g} V of the "
+                                 f"{mode.nominal:g} V/V gain")
         networks[level] = model.Network(
             common_mode=level,
             vout=rf["vout"],
@@ -321,9 +359,9 @@ def search_segments(levels, reach, step=SEARCH_STEP_V, margin=SEARCH_MARGIN_V):
     return serpentine(levels, -span, span, step)
 
 
-def run_core(folder, ratio, levels, noise):
+def run_core(folder, mode, ratio, levels, noise):
     """Window search by the output, then the fine sweep by the input, in one ngspice run."""
-    write_deck(folder, "model_core.sp", "core", {"ratio": ratio})
+    write_deck(folder, "model_core.sp", "core", {"ratio": ratio, "gain_low": mode.gain_low})
     with Session(folder, "core") as session:
         session.step("setup", ["set wr_singlescale", "set wr_vecnames"])
         search = search_segments(levels, WINDOW_VOD_V)
@@ -348,9 +386,9 @@ def run_core(folder, ratio, levels, noise):
     return curves
 
 
-def run_core_offset(folder, ratio):
+def run_core_offset(folder, mode, ratio):
     """The core's curve near its zero crossing, sampled by the output in one sweep."""
-    write_deck(folder, "model_core.sp", "core", {"ratio": ratio})
+    write_deck(folder, "model_core.sp", "core", {"ratio": ratio, "gain_low": mode.gain_low})
     with Session(folder, "core") as session:
         session.step("setup", ["set wr_singlescale", "set wr_vecnames"])
         segments = search_segments((0.0,), OFFSET_WINDOW_VOD_V, OFFSET_STEP_V, OFFSET_MARGIN_V)
@@ -366,14 +404,18 @@ SCHEMATICS = ("cells/sense_cmfb.spice", "cells/sense_bias.spice", "cells/sense_g
               "cells/sense_gain_load.spice", "cells/sense_level_shift.spice")
 
 
-def channel_gain(folder):
-    run_deck(folder, "gain.sp", "channel_gain", includes=SCHEMATICS)
-    common_modes, gains = post.pair_gains(read_wrdata(os.path.join(folder, "gain.txt")))
-    return dict(zip(np.round(common_modes, 6), gains)), measure.furthest_from(gains, model.NOMINAL_GAIN)
+def channel_gain(folder, mode):
+    run_deck(folder, "gain.sp", "channel_gain", {"gain_low": mode.gain_low}, SCHEMATICS)
+    data = read_wrdata(os.path.join(folder, "gain.txt"))
+    if post.nominal_gain(data) != mode.nominal:
+        raise ValueError(f"the transistors ran at {post.nominal_gain(data):g} V/V nominal, "
+                         f"the model at {mode.nominal:g} V/V")
+    common_modes, gains = post.pair_gains(data)
+    return dict(zip(np.round(common_modes, 6), gains)), measure.furthest_from(gains, mode.nominal)
 
 
-def channel_noise(folder):
-    run_deck(folder, "noise.sp", "channel_noise", includes=SCHEMATICS)
+def channel_noise(folder, mode):
+    run_deck(folder, "noise.sp", "channel_noise", {"gain_low": mode.gain_low}, SCHEMATICS)
     data = read_wrdata(os.path.join(folder, "noise.txt"))
     return model.noise_rms(data["frequency"], data["inoise_spectrum"])
 
@@ -410,24 +452,24 @@ def model_offset(curves, networks):
     return vos, vocm, rin, rf, offset
 
 
-def run_blocks(folder, core, *arguments):
+def run_blocks(folder, mode, core, *arguments):
     """Network run, then the core's at the network's mean ratio at 0 V common mode."""
-    run_deck(folder, "model_network.sp", "network")
-    networks = read_networks(folder)
+    run_deck(folder, "model_network.sp", "network", {"gain_low": mode.gain_low})
+    networks = read_networks(folder, mode)
     rin, rf = network_figures(networks[0.0])
     ratio = float(np.mean([rf[side] / rin[side] for side in ("p", "n")]))
-    curves = core(folder, ratio, *arguments)
+    curves = core(folder, mode, ratio, *arguments)
     return networks, rin, rf, ratio, curves
 
 
 def bench_model(folder):
+    mode = gain_in_force()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    networks, rin, rf, ratio, curves = run_blocks(folder, run_core, model.COMMON_MODES_V, True)
-    frequency, y_in, y_f = read_admittances(folder)
+    networks, rin, rf, ratio, curves = run_blocks(folder, mode, run_core, model.COMMON_MODES_V, True)
 
     # gain
-    gains, gain = model.channel_gain(curves, networks)
-    transistor_gains, transistor_gain = channel_gain(folder)
+    gains, gain = model.channel_gain(curves, networks, mode)
+    transistor_gains, transistor_gain = channel_gain(folder, mode)
     for cm in model.COMMON_MODES_V:
         slope = curves[cm].slope(curves[cm].offset()[0])
         loop_gain = slope * model.feedback_factor(ratio)
@@ -442,14 +484,17 @@ def bench_model(folder):
     print(f"rf_p_ohm = {rf['p']:.6g}")
     print(f"rf_n_ohm = {rf['n']:.6g}")
     print(f"ratio = {ratio:.6g}")
+    print(f"nominal_gain_vv = {mode.nominal:.6g}")
     print(f"model_gain_vv = {gain:.6g}")
     print(f"transistor_gain_vv = {transistor_gain:.6g}")
-    print(f"model_gain_error_pct = {model.gain_error_pct(gain):.5g}")
-    print(f"transistor_gain_error_pct = {model.gain_error_pct(transistor_gain):.5g}")
-    print(f"gain_agreement_pp = {model.gain_agreement_pp(gain, transistor_gain):.4g}")
+    print(f"model_gain_error_pct = {model.gain_error_pct(gain, mode.nominal):.5g}")
+    print(f"transistor_gain_error_pct = {model.gain_error_pct(transistor_gain, mode.nominal):.5g}")
+    print(f"gain_agreement_pp = {model.gain_agreement_pp(gain, transistor_gain, mode.nominal):.4g}")
     _, gain_without_leads = model.channel_gain(curves, {cm: without_leads(network)
-                                                        for cm, network in networks.items()})
-    print(f"lead_term_pp = {abs(model.gain_error_pct(gain) - model.gain_error_pct(gain_without_leads)):.4g}")
+                                                        for cm, network in networks.items()}, mode)
+    lead_term = abs(model.gain_error_pct(gain, mode.nominal)
+                    - model.gain_error_pct(gain_without_leads, mode.nominal))
+    print(f"lead_term_pp = {lead_term:.4g}")
 
     # offset
     vos, vocm, rin0, rf0, offset = model_offset(curves, networks)
@@ -458,6 +503,7 @@ def bench_model(folder):
     print(f"offset_mv = {offset * 1000:.5g}")
 
     # noise
+    frequency, y_in, y_f = read_admittances(folder)
     data = read_wrdata(os.path.join(folder, "core_noise.txt"))
     noise_frequency = data["frequency"]
     if noise_frequency[0] < frequency[0] * 0.999 or noise_frequency[-1] > frequency[-1] * 1.001:
@@ -468,11 +514,11 @@ def bench_model(folder):
     core_at_100k = np.interp(1e5, data["frequency"], data["inoise_spectrum"])
     print(f"core_noise_nv_at_100khz = {core_at_100k * 1e9:.4g}")
     print(f"noise_uvrms = {model.noise_rms(noise_frequency, density) * 1e6:.4g}")
-    print(f"transistor_noise_uvrms = {channel_noise(folder) * 1e6:.4g}")
+    print(f"transistor_noise_uvrms = {channel_noise(folder, mode) * 1e6:.4g}")
 
 
 def bench_offset(folder):
-    networks, _, _, _, curves = run_blocks(folder, run_core_offset)
+    networks, _, _, _, curves = run_blocks(folder, high_gain_only("offset"), run_core_offset)
     vos, vocm, rin0, rf0, offset = model_offset(curves, networks)
     print(f"core_offset_uv = {vos * 1e6:.5g}")
     print(f"ratio_p = {rf0['p'] / rin0['p']:.6g}")
@@ -481,7 +527,7 @@ def bench_offset(folder):
 
 
 def bench_thd(folder):
-    networks, _, _, _, curves = run_blocks(folder, run_core, (0.0,), False)
+    networks, _, _, _, curves = run_blocks(folder, high_gain_only("thd"), run_core, (0.0,), False)
     print(f"thd_db = {model.thd_db(curves[0.0], networks[0.0]):.4g}")
 
 

@@ -17,9 +17,9 @@ def linear_curve(gain, offset=0.0, swing=1.1, points=2001):
     return model.Curve(vid=vid, vod=gain * (vid - offset), vocm=np.full(points, VOCM))
 
 
-def ideal_network(common_mode=0.0, ratio_p=10.0, ratio_n=10.0, rin=10e3):
+def ideal_network(common_mode=0.0, ratio_p=10.0, ratio_n=10.0, rin=10e3, span=0.06):
     vout = np.linspace(0.3, 2.7, 121)
-    vsense = np.linspace(common_mode - 0.06, common_mode + 0.06, 25)
+    vsense = np.linspace(common_mode - span, common_mode + span, 25)
     return model.Network(common_mode=common_mode, vout=vout,
                          rf_p=np.full(vout.size, ratio_p * rin), rf_n=np.full(vout.size, ratio_n * rin),
                          vsense=vsense, rin_p=np.full(vsense.size, rin), rin_n=np.full(vsense.size, rin))
@@ -75,10 +75,63 @@ def test_covered_common_modes_must_match():
         model.channel_gain({0.0: linear_curve(900.0)}, {0.1: ideal_network(0.1)})
 
 
+# LOW GAIN
+
+def low_network(common_mode=0.0, rf=90e3, rin=20e3):
+    return ideal_network(common_mode, rf / rin, rf / rin, rin, span=0.11)
+
+
+def test_modes_follow_the_fixture_parameter():
+    assert model.mode_of(0) is model.HIGH
+    assert model.mode_of(1.0) is model.LOW
+    assert (model.LOW.nominal, model.LOW.full_scale) == (4.5, 0.1778)
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        model.mode_of(0.5)
+
+
+def test_taps_sit_at_the_divider_of_their_units():
+    # (10 vcm + 1.5)/11 and (4.5 vcm + 1.5)/5.5 at 100 mV
+    assert model.HIGH.summing_node(0.1) == pytest.approx(2.5 / 11)
+    assert model.LOW.summing_node(0.1) == pytest.approx(1.95 / 5.5)
+
+
+def test_low_gain_with_endless_loop_gain_gives_its_ratio():
+    _, worst = model.channel_gain({0.0: linear_curve(1e9)}, {0.0: low_network()}, model.LOW)
+    assert worst == pytest.approx(4.5, rel=1e-7)
+
+
+def test_low_gain_loop_gain_of_ten_gives_ten_elevenths_of_its_ratio():
+    # beta = 2/11, so A = 55 gives T = 10
+    gain = model.end_point_gain(linear_curve(55.0), low_network(), model.LOW.full_scale)
+    assert gain == pytest.approx(4.5 * 10 / 11, rel=1e-7)
+
+
+def test_low_gain_worst_is_furthest_from_its_own_nominal_in_either_order():
+    curves = {cm: linear_curve(1e9) for cm in model.COMMON_MODES_V}
+    for ratios in ((4.56, 4.5, 4.47), (4.47, 4.5, 4.56)):
+        networks = {cm: low_network(cm, rf=ratio * 20e3) for cm, ratio in zip(model.COMMON_MODES_V, ratios)}
+        gains, worst = model.channel_gain(curves, networks, model.LOW)
+        assert worst == pytest.approx(4.56, rel=1e-6)
+        assert gains[0.0] == pytest.approx(4.5, rel=1e-6)
+
+
+def test_low_gain_end_points_outside_a_high_gain_sweep_fail():
+    network = ideal_network(ratio_p=4.5, ratio_n=4.5, rin=20e3)
+    with pytest.raises(ValueError, match="sense pin"):
+        model.channel_gain({0.0: linear_curve(1e9)}, {0.0: network}, model.LOW)
+
+
+def test_low_gain_error_and_agreement_take_its_own_nominal():
+    assert model.gain_error_pct(4.41, model.LOW.nominal) == pytest.approx(-2.0)
+    assert model.gain_agreement_pp(4.4775, 4.4685, model.LOW.nominal) == pytest.approx(0.2)
+    assert model.gain_agreement_pp(4.4685, 4.4775, model.LOW.nominal) == pytest.approx(0.2)
+
+
 # OFFSET
 
 @pytest.mark.parametrize("vos, ratio_p, ratio_n", [(1e-3, 10.0, 10.0), (0.0, 10.02, 9.98),
-                                                   (-0.5e-3, 9.99, 10.01)])
+                                                   (-0.5e-3, 9.99, 10.01), (1e-3, 4.5, 4.5),
+                                                   (0.0, 4.51, 4.49)])
 def test_offset_formula_matches_the_loop(vos, ratio_p, ratio_n):
     curve = linear_curve(900.0, offset=vos)
     network = ideal_network(ratio_p=ratio_p, ratio_n=ratio_n)
@@ -89,6 +142,7 @@ def test_offset_formula_matches_the_loop(vos, ratio_p, ratio_n):
 
 def test_core_offset_is_referred_through_the_noise_gain():
     assert model.offset(1e-3, VOCM, 10.0, 10.0) == pytest.approx(-1.1e-3)
+    assert model.offset(1e-3, VOCM, 4.5, 4.5) == pytest.approx(-1e-3 * 5.5 / 4.5)
 
 
 # NOISE
@@ -141,16 +195,17 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def write_network_runs(folder, rin=10e3, rf=100e3):
+def write_network_runs(folder, rin=10e3, rf=100e3, mode=model.HIGH):
     """Block results of an ideal network in the layout of benches/model_network.sp."""
     for index, cm in enumerate(model.COMMON_MODES_V):
-        vsum = (10 * cm + 1.5) / 11
+        vsum = mode.summing_node(cm)
         vout = np.linspace(0.3, 2.7, 121)
         current = (vout - vsum) / rf
         write_table(folder / f"network_rf_{index}.txt",
                     ["v-sweep", "vsense", "vsum", "vout", "i_outp", "i_outn"],
                     [vout, np.full(vout.size, cm), np.full(vout.size, vsum), vout, current, current])
-        vsense = np.linspace(cm - 0.06, cm + 0.06, 25)
+        span = mode.full_scale / 2 + 0.02
+        vsense = np.linspace(cm - span, cm + span, 25)
         current = (vsense - vsum) / rin
         write_table(folder / f"network_rin_{index}.txt",
                     ["v-sweep", "vsense", "vsum", "vout", "i_sensep", "i_sensen"],
@@ -167,6 +222,22 @@ def test_network_block_results_are_read(tmp_path):
     networks = model_bench.read_networks(tmp_path)
     assert sorted(networks) == sorted(model.COMMON_MODES_V)
     assert networks[0.0].ratio("p", 1.5, 0.0) == pytest.approx(100e3 / (10e3 + model.LEAD_OHM), rel=1e-6)
+
+
+def test_low_gain_network_runs_are_read_at_its_own_tap(tmp_path):
+    write_network_runs(tmp_path, rin=20e3, rf=90e3, mode=model.LOW)
+    networks = model_bench.read_networks(tmp_path, model.LOW)
+    ratio = networks[0.1].ratio("n", 1.5, 0.1 + model.LOW.full_scale / 2)
+    assert ratio == pytest.approx(90e3 / (20e3 + model.LEAD_OHM), rel=1e-6)
+
+
+def test_network_runs_at_the_other_tap_fail(tmp_path):
+    write_network_runs(tmp_path)
+    with pytest.raises(ValueError, match="tap"):
+        model_bench.read_networks(tmp_path, model.LOW)
+    write_network_runs(tmp_path, rin=20e3, rf=90e3, mode=model.LOW)
+    with pytest.raises(ValueError, match="tap"):
+        model_bench.read_networks(tmp_path)
 
 
 def test_missing_block_result_fails(tmp_path):
@@ -194,6 +265,110 @@ def test_failed_spice_log_is_caught():
 def test_bench_without_its_run_folder_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main(["model_bench", "model"]) != 0
+
+
+# GAIN IN FORCE
+
+def write_header(folder, line=""):
+    path = folder / "header.spice"
+    path.write_text("* typical\n.temp 27\n.param vdd=3.3\n" + line)
+    return str(path)
+
+
+@pytest.mark.parametrize("environment, line, mode", [(None, "", model.HIGH),
+                                                     ("0", ".param gain_low=0\n", model.HIGH),
+                                                     ("1.0", ".param gain_low=1.0\n", model.LOW)])
+def test_gain_in_force_comes_from_the_environment(tmp_path, monkeypatch, environment, line, mode):
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path, line))
+    if environment is None:
+        monkeypatch.delenv("SIGNOFF_GAIN_LOW", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN_LOW", environment)
+    assert model_bench.gain_in_force() is mode
+
+
+def test_gain_in_force_unknown_or_unlike_the_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path, ".param gain_low=1.0\n"))
+    monkeypatch.setenv("SIGNOFF_GAIN_LOW", "0")
+    with pytest.raises(ValueError, match="header"):
+        model_bench.gain_in_force()
+    monkeypatch.delenv("SIGNOFF_GAIN_LOW")
+    with pytest.raises(ValueError, match="header"):
+        model_bench.gain_in_force()
+    monkeypatch.setenv("SIGNOFF_GAIN_LOW", "2")
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        model_bench.gain_in_force()
+
+
+def test_offset_and_thd_benches_refuse_the_low_gain(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path, ".param gain_low=1\n"))
+    monkeypatch.setenv("SIGNOFF_GAIN_LOW", "1")
+    with pytest.raises(ValueError, match="high gain alone"):
+        model_bench.high_gain_only("offset")
+
+
+def test_deck_parameters_follow_its_body(tmp_path):
+    model_bench.write_deck(tmp_path, "model_core.sp", "core", {"ratio": 4.5, "gain_low": 1})
+    lines = (tmp_path / "core.sp").read_text().splitlines()
+    assert lines[0].startswith("model_core:") and lines[1] == ".include model_run.spice"
+    assert lines[-3:] == [".param ratio=4.5", ".param gain_low=1", ".end"]
+    assert lines.count(".end") == 1
+    assert 1 < lines.index(".include benches/fixture.spice") < len(lines) - 3
+
+
+def test_deck_without_end_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "ROOT", CASES)
+    with pytest.raises(ValueError, match="does not end with .end"):
+        model_bench.write_deck(tmp_path, "no_end.sp", "no_end")
+
+
+def run_network_deck(folder, gain_low):
+    """benches/model_network.sp on a network of ideal resistors."""
+    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{model_bench.ROOT}' )\n")
+    (folder / "model_run.spice").write_text(
+        f".include {os.path.join(CASES, 'ideal_gain_network.spice')}\n")
+    model_bench.run_deck(folder, "model_network.sp", "network", {"gain_low": gain_low})
+
+
+@pytest.mark.parametrize("mode, rin, rf", [(model.HIGH, (10e3, 10.1e3), (100e3, 101e3)),
+                                           (model.LOW, (20e3, 20.1e3), (90e3, 91e3))])
+def test_network_deck_measures_the_tap_in_force(tmp_path, mode, rin, rf):
+    run_network_deck(tmp_path, mode.gain_low)
+    networks = model_bench.read_networks(tmp_path, mode)
+    for cm, network in networks.items():
+        for side, r_in, r_f in zip(("p", "n"), rin, rf):
+            for vsense in (cm - mode.full_scale / 2, cm + mode.full_scale / 2):
+                assert network.rin(side, vsense) == pytest.approx(r_in + model.LEAD_OHM, rel=1e-6)
+            assert network.rf(side, np.array([0.7, 2.3])) == pytest.approx(r_f, rel=1e-6)
+
+
+def write_gain_file(folder, nominal, full_scale, gains):
+    rows = [" index vcm vsense vout nominal\n"]
+    for cm, gain in gains:
+        for vsense in (-full_scale, full_scale):
+            rows.append(f" {len(rows) - 1} {cm} {vsense} {gain * vsense} {nominal}\n")
+    (folder / "gain.txt").write_text("".join(rows))
+
+
+def test_transistor_gain_is_taken_in_the_gain_in_force(tmp_path, monkeypatch):
+    written = {}
+
+    def fake_run(folder, deck, name, params=None, includes=()):
+        written["params"] = params
+        write_gain_file(tmp_path, 4.5, 0.1778, [(-0.05, 4.47), (0.0, 4.54), (0.1, 4.49)])
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    gains, worst = model_bench.channel_gain(str(tmp_path), model.LOW)
+    assert written["params"] == {"gain_low": 1}
+    assert worst == pytest.approx(4.54)
+    assert gains[0.1] == pytest.approx(4.49)
+
+
+def test_transistor_run_in_another_gain_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "run_deck", lambda *arguments, **keywords: write_gain_file(
+        tmp_path, 10.0, 0.08, [(-0.05, 9.9), (0.0, 9.92), (0.1, 9.91)]))
+    with pytest.raises(ValueError, match="10 V/V nominal"):
+        model_bench.channel_gain(str(tmp_path), model.LOW)
 
 
 # SWEEP TABLE OF THE CORE DECK

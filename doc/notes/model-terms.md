@@ -1,6 +1,6 @@
 # What the channel model holds and what it leaves out
 
-The model (`pointsense/model.py`, run by the model bench) takes the core's open-loop curve vod(vid) from a DC sweep of the core with its real loads. The summing nodes are driven, their common mode follows the network's divider of the input and output common modes, and the CMFB and bias schematics close the core's common-mode loop. The network's Rf and Rin come from a DC run of the network cell at the loop's node voltages, with the output and sense pins swept, so the rppd voltage dependence is kept. The loop is solved by bisection at the +-80 mV end points at -50, 0 and +100 mV input common mode, and the gain furthest from 10 is kept, as the gain bench does.
+The model (`pointsense/model.py`, run by the model bench) takes the core's open-loop curve vod(vid) from a DC sweep of the core with its real loads. The summing nodes are driven, their common mode follows the network's divider of the input and output common modes, and the CMFB and bias schematics close the core's common-mode loop. The network's Rf and Rin come from a DC run of the network cell at the loop's node voltages, with the output and sense pins swept, so the rppd voltage dependence is kept. The loop is solved by bisection at the full-scale end points (+-80 mV in the high gain) at -50, 0 and +100 mV input common mode, and the gain furthest from the nominal is kept, as the gain bench does. The low gain is solved the same way on its own taps (design note "The channel model in the low gain").
 
 Terms, with their size over the model bench's 25 runs in `signoff run signoff/sense_channel.toml` (each corner at its own point and at 3.0 and 3.6 V, -40 and 105 C):
 
