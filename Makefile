@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sense_channel.toml
 
-.PHONY: setup main test signoff tables layout layout-png crossings datasheet logic clean
+.PHONY: setup main test signoff tables layout layout-png crossings datasheet drift logic clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -34,6 +34,13 @@ crossings: setup layout
 datasheet: setup
 	$(PYTHON) -m pointsense.plots --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --out doc/img
 	$(PYTHON) -m pointsense.datasheet --run build/signoff/sense_channel --offsets build/crossings/offset_schematic --datasheet doc/datasheet.md
+
+# outside CI: untrimmed offset drift from -40 to 105 C, 30 samples at typical
+DRIFT_RUN = $(SIGNOFF) sim $(CONFIG) offset --corner typical --samples 30 --at vdd=3.3 --at temp=-40,105 -j 4 --out build/drift
+drift: setup layout
+	rm -rf build/drift
+	$(DRIFT_RUN)
+	$(PYTHON) -m pointsense.drift build/drift --command "$(DRIFT_RUN)" --datasheet doc/datasheet.md
 
 # gain-select logic: RTL bench, reset test, then the OpenROAD flow
 logic:
