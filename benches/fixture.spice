@@ -33,16 +33,17 @@ xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 .param nominal_gain={gain_low ? 4.5 : 10}
 .param shunt_full_scale={full_scale / 50m}
 
-* the logic's three controls, held in the gain that gain_low selects, from the logic supply
-* through the logic's output impedance
+* the logic's output impedance, and its three controls held in the gain that gain_low selects
+.param logic_impedance=1k
+
 .subckt bench_controls tap_high tap_low comp_low vddd vss
 vlogic vddd vss {vddd}
 vtap_high tap_high_src vss {gain_low ? 0 : vddd}
 vtap_low tap_low_src vss {gain_low ? vddd : 0}
 vcomp_low comp_low_src vss {gain_low ? vddd : 0}
-rtap_high tap_high_src tap_high 1k
-rtap_low tap_low_src tap_low 1k
-rcomp_low comp_low_src comp_low 1k
+rtap_high tap_high_src tap_high {logic_impedance}
+rtap_low tap_low_src tap_low {logic_impedance}
+rcomp_low comp_low_src comp_low {logic_impedance}
 .ends bench_controls
 
 * channel in its bench: shunt, references, ADC loads

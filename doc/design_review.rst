@@ -175,11 +175,15 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        about 1.36 times with the low gain's taps, and another 6.3 pF on each output raises the
        load only 1.56 times, so the margin falls to 54 to 56 degrees with hv NMOS tap switches.
        A 1 kohm tap switch or a Cf 10% small fails outright.
-     - A switched load of about 11 pF per output, sized from loop runs with the real switches,
-       or a cut in the output stage's transconductance in the low gain. Tap switches at or below
-       250 ohm. At least 57 degrees on the schematic in both gains.
-     - Not yet covered. The project rows ``phase_margin_low`` and ``cm_phase_margin_low``, at
-       every corner on the extracted core, come with the low gain's circuits.
+     - A switched load of 14.7 pF per output (two 70 x 70 um plates in ``sense_gain_load``) on
+       top of the core's 12.6 pF, and a 20 um square Cf for each low-gain tap, sized from loop
+       runs with the real switches and with no external load (design note "Low gain's output
+       load and its plates"). Tap switches of 16/0.45 um, at most 151 ohm. At least 60 degrees
+       on the schematic with no load in both gains (60.96 in the low gain, 61.81 in the high).
+     - Project rows ``phase_margin_low``, ``cm_phase_margin_low``, ``phase_margin_no_load_low``
+       and ``cm_phase_margin_no_load_low`` at every corner on the extracted core, at the points
+       of least margin (design note "Low gain's worst points"), and ``tap_switch_resistance``
+       (at most 250 ohm, every corner at 3.0 and 3.6 V and -40 and 105 C).
    * - NR2
      - serious
      - The drawn macro with Cf shrunk to 8 um square. The margin falls from 61 to 33 degrees,
@@ -216,8 +220,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The benches' cost is cut first without removing a row, point, sample or corner, each cut
        shown at one corner in the design note "Bench cost". The low gain's rows and
        ``mode_change`` run at the points found worst by a first run over every point.
-     - The CI time and bench time tables of the design note "Bench cost". The choice of the low
-       gain's points is not yet covered.
+     - The CI time and bench time tables of the design note "Bench cost", and the first run over
+       every point of the low gain in the design note "Low gain's worst points".
    * - NR6
      - minor
      - During the make-before-break clock both tap switches short the first feedback unit, so the
@@ -234,7 +238,12 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        loop bench's operating point fails because the plates behind the off switches float.
      - Every capacitor plate behind an off switch has a DC path, and every bench converges at
        every point in both gains before a row depends on it.
-     - Not yet covered. Every row in both gains, once the switches exist.
+     - Each Cf plate of the gain not in force goes to vss through its own switch, and each
+       switched load plate goes to vss through the load switch or, in the high gain, to its own
+       output through a transmission gate. The loop runs over every point in both gains converge
+       on the schematic and the extracted core (design notes "Low gain's output load and its
+       plates" and "Low gain's worst points"), and every row runs in both gains where the plan
+       names one.
    * - NR8
      - minor
      - An asynchronous reset in the low gain sets tap_high and clears tap_low at once. The level

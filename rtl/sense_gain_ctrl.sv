@@ -1,8 +1,8 @@
 // Gain select of the sense channel, switching its input taps make-before-break.
 module sense_gain_ctrl #(
-    // first value: the third design review's 347 ns mode change (slow, 105 C, 3.0 V) x 1.5
-    parameter int SETTLE_CYCLES = 11,
-    // the 20 us start-up limit, above 1.5 x the late_iref start-up (about 12 us after the ramp)
+    // 1.6 x the channel's slowest mode change, 464 ns to the low gain (slow, 105 C, 3.6 V)
+    parameter int SETTLE_CYCLES = 15,
+    // the 20 us start-up limit, 1.5 x the late_iref start-up of 13.3 us from the ramp's end
     parameter int STARTUP_CYCLES = 400
 ) (
     input  logic clk,

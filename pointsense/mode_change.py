@@ -1,0 +1,197 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+from pointsense import measure
+from pointsense.post import plateau_mean
+from pointsense.wrdata import read_wrdata
+
+GAINS = {"start": 10.0, "low": 4.5, "high": 10.0}  # nominal gain in force after each event
+FULL_SCALE_V = 0.8  # differential output at full scale, the same in both gains
+BAND_V = 1e-3  # the step bench's 0.1% band
+FINAL_WINDOW_S = 0.5e-6  # end of each plateau that sets its final value
+SWITCHES = ("tap_high", "tap_low", "comp_low")
+COLUMNS = ("time", "vshunt", "vod", "clk", "rst_n", "request", "ready") + SWITCHES
+STATES = {"start": (1, 0, 0), "low": (0, 1, 1), "high": (1, 0, 0)}
+
+
+class CountError(ValueError):
+    """The logic counted a different number of clocks from the number the deck fed it."""
+
+
+# RTL COUNTS
+
+def rtl_counts(path):
+    """STARTUP_CYCLES, SETTLE_CYCLES and the reset synchroniser's depth, as the RTL declares them."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+
+    def one(pattern, what):
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} declarations of {what}, not one")
+        return found[0]
+
+    startup = int(one(r"\bparameter\s+int\s+STARTUP_CYCLES\s*=\s*(\d+)", "STARTUP_CYCLES"))
+    settle = int(one(r"\bparameter\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)", "SETTLE_CYCLES"))
+    high, low = one(r"\blogic\s*\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*reset_sync\s*;", "reset_sync")
+    return startup, settle, int(high) - int(low) + 1
+
+
+# EDGES
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated between samples."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def single(times, what):
+    if len(times) != 1:
+        raise ValueError(f"{len(times)} {what}, the bench makes one")
+    return float(times[0])
+
+
+def clocks_between(clock, start, stop):
+    return int(np.count_nonzero((clock > start) & (clock <= stop)))
+
+
+# EVENTS
+
+def events(data, threshold):
+    """Reset release, the three readies and the switch changes of the two gain changes."""
+    time = data["time"]
+    release = single(crossings(time, data["rst_n"], threshold, True), "reset releases")
+    if len(crossings(time, data["rst_n"], threshold, False)):
+        raise ValueError("reset is asserted again after its release")
+
+    rises = crossings(time, data["ready"], threshold, True)
+    falls = crossings(time, data["ready"], threshold, False)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) != 3 or len(falls) != 2:
+        raise ValueError(f"ready rises {len(rises)} and falls {len(falls)} times after reset, "
+                         "not 3 and 2")
+    if not rises[0] < falls[0] < rises[1] < falls[1] < rises[2]:
+        raise ValueError("the edges of ready are out of order")
+
+    requests = (single(crossings(time, data["request"], threshold, True), "low-gain requests"),
+                single(crossings(time, data["request"], threshold, False), "high-gain requests"))
+    for request, ready, name in zip(requests, rises[:2], ("low", "high")):
+        if request < ready:
+            raise ValueError(f"the {name} gain is requested {(ready - request) * 1e9:.4g} ns "
+                             "before the ready it must wait for")
+
+    changes = {"low": [], "high": []}
+    for name in SWITCHES:
+        for rising in (True, False):
+            for edge in crossings(time, data[name], threshold, rising):
+                if edge <= release:
+                    continue
+                if falls[0] <= edge < rises[1]:
+                    changes["low"].append(edge)
+                elif falls[1] <= edge < rises[2]:
+                    changes["high"].append(edge)
+                else:
+                    raise ValueError(f"{name} switches at {edge * 1e6:.4g} us, outside a gain change")
+    for name, edges in changes.items():
+        if len(edges) != 3:
+            raise ValueError(f"the change to the {name} gain moves {len(edges)} switches, not 3")
+
+    return {"release": release, "ready": rises,
+            "first_switch": [min(changes["low"]), min(changes["high"])],
+            "last_switch": [max(changes["low"]), max(changes["high"])]}
+
+
+def state_at(data, moment, threshold):
+    return tuple(int(np.interp(moment, data["time"], data[name]) > threshold) for name in SWITCHES)
+
+
+# FIGURES
+
+def figures(folder):
+    data = read_wrdata(os.path.join(folder, "mode_change.txt"))
+    missing = [name for name in COLUMNS if name not in data]
+    if missing:
+        raise ValueError(f"mode_change.txt lacks {', '.join(missing)}")
+    params = read_wrdata(os.path.join(folder, "mode_change_params.txt"))
+    threshold = float(params["vddd_level"][0]) / 2
+    if not 0.4 < threshold < 0.8:
+        raise ValueError(f"the logic supply is {2 * threshold:g} V, outside 0.8 to 1.6 V")
+    startup_cycles, settle_cycles, sync_depth = rtl_counts(os.path.join(folder, "sense_gain_ctrl.sv"))
+    time, vod, vshunt = data["time"], data["vod"], data["vshunt"]
+    found = events(data, threshold)
+    clock = crossings(time, data["clk"], threshold, True)
+
+    # CLOCKS COUNTED
+    fed = {"startup": clocks_between(clock, found["release"], found["ready"][0]),
+           "low": clocks_between(clock, found["last_switch"][0], found["ready"][1]),
+           "high": clocks_between(clock, found["last_switch"][1], found["ready"][2])}
+    expected = {"startup": startup_cycles + sync_depth, "low": settle_cycles, "high": settle_cycles}
+    for name in fed:
+        print(f"clocks_{name} = {fed[name]}")
+        print(f"clocks_{name}_expected = {expected[name]}")
+    wrong = [name for name in fed if fed[name] != expected[name]]
+    if wrong:
+        raise CountError("the logic did not count the clock it was fed: "
+                         + ", ".join(f"{name} took {fed[name]} clocks against {expected[name]}"
+                                     for name in wrong))
+
+    # PLATEAUS
+    starts = [found["release"]] + found["last_switch"]
+    ends = found["first_switch"] + [time[-1]]
+    result = {}
+    for name, start, end, ready in zip(GAINS, starts, ends, found["ready"]):
+        last = int(np.searchsorted(time, end, side="right")) - 1
+        final = plateau_mean(time, vod, last, FINAL_WINDOW_S)
+        first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+        window = slice(first, last + 1)
+        settle = measure.settling_time(time[window], vod[window], start, final, BAND_V)
+        if start + settle > time[last] - FINAL_WINDOW_S:
+            raise ValueError(f"{name}: the output leaves the 0.1% band {settle * 1e9:.4g} ns "
+                             "after its start, inside the window that sets its final value")
+
+        later = clock[clock > ready]
+        if len(later) == 0 or later[0] >= end:
+            raise ValueError(f"{name}: no clock edge samples the output after ready")
+        sample = later[0]
+        if state_at(data, sample, threshold) != STATES[name]:
+            raise ValueError(f"{name}: the switches at the sample are {state_at(data, sample, threshold)}, "
+                             f"not {STATES[name]}")
+        output = np.interp(sample, time, vod)
+        error = abs(output - GAINS[name] * np.interp(sample, time, vshunt)) / FULL_SCALE_V * 100
+        result[name] = (settle, error, ready - (start + settle))
+
+    for name, (settle, error, margin) in result.items():
+        print(f"settle_ns_{name} = {settle * 1e9:.4g}")
+        print(f"error_pct_{name} = {error:.4g}")
+        print(f"ready_margin_ns_{name} = {margin * 1e9:.5g}")
+    print(f"error_pct = {max(error for _, error, _ in result.values()):.4g}")
+    print(f"ready_margin_ns = {min(margin for _, _, margin in result.values()) * 1e9:.5g}")
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: python3 -m pointsense.mode_change [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures(folder)
+    except (ValueError, KeyError) as error:
+        print(f"mode_change: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
