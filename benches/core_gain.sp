@@ -2,6 +2,9 @@ core_gain: open-loop differential gain of the core with its real loads
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 .include cells/sense_gain_network.spice
+.include cells/sense_gain_select.spice
+.include cells/sense_gain_load.spice
+.include cells/sense_level_shift.spice
 .include cells/sense_cmfb.spice
 .include cells/sense_bias.spice
 
