@@ -192,7 +192,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The macro's row is the differential phase margin in both gains at the least-margin points,
        from a command bench that moves the drains of the core's output devices to new nets in the
        macro's extracted netlist and runs the double injection.
-     - Not yet covered. The macro's own configuration comes with the drawn macro.
+     - Not yet covered, because the macro is not drawn. Its configuration with this row is the
+       pending item ``macro``.
    * - NR3
      - serious
      - Mode change at slow, 105 C, 3.0 V, shunt at 70 mV. The output settles within 1 mV about
@@ -200,10 +201,13 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        constant of the RTL. With two settle cycles, ready rises with 6% of full scale still to go.
      - ``mode_change`` prints each change's settling time in the step bench's 0.1% band and the
        error at the first sample after ready. SETTLE_CYCLES is the worst measured settling with
-       50% margin, and a planted cut of it must fail.
-     - Not yet covered. The rows ``mode_change`` and ``ready_margin`` and the SETTLE_CYCLES fault
-       come with the low gain's circuits. Until then SETTLE_CYCLES carries a first value from the
-       plan's 0.35 us mode change.
+       50% margin, and a planted cut of it must fail. The channel's slowest change takes 464 ns
+       (slow, 105 C, 3.6 V), so SETTLE_CYCLES is 15 (750 ns).
+     - Project rows ``mode_change`` and ``ready_margin`` (typical, slow and fs at 105 C, 3.6 V)
+       and ``mode_change_fast_sf`` and ``ready_margin_fast_sf`` (fast and sf at 105 C, 3.0 V),
+       each corner at the slowest point of a first run over every point (design note
+       "Mode-change timing"). The planted fault ``settle_cycles_cut`` (SETTLE_CYCLES 2) fails
+       ``ready_margin``.
    * - NR4
      - serious
      - Reset released at the end of a 1 us supply ramp, slow, -40 C. Start-up takes 2.06 us, and
@@ -211,8 +215,10 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - Reset starts a count of its own that covers the 20 us start-up limit, longer than 1.5 times
        the worst start-up with a late iref. ready stays low until it ends.
      - ``logic.failures`` (row ``logic_bench``), which checks ready against the start-up count
-       after every reset, and ``logic_reset.unknown_outputs``. The channel-level check, the first
-       ready in ``mode_change``, comes with the low gain's circuits.
+       after every reset, and ``logic_reset.unknown_outputs``. In the channel, ``mode_change``
+       ramps the supply, releases reset at its end, and holds the first ready to the same error
+       and margin rows as each change, with the logic's clock count checked against the count
+       that the RTL declares.
    * - NR5
      - serious
      - CI time. The low gain's rows, a settling row on the macro and five leaf configurations
@@ -230,8 +236,10 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        the overlap. The tap switches carry feedback current for that one clock, while ready is
        low.
      - ``logic.failures`` (row ``logic_bench``), which checks cycle by cycle that both taps are
-       closed for exactly one clock and that comp_low moves with the opening of the old tap.
-       ``mode_change`` will cover the channel's side.
+       closed for exactly one clock and that comp_low moves with the opening of the old tap. On
+       the channel's side, ``mode_change`` runs each change through the overlap clock with the
+       logic, level shifters and switches as transistors, and times the settling from the
+       opening of the old tap.
    * - NR7
      - minor
      - High gain, fs, -40 C, 3.6 V, with the switched load and the tap switches in place. The
@@ -261,8 +269,10 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - The core's own output cmim grew from 6.3 to 12.6 pF per output (two 60 x 70 um plates a
        side), sized by schematic loop runs with no external load, so the compensation no longer
        leans on the ADC. The ADC's load is the bench fixture's parameter ``cload``. The low gain's
-       switched load will be sized on top of it by the same rule.
+       switched load (14.7 pF per output) was sized on top of it by the same rule.
      - Project rows ``phase_margin_no_load`` and ``cm_phase_margin_no_load`` (``cload`` = 0, every
        corner at its point of least margin) and ``settling_heavy_load`` (``cload`` = 10 pF, every
        corner at its slowest point), from the first run over every point recorded in the design
-       note "Margin without the ADC's load". The low gain's rows come with its circuits.
+       note "Margin without the ADC's load", and in the low gain ``phase_margin_no_load_low``,
+       ``cm_phase_margin_no_load_low`` and ``settling_heavy_load_low`` (design note "Low gain's
+       worst points").

@@ -22,9 +22,12 @@ def seed(folder):
     return int(found[0])
 
 
-def offsets_by_sample(run, samples):
+GAINS = {"high": ["temp", "vdd", "sample"], "low": ["gain_low", "temp", "vdd", "sample"]}
+
+
+def offsets_by_sample(run, samples, gain="high"):
     """Offset in mV of each sample at each temperature end, the same draw at both ends."""
-    runs = select(bench_runs(run, "offset"), ["temp", "sample"])
+    runs = select(bench_runs(run, "offset"), GAINS[gain])
     table = {}
     for one in runs:
         if one.corner != "typical" or one.params["temp"] not in TEMPERATURES:
@@ -48,24 +51,26 @@ def drift_uv_per_c(offsets):
     return (offsets[:, 1] - offsets[:, 0]) * 1000 / span
 
 
-def table(offsets, command):
-    drift = drift_uv_per_c(offsets)
-    mean, sigma = float(np.mean(drift)), float(np.std(drift, ddof=1))
-    return [
-        "| Figure | Mean | 3 sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |",
-        "|---|---|---|---|---|---|",
-        f"| Offset at -40 C | {np.mean(offsets[:, 0]):.3f} | {3 * np.std(offsets[:, 0], ddof=1):.3f} | "
-        f"{np.mean(offsets[:, 0]) - 3 * np.std(offsets[:, 0], ddof=1):.3f} | "
-        f"{np.mean(offsets[:, 0]) + 3 * np.std(offsets[:, 0], ddof=1):.3f} | mV |",
-        f"| Offset at 105 C | {np.mean(offsets[:, 1]):.3f} | {3 * np.std(offsets[:, 1], ddof=1):.3f} | "
-        f"{np.mean(offsets[:, 1]) - 3 * np.std(offsets[:, 1], ddof=1):.3f} | "
-        f"{np.mean(offsets[:, 1]) + 3 * np.std(offsets[:, 1], ddof=1):.3f} | mV |",
-        f"| Drift, (105 C - -40 C) / 145 C | {mean:.2f} | {3 * sigma:.2f} | {mean - 3 * sigma:.2f} | "
-        f"{mean + 3 * sigma:.2f} | uV/C |",
-        "",
-        f"{len(drift)} samples at typical, 3.3 V, each with the same mismatch draw at both "
-        f"temperatures. Run: `{command}`.",
-    ]
+def statistics_row(name, values, unit, digits):
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    cells = [mean, 3 * sigma, mean - 3 * sigma, mean + 3 * sigma]
+    return f"| {name} | " + " | ".join(f"{cell:.{digits}f}" for cell in cells) + f" | {unit} |"
+
+
+def table(by_gain, command):
+    """by_gain maps 'high' and 'low' to the (samples, 2) offsets of that gain."""
+    lines = ["| Gain | Figure | Mean | 3 sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |",
+             "|---|---|---|---|---|---|---|"]
+    for gain, offsets in by_gain.items():
+        label = "10 V/V" if gain == "high" else "4.5 V/V"
+        for row in (statistics_row("Offset at -40 C", offsets[:, 0], "mV", 3),
+                    statistics_row("Offset at 105 C", offsets[:, 1], "mV", 3),
+                    statistics_row("Drift, (105 C - -40 C) / 145 C", drift_uv_per_c(offsets), "uV/C", 2)):
+            lines.append(f"| {label} {row}")
+    count = {len(offsets) for offsets in by_gain.values()}
+    lines += ["", f"{count.pop()} samples at typical, 3.3 V, each with the same mismatch draw at both "
+              f"temperatures, input-referred. Run: `{command}`."]
+    return lines
 
 
 def main(argv):
@@ -76,7 +81,8 @@ def main(argv):
     parser.add_argument("--datasheet", help="rewrite the drift table of this datasheet in place")
     args = parser.parse_args(argv[1:])
     try:
-        lines = table(offsets_by_sample(args.run, args.samples), args.command)
+        lines = table({gain: offsets_by_sample(args.run, args.samples, gain) for gain in GAINS},
+                      args.command)
         if args.datasheet:
             with open(args.datasheet, encoding="utf-8") as handle:
                 text = handle.read()
