@@ -28,3 +28,19 @@ The other low-gain rows run at every point that the plan names. Their first runs
 | supply_current_low | 0.951 mA (fast) | every corner, 3.3 V, 27 C |
 
 Runs: `signoff sim signoff/sense_channel.toml gain --corner typical,slow,fast,sf,fs --at gain_low=1 --at vdd=3.0,3.6 --at temp=-40,27,105`, and the same for headroom, noise and supply at their rows' points.
+
+## Benches without a low-gain row
+
+The benches that hold only high-gain rows were run once in the low gain as well, at their rows' points on the extracted core, to show that they converge there too. Every run ended with its figures.
+
+| Bench | Low-gain runs | Figure in the low gain |
+|---|---|---|
+| track | 21 | converges; error_pct reads about 55%, because the bench judges the output against 10 V/V |
+| quiescent | 20 | idle current change at most 0.97% |
+| startup (1 us and 1 ms ramps, late iref, late vcmref) | 40 | at most 2.91 us after the ramp, 2.85 us after a late iref (slow, -40 C) |
+| psrr | 30 samples | mean - 3 sigma 68.7 dB at typical |
+| mode_change | 20 | both gains in every run (design note "Mode-change timing") |
+
+After reset the channel is in the high gain, so the start-up rows and the logic's start-up count hold the high gain's start-up.
+
+Runs: `signoff sim signoff/sense_channel.toml track --corner typical,slow,fast,sf,fs --at gain_low=1`, and the same for quiescent and startup, and `signoff sim signoff/sense_channel.toml psrr --corner typical --at gain_low=1`.
