@@ -15,6 +15,7 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter
 import numpy as np
 
 from pointsense import measure
+from pointsense import mode_change
 from pointsense.post import NOMINAL_GAIN, pair_gains, plateau_ends
 from pointsense.wrdata import printed_figure, read_wrdata
 
@@ -24,6 +25,8 @@ GAIN_LIMITS = (9.8, 10.2)  # V/V, row gain
 OFFSET_LIMIT_MV = 6.0  # row offset, +-
 NOISE_BAND_HZ = (1e3, 1e6)  # row noise
 OFFSET_SAMPLES = 300
+MODE_CHANGE_POINT = ("slow", {"temp": 105.0, "vdd": 3.6})  # the slowest change of the first run
+MODE_CHANGE_LEAD_S = 0.3e-6  # shown before the first switch moves, and after the last ready
 FIGURE_SIZE = (5.0, 3.2)  # inches
 DPI = 100
 COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
@@ -363,12 +366,57 @@ def startup_figure(run):
     return figure, runs
 
 
+def mode_change_figure(run):
+    """Differential output and ready through the change to the low gain and back."""
+    corner, point = MODE_CHANGE_POINT
+    runs = [one for one in bench_runs(run, "mode_change") if one.corner == corner
+            and set(one.params) == set(point)
+            and all(float(one.params[key]) == value for key, value in point.items())]
+    if len(runs) != 1:
+        raise ValueError(f"{os.path.join(run, 'spec', 'mode_change')}: {len(runs)} run folders at "
+                         f"{corner}, {point['temp']:g} C, {point['vdd']:.1f} V, not 1")
+    folder = runs[0].path
+    path = os.path.join(folder, "mode_change.txt")
+    data = read_columns(path, *mode_change.COLUMNS)
+    params_path = os.path.join(folder, "mode_change_params.txt")
+    threshold = float(read_columns(params_path, "vddd_level")["vddd_level"][0]) / 2
+    found = mode_change.events(data, threshold)
+    time = data["time"]
+    start, stop = found["first_switch"][0] - MODE_CHANGE_LEAD_S, found["ready"][2] + MODE_CHANGE_LEAD_S
+    window = (time >= start) & (time <= stop)
+    since = time * 1e6
+
+    figure, (output, logic) = new_figure(2, sharex=True, height_ratios=(3, 1))
+    output.plot(since[window], data["vod"][window], color="C0", linewidth=1)
+    for event, gain, colour, index in (("low", 4.5, "C3", 0), ("high", 10.0, "C2", 1)):
+        settle = read_figure(folder, f"settle_ns_{event}") * 1e-9
+        margin = read_figure(folder, f"ready_margin_ns_{event}")
+        settled = found["last_switch"][index] + settle
+        output.plot([settled * 1e6], [np.interp(settled, time, data["vod"])], "o", color=colour,
+                    markersize=4, label=f"{gain:g} V/V, settled in {settle * 1e9:.0f} ns, "
+                                        f"ready {margin:.0f} ns later")
+        output.axhline(gain * np.interp(settled, time, data["vshunt"]), color=LIGHT, linewidth=0.7,
+                       linestyle=":")
+    logic.plot(since[window], data["ready"][window], color="k", linewidth=1, label="ready")
+    logic.plot(since[window], data["comp_low"][window], color="C3", linewidth=1, linestyle="--",
+               label="comp_low")
+    output.set_ylabel("differential output (V)")
+    logic.set_ylabel("logic (V)")
+    logic.set_xlabel("time (us)")
+    logic.set_xlim(start * 1e6, stop * 1e6)
+    legend(output, title=f"{point_text(runs[0])}, 0.1% band", title_fontsize="small", loc="center",
+           bbox_to_anchor=(0.55, 0.55))
+    legend(logic, loc="center right", ncol=2)
+    return figure, runs
+
+
 PLOTS = (("gain_vs_temperature.png", gain_figure, "run"),
          ("loop_gain.png", loop_figure, "run"),
          ("step.png", step_figure, "run"),
          ("noise_density.png", noise_figure, "run"),
          ("offset_histogram.png", offset_figure, "offsets"),
-         ("startup.png", startup_figure, "run"))
+         ("startup.png", startup_figure, "run"),
+         ("mode_change.png", mode_change_figure, "run"))
 
 
 def main(argv):

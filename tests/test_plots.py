@@ -1,4 +1,5 @@
 from pathlib import Path
+import shutil
 
 import numpy as np
 import pytest
@@ -70,3 +71,39 @@ def test_missing_run_fails_and_writes_nothing(tmp_path, capsys):
     message = capsys.readouterr().err.splitlines()
     assert len(message) == 1 and "missing" in message[0]
     assert not out.exists()
+
+
+# MODE CHANGE
+def mode_change_marker(figure, gain):
+    output = figure.axes[0]
+    line = next(line for line in output.get_lines() if line.get_label().startswith(f"{gain} V/V"))
+    return line.get_xdata()[0], line.get_label()
+
+
+def test_mode_change_figure_at_slow_marks_each_settling():
+    figure, runs = plots.mode_change_figure(CASES / "mode_change")
+    assert [run.corner for run in runs] == ["slow"]
+    # the case's switches last move at 3.6225 and 5.6225 us, settling 399.0 and 199.5 ns later
+    low, label = mode_change_marker(figure, "4.5")
+    high, _ = mode_change_marker(figure, "10")
+    assert low == pytest.approx(3.6225 + 0.399, abs=1e-4)
+    assert high == pytest.approx(5.6225 + 0.1995, abs=1e-4)
+    assert "399 ns" in label and "201 ns later" in label
+    plots.pyplot.close(figure)
+
+
+def test_mode_change_figure_needs_the_slow_run(tmp_path):
+    folder = tmp_path / "spec" / "mode_change"
+    shutil.copytree(CASES / "mode_change" / "spec" / "mode_change" / "typical_temp_105_vdd_3.6",
+                    folder / "typical_temp_105_vdd_3.6")
+    with pytest.raises(ValueError, match="0 run folders at slow"):
+        plots.mode_change_figure(tmp_path)
+
+
+def test_mode_change_figure_needs_the_settling_figure(tmp_path):
+    shutil.copytree(CASES / "mode_change", tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "mode_change" / "slow_temp_105_vdd_3.6" / "post.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith("settle_ns_low")))
+    with pytest.raises(ValueError, match="settle_ns_low"):
+        plots.mode_change_figure(tmp_path / "run")

@@ -2,15 +2,19 @@
 
 ## Design
 
-The channel measures the current in a power amplifier's ground return from the voltage across a low-side shunt, and hands it to the housekeeping ADC as a differential voltage at a 1.5 V common mode. Full scale is +-80 mV at the shunt and 1.6 Vpp differential at the outputs, for a closed-loop gain of 10 V/V.
+The channel measures the current in a power amplifier's ground return from the voltage across a low-side shunt, and hands it to the housekeeping ADC as a differential voltage at a 1.5 V common mode. It has two gains. After reset the gain is 10 V/V, with a full scale of +-80 mV at the shunt. For high-power transmit modes the radio's digital side can select 4.5 V/V, with a full scale of +-177.8 mV. Both gains give 1.6 Vpp differential at the outputs at full scale.
 
-It is a fully differential inverting amplifier. Each side has an input resistor of one 10 kohm rppd unit and a feedback string of ten equal units with a 340 fF MIM capacitor across it, so the gain is set by a ratio of identical units. The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone: 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. The ADC's sampling capacitor is connected only while it tracks, so the core's own capacitance is sized to hold the loop without it, and the crossover is 8.2 to 11.9 MHz with the ADC's 5 pF and up to 16 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+It is a fully differential inverting amplifier. Each side has a string of eleven identical 10 kohm rppd units, and a switch connects each core input to one of two taps on it. In the high gain the tap leaves one unit as Rin and ten as Rf. In the low gain the tap sits one unit further along, so Rin is two units and Rf nine. The gain is set by a ratio of identical units in both cases. The core's inputs are gates, so the tap switches carry no DC current and their on-resistance costs no gain accuracy. Each tap has its own MIM feedback capacitor to the opposite output (15 um square in the high gain, 20 um square in the low gain), and a switch at the tap end connects the one of the gain in force.
 
-The gain error is mostly the finite loop gain, about 1% of the 10 V/V, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
+The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so it switches a further 14.7 pF onto each output (two 70 um x 70 um cmim plates with an NMOS switch to vss). In the high gain a transmission gate ties each of these plates to its own output, so that they hold no charge. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+
+The gain is selected by three logic inputs in a 1.2 V domain (tap_high, tap_low and comp_low). A level shifter per input turns each into vdd levels and their complements for the switches. The logic that drives them, sense_gain_ctrl, is delivered as synthesisable SystemVerilog for the radio's own digital flow. It switches the taps make-before-break and raises ready once the output has settled in the new gain.
+
+The gain error is mostly the finite loop gain, about 1% of the 10 V/V and about half that in the low gain, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
 
 ![Layout of the amplifier core](img/sense_amp_core_layout.png)
 
-The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half.
+The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half. The gain network, the switches, the switched load, the level shifters, the CMFB and the bias are not drawn yet.
 
 ## Pins
 
@@ -21,108 +25,158 @@ The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as
 | outp, outn | output | differential output to the ADC, 1.5 V common mode |
 | vcmref | input | output common-mode reference, gate only |
 | iref | input | 10 uA bias reference, sunk by the channel |
+| tap_high | logic input, vddd domain | 1 connects each core input to its high-gain tap |
+| tap_low | logic input, vddd domain | 1 connects each core input to its low-gain tap |
+| comp_low | logic input, vddd domain | 1 connects the low gain's Cf and switches in its output load, 0 connects the high gain's Cf |
+| vddd | supply | logic supply of the three level shifters, 1.08 to 1.32 V |
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground and substrate |
 
-The gain is positive from (sensep - sensen) to (outp - outn).
+The gain is positive from (sensep - sensen) to (outp - outn) in both gains.
+
+The three logic inputs must be driven by sense_gain_ctrl, or by logic that keeps its sequence, and only the states below are allowed. Both taps open leaves the core's inputs floating.
+
+| tap_high | tap_low | comp_low | State |
+|---|---|---|---|
+| 1 | 0 | 0 | 10 V/V, the state after reset |
+| 0 | 1 | 1 | 4.5 V/V |
+| 1 | 1 | 0 or 1 | overlap clock of a change, ready low, comp_low still that of the gain being left |
+
+During the overlap both tap switches carry the feedback current of the first Rf unit, which they short through about 300 ohm, so the gain is about 9 V/V for that one clock (nine Rf units over one, by hand calculation). Only one Cf is connected.
 
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Supply voltage | 3.0 | 3.3 | 3.6 | V |
+| Supply voltage, vdd | 3.0 | 3.3 | 3.6 | V |
+| Logic supply, vddd | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 105 | C |
-| Differential input (sensep - sensen) | -80 | | 80 | mV |
+| Differential input (sensep - sensen), 10 V/V | -80 | | 80 | mV |
+| Differential input (sensep - sensen), 4.5 V/V | -177.8 | | 177.8 | mV |
 | Input common mode | -50 | 0 | 100 | mV |
 | vcmref | | 1.5 | | V |
 | iref | | 10 | | uA |
 | Load on each output, stable | 0 | 5 | 5 | pF |
 | Load on each output, settling within 1 us | 0 | 5 | 10 | pF |
 | Kelvin lead resistance, each | | 2 | | ohm |
+| Clock of sense_gain_ctrl | | 20 | | MHz |
 
-The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and the input through a 50 mohm shunt with its two 2 ohm leads.
+The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and the input through a 50 mohm shunt with its two 2 ohm leads. They drive the logic inputs rail to rail from vddd through 1 kohm, the logic's output impedance. Each corner runs at its own logic supply (1.2 V at typical, sf and fs, 1.08 V at slow and 1.32 V at fast).
 
 ## Electrical characteristics
 
-Every figure below is from one run of `signoff run signoff/sense_channel.toml` (in `.ci/run` on a clean clone of commit f5855ac), at the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), and at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the gain network, CMFB and bias are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings` (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`).
+Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml` on a clean clone of commit 56b12e3, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings`, rerun alone on the circuits of 56b12e3 (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 4`).
+
+The first table is the high gain (10 V/V), which every row of the specification holds.
 
 <!-- generated by make datasheet: characteristics -->
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Closed-loop gain, end points of the +-80 mV input | 9.866 | 9.899 | 9.922 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.894 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Differential loop phase margin with the gain network and 5 pF loads | 68.03 | 71.91 | 75.46 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the gain network and 5 pF loads | 66.1 | 74.18 | 79.39 | deg | at least 55 | extracted core |
-| Differential loop phase margin with the ADC's loads removed | 61.43 | 63.18 | 64.33 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the ADC's loads removed | 68.46 | 73.35 | 76.45 | deg | at least 55 | extracted core |
-| 1 V differential output step to 0.1% | 189 | 254.6 | 329.6 | ns | at most 1000 | extracted core |
-| 1 V differential output step to 0.1% with 10 pF on each output | 212.3 | 281.8 | 351 | ns | at most 1000 | extracted core |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples | -1.849 | 0.1746 | 2.198 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
-| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -3.012 | -0.004689 | 3.003 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -1.883 | 0.1746 | 2.229 | mV | at least -6 and at most 6 | extracted core |
-| Input offset from the model, mean and 3 sigma of 30 samples | -2.447 | 0.03315 | 2.511 | mV | at least -6 and at most 6 | model |
-| Input-referred noise, 1 kHz to 1 MHz, at 105 C | 23.78 | 24.87 | 25.93 | uVrms | at most 60 | extracted core (the specification holds it on the schematic) |
+| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.893 | V/V | at least 9.8 and at most 10.2 | extracted core |
+| Differential loop phase margin with the gain network and 5 pF loads | 67.49 | 71.28 | 74.63 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the gain network and 5 pF loads | 65.85 | 74 | 79.34 | deg | at least 55 | extracted core |
+| Differential loop phase margin with the ADC's loads removed | 61.3 | 63.16 | 64.39 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the ADC's loads removed | 68.22 | 73.14 | 76.31 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% | 186.6 | 253.1 | 329.6 | ns | at most 1000 | extracted core |
+| 1 V differential output step to 0.1% with 10 pF on each output | 207 | 279.5 | 350.2 | ns | at most 1000 | extracted core |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.139 | -0.08592 | 1.968 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
+| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -2.619 | 0.05789 | 2.734 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.209 | -0.08592 | 2.032 | mV | at least -6 and at most 6 | extracted core |
+| Input offset from the model, mean and 3 sigma of 30 samples | -3.34 | 0.05629 | 3.459 | mV | at least -6 and at most 6 | model |
+| Input-referred noise, 1 kHz to 1 MHz, at 105 C | 23.89 | 24.99 | 26.06 | uVrms | at most 60 | extracted core (the specification holds it on the schematic) |
 | Supply current at 3.3 V and 27 C | 0.9339 | 0.9464 | 0.9591 | mA | at most 1.2 | extracted core (the specification holds it on the schematic) |
 | Change of the idle supply current at -50 and +100 mV input common mode against 0 mV, the larger one | 0.2755 | 0.5764 | 0.9551 | % | at most 10 | extracted core |
 | Input common-mode margin beyond -50 and +100 mV before the end-point gain falls 0.5%, outputs at both extremes, 3.0 V | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.756 | 2.304 | us | at most 20 | extracted core |
-| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.267 | 1.63 | 2.293 | us | at most 20 | extracted core |
-| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.5952 | 0.9493 | 1.54 | us | at most 20 | extracted core |
+| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.7765 | 2.361 | us | at most 20 | extracted core |
+| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.288 | 1.645 | 2.3 | us | at most 20 | extracted core |
+| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.6173 | 0.9803 | 1.621 | us | at most 20 | extracted core |
 | Whole channel on transistors, worst settled error of a full-scale staircase | 0.7771 | 1.029 | 1.335 | % of full scale | at most 2 | extracted core |
 | Worst settled output common-mode error against vcmref | 0.4571 | 9.122 | 26.66 | mV | at most 50 | extracted core |
-| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 74.47 | 78.07 | 81.67 | dB | at least 50 | extracted core |
+| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 73.22 | 78.6 | 83.99 | dB | at least 50 | extracted core |
 | THD at 1.6 Vpp differential and 10 kHz, on the model | -108.2 | -106.3 | -101.4 | dB | at most -60 | model |
-| Model gain error against the transistors | 1.502e-06 | 4.328e-05 | 4.528e-05 | percentage points | at most 0.2 | model |
-| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.502e-06 | 1.73e-05 | 0.0002146 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors | 1.487e-06 | 4.318e-05 | 6.624e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.487e-06 | 2.494e-05 | 0.0002146 | percentage points | at most 0.2 | model |
 <!-- end of generated table -->
 
-The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. The noise and supply current agree between the schematic and the extracted core within 0.4% (`signoff sim signoff/sense_channel.toml offset noise supply --schematic`, every corner).
+The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset --schematic --corner typical`, with the circuits of 56b12e3). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (`signoff sim signoff/sense_channel.toml noise supply --schematic`, every corner, with the circuits of 56b12e3).
+
+### Low gain
+
+The low gain (4.5 V/V) has the project's own rows, with the specification's limits where it has one for the high gain. The gain's limits are 2% about 4.5 V/V. The loop and step rows run at each corner's worst point, which a first run over every point found (design note "Low gain's worst points"), and the offset is sampled at typical alone. The tap switches and the level shifter have block benches of their own, run on their schematics, and the tap-switch rows cover the switches of both gains.
+
+<!-- generated by make datasheet: characteristics_low -->
+| Parameter | Min | Typ | Max | Unit | Limit | From |
+|---|---|---|---|---|---|---|
+| Closed-loop gain in the low gain, end points of the +-177.8 mV input | 4.466 | 4.474 | 4.48 | V/V | at least 4.41 and at most 4.59 | extracted core |
+| Differential loop phase margin in the low gain with the gain network and 5 pF loads | 62.76 | 63.99 | 64.82 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the gain network and 5 pF loads | 62.13 | 66.55 | 70.17 | deg | at least 55 | extracted core |
+| Differential loop phase margin in the low gain with the ADC's loads removed | 59.52 | 60.81 | 61.76 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the ADC's loads removed | 63.52 | 68.12 | 71.67 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% in the low gain | 309.9 | 397 | 491.2 | ns | at most 1000 | extracted core |
+| 1 V differential output step to 0.1% in the low gain with 10 pF on each output | 311.2 | 401.6 | 497.9 | ns | at most 1000 | extracted core |
+| Input offset in the low gain, untrimmed, mean and 3 sigma of 30 samples | -2.713 | -0.1424 | 2.428 | mV | at least -6 and at most 6 | extracted core |
+| Input-referred noise in the low gain, 1 kHz to 1 MHz | 33.51 | 35.16 | 36.76 | uVrms | at most 60 | extracted core |
+| Idle supply current in the low gain | 0.9249 | 0.9379 | 0.951 | mA | at most 1.2 | extracted core |
+| Input common-mode margin beyond -50 to +100 mV in the low gain | 250 | 250 | 250 | mV | at least 50 | extracted core |
+| Model gain error against the transistors in the low gain, every corner at its own supply and temperature | 5.219e-07 | 1.931e-05 | 2.17e-05 | percentage points | at most 0.2 | model |
+| On-resistance of the tap switches, summing node at 0.1 and 0.4 V, both gains | 67.9 | 100.9 | 150.7 | ohm | at most 250 | sense_gain_select schematic |
+| Leakage of an off tap switch with 0.1 V across it, both gains | 0.0122 | 0.05264 | 0.2336 | nA | at most 1 | sense_gain_select schematic |
+| Level shifter delay, input at vddd/2 to each output at vdd/2, both edges, 0.3 pF per output | 3.059 | 4.448 | 6.721 | ns | at most 50 | sense_level_shift schematic |
+<!-- end of generated table -->
+
+The start-up, staircase, output common-mode, supply rejection, THD, quiescent common-mode and gain-mismatch rows run in the high gain only. The channel starts in the high gain, since reset selects it. Outside the sign-off run, the benches of those rows were run once in the low gain at their rows' points and converge there, with supply rejection of 68.7 dB (mean - 3 sigma of 30 samples at typical) and an idle-current change of at most 0.97% (design note "Low gain's worst points"). The staircase bench judges its output against 10 V/V and gives no figure for the low gain.
 
 ## Load range
 
-The ADC connects its sampling capacitor to the outputs only while it tracks, so the loop must hold with anything from no load to the ADC's 5 pF on each output. The core's own 12.6 pF per output sets the crossover, and the ADC's load only lowers it. The table gives each end of the range at its worst point over every corner, from the same run.
+The ADC connects its sampling capacitor to the outputs only while it tracks, so the loop must hold with anything from no load to the ADC's 5 pF on each output. The core's own 12.6 pF per output sets the crossover in the high gain, with the switched 14.7 pF on top of it in the low gain, and the ADC's load only lowers it. The table gives each end of the range at its worst point over every corner, from the sign-off run.
 
-| Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
-|---|---|---|---|
-| none | 61.43 deg (fast, -40 C, 3.6 V) | 68.46 deg (sf, 105 C, 3.0 V) | |
-| 5 pF | 68.03 deg (fast, -40 C, 3.6 V) | 66.1 deg (sf, 105 C, 3.0 V) | 329.6 ns (slow, 105 C, 3.0 V) |
-| 10 pF | | | 351 ns (slow, 105 C, 3.0 V) |
+<!-- generated by make datasheet: load_range -->
+| Gain | Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
+|---|---|---|---|---|
+| 10 V/V | none | 61.3 deg (fast, -40 C, 3.6 V) | 68.22 deg (sf, 105 C, 3.0 V) |  |
+| 10 V/V | 5 pF | 67.49 deg (fast, -40 C, 3.6 V) | 65.85 deg (sf, 105 C, 3.0 V) | 329.6 ns (slow, 105 C, 3.0 V) |
+| 10 V/V | 10 pF |  |  | 350.2 ns (slow, 105 C, 3.0 V) |
+| 4.5 V/V | none | 59.52 deg (fast, -40 C, 3.6 V) | 63.52 deg (sf, 105 C, 3.0 V) |  |
+| 4.5 V/V | 5 pF | 62.76 deg (fast, -40 C, 3.6 V) | 62.13 deg (sf, 105 C, 3.0 V) | 491.2 ns (slow, 105 C, 3.0 V) |
+| 4.5 V/V | 10 pF |  |  | 497.9 ns (slow, 105 C, 3.0 V) |
+<!-- end of generated table -->
 
-The rows with no load and with 10 pF run at the points where a first run over every corner, supply and temperature found them worst (design note "Margin without the ADC's load"). The specification asks for 55 degrees and 1000 ns.
+The rows with no load and with 10 pF, and every loop and step row of the low gain, run at the points where a first run over every corner, supply and temperature found them worst (design notes "Margin without the ADC's load" and "Low gain's worst points"). The specification asks for 55 degrees and 1000 ns.
 
 ## Bandwidth, slew rate and swing
 
-These figures come from runs of the channel with the ADC's 5 pF on each output, core extracted.
+These figures come from runs of the channel with the ADC's 5 pF on each output, core extracted, with the circuits and benches of 56b12e3.
 
-| Corner | Closed-loop -3 dB bandwidth | Slew rate of the differential output | Output swing with the gain within 9.8 to 10.2 V/V |
-|---|---|---|---|
-| typical | 4.39 to 4.81 MHz | 16.7 to 19.5 V/us | 4.01 to 5.15 Vpp |
-| slow | 3.52 to 3.84 MHz | 14.5 to 16.9 V/us | 4.01 to 5.16 Vpp |
-| fast | 5.65 to 6.24 MHz | 19.3 to 22.7 V/us | 3.98 to 5.14 Vpp |
-| sf | 5.60 to 6.18 MHz | 19.2 to 22.6 V/us | 3.93 to 5.10 Vpp |
-| fs | 3.55 to 3.87 MHz | 14.5 to 17.0 V/us | 4.04 to 5.19 Vpp |
+| Corner | -3 dB bandwidth, 10 V/V | -3 dB bandwidth, 4.5 V/V | Slew rate of the differential output, 10 V/V | Output swing with the gain within 9.8 to 10.2 V/V |
+|---|---|---|---|---|
+| typical | 4.40 to 4.84 MHz | 2.93 to 3.08 MHz | 16.4 to 19.2 V/us | 4.01 to 5.15 Vpp |
+| slow | 3.52 to 3.86 MHz | 2.35 to 2.48 MHz | 14.3 to 16.7 V/us | 4.01 to 5.16 Vpp |
+| fast | 5.67 to 6.30 MHz | 3.79 to 3.95 MHz | 18.9 to 22.4 V/us | 3.98 to 5.14 Vpp |
+| sf | 5.62 to 6.23 MHz | 3.76 to 3.93 MHz | 18.9 to 22.3 V/us | 3.93 to 5.09 Vpp |
+| fs | 3.55 to 3.89 MHz | 2.36 to 2.49 MHz | 14.3 to 16.8 V/us | 4.04 to 5.19 Vpp |
 
-Each range covers 3.0 and 3.6 V and -40 and 105 C. The bandwidth is that of the differential output against the shunt voltage, from an AC run of the whole channel, and is set mostly by the pole of Rf and Cf at about 4.7 MHz, so it follows the passives' corner. The slew rate is the steepest slope of the differential output during the 1 V step of the settling row. That step may not drive the output stage to its current limit, so the figure is a lower bound. The swing is the differential output swing at the largest symmetric input at which the end-point gain stays within the specification's limit, the least of -50, 0 and +100 mV input common mode. It is lowest hot and at 3.0 V, 3.93 Vpp at sf, well beyond the 1.6 Vpp full scale.
+Each range covers 3.0 and 3.6 V and -40 and 105 C. The bandwidth is that of the differential output against the shunt voltage, from an AC run of the whole channel. It is set mostly by the pole of Rf and Cf, at about 4.7 MHz in the high gain and about 2.9 MHz in the low gain, so it follows the passives' corner. The slew rate is the steepest slope of the differential output during the 1 V step of the settling row. That step may not drive the output stage to its current limit, so the figure is a lower bound. In the low gain the step runs only at 105 C and 3.0 V, where it slews at 10.7 to 14.7 V/us. The swing is the differential output swing at the largest symmetric input at which the end-point gain stays within the specification's limit, the least of -50, 0 and +100 mV input common mode. It is lowest hot and at 3.0 V, 3.93 Vpp at sf, well beyond the 1.6 Vpp full scale. The swing bench runs in the high gain only.
 
-Runs: the noise bench, `signoff sim signoff/sense_channel.toml noise --at vdd=3.0,3.6 --at temp=-40,105`, the step runs of the sign-off run above, and `signoff sim signoff/sense_channel.toml swing --at vdd=3.0,3.6 --at temp=-40,105`, every corner, on the tree of f5855ac.
+Runs: `signoff sim signoff/sense_channel.toml noise swing --corner typical,slow,fast,sf,fs --at vdd=3.0,3.6 --at temp=-40,105 -j 2` for the bandwidth and swing, both gains in the noise bench, and the step runs of the sign-off run for the slew rate.
 
 ## Error split
 
-The model takes the core's open-loop curve, the network's resistances and the core's input noise from block runs at each corner, solves the loop at the end points, and gives the error in three parts. Each is a share of the 80 mV full scale. The gain error is that of the worst input common mode. The offset is the larger of mean - 3 sigma and mean + 3 sigma over 30 samples. Noise is the rms from 1 kHz to 1 MHz at the corner's own supply and temperature. The sum adds the three, with the noise taken at 3 sigma. The transistor figures come from the same runs: the gain and noise from the whole channel in the model bench, and the offset from the row offset_corners.
+The model takes the core's open-loop curve, the network's resistances and the core's input noise from block runs at each corner, solves the loop at the end points, and gives the error in three parts. Each is a share of the full scale at the sense pins. The gain error is that of the worst input common mode. The offset is the larger of mean - 3 sigma and mean + 3 sigma over 30 samples. Noise is the rms from 1 kHz to 1 MHz at the corner's own supply and temperature. The sum adds the three, with the noise taken at 3 sigma. The transistor figures come from the same runs: the gain and noise from the whole channel in the model bench, and the offset from the row offset_corners.
 
 <!-- generated by make datasheet: split -->
 | Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, model | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, model |
 |---|---|---|---|---|---|---|---|
-| typical | 1.011% | 1.011% | 3.089% | 2.748% | 0.027% | 0.027% | 4.181% |
-| slow | 0.854% | 0.854% | 3.138% | 2.775% | 0.024% | 0.024% | 4.065% |
-| fast | 1.271% | 1.271% | 3.022% | 2.722% | 0.030% | 0.030% | 4.383% |
-| sf | 1.117% | 1.117% | 3.046% | 2.707% | 0.026% | 0.026% | 4.240% |
-| fs | 0.928% | 0.928% | 3.130% | 2.787% | 0.028% | 0.028% | 4.142% |
+| typical | 1.011% | 1.011% | 4.258% | 2.674% | 0.027% | 0.027% | 5.350% |
+| slow | 0.854% | 0.854% | 4.247% | 2.640% | 0.024% | 0.025% | 5.174% |
+| fast | 1.271% | 1.271% | 4.324% | 2.761% | 0.030% | 0.030% | 5.684% |
+| sf | 1.117% | 1.117% | 4.223% | 2.650% | 0.026% | 0.026% | 5.417% |
+| fs | 0.928% | 0.928% | 4.298% | 2.703% | 0.028% | 0.028% | 5.310% |
 <!-- end of generated table -->
 
 The gain error is systematic and always low, so a one-point gain calibration removes most of it, and a reading at zero current removes the offset. Noise is negligible at full scale.
 
-The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`), mean - 3 sigma and mean + 3 sigma are -2.71 and 2.76 mV on the transistors and -2.78 and 2.73 mV from the model.
+The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Every corner uses the same 30 seeds, so the corners are not independent checks of the spread. In the sign-off run sigma at typical is 1.12 mV from the model and 0.68 mV on the transistors, which is why the model's offset column is the larger one. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`, with the circuits of 56b12e3), mean - 3 sigma and mean + 3 sigma are -2.24 and 2.25 mV on the transistors and -2.71 and 2.72 mV from the model, a sigma of 0.75 and 0.91 mV. The model's spread is about 20% above the transistors' there too, against a standard error of about 7% for each. The same run gives -2.62 and 2.65 mV on the transistors in the low gain. On the circuits of f5855ac, before the second gain, the same command gave a sigma of 0.91 mV on the transistors and 0.92 mV from the model. The spread moves with the order of the netlist alone, because ngspice hands out each instance's mismatch from one fixed-seed sequence in netlist order: the 300-sample schematic run gives a sigma of 0.89 mV with the switch cell ahead of the core in the channel and 0.97 mV with it behind, on otherwise identical netlists (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`), so differences of 10 to 20% between these sets are sampling, not design.
 
 The model's gain error agrees with the transistors' to within a small fraction of the specification's 0.2 percentage points. The last column shows what a single small-signal loop gain at 0 V common mode would miss against the end-point solution.
 
@@ -131,14 +185,134 @@ The model's gain error agrees with the transistors' to within a small fraction o
 |---|---|---|---|
 | typical | 4.3e-05 pp | 0.00021 pp | 0.009 pp |
 | slow | 1.5e-06 pp | 3.2e-05 pp | 0.014 pp |
-| fast | 2.1e-06 pp | 0.00018 pp | 0.007 pp |
+| fast | 6.6e-05 pp | 0.00018 pp | 0.007 pp |
 | sf | 4.3e-05 pp | 0.00019 pp | 0.010 pp |
-| fs | 4.5e-05 pp | 3.1e-05 pp | 0.009 pp |
+| fs | 4.5e-05 pp | 3.7e-05 pp | 0.009 pp |
+<!-- end of generated table -->
+
+### Low gain
+
+The low gain's split is a share of its +-177.8 mV full scale, and it holds less than the high gain's. The model bench runs in the low gain at each corner's own supply and temperature, and its gain and noise columns come from it, the model's solution beside the whole channel on transistors in the same runs. The offset was sampled on the transistors at typical alone (row offset_low, 30 samples). The model's offset bench runs in the high gain alone, so the sign-off run holds no model offset in the low gain, and no model sum. The last column adds the transistors' gain error, offset and 3 sigma of noise where the offset was sampled.
+
+<!-- generated by make datasheet: split_low -->
+| Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, transistors |
+|---|---|---|---|---|---|---|
+| typical | 0.565% | 0.565% | 1.526% | 0.017% | 0.017% | 2.143% |
+| slow | 0.485% | 0.485% | not sampled | 0.016% | 0.016% | not sampled |
+| fast | 0.707% | 0.707% | not sampled | 0.019% | 0.019% | not sampled |
+| sf | 0.624% | 0.624% | not sampled | 0.016% | 0.017% | not sampled |
+| fs | 0.520% | 0.520% | not sampled | 0.018% | 0.018% | not sampled |
+<!-- end of generated table -->
+
+## Gain drift over temperature
+
+A radio that calibrates the gain once at 27 C sees the gain's change over temperature as the error left after that calibration. The table gives the end-point gain's change from -40 to 105 C, (G(105 C) - G(-40 C)) / G(27 C) / 145 C, in ppm/C, from the gain rows of the sign-off run (gain and gain_low, every corner at 3.0 and 3.6 V and at -40, 27 and 105 C). The gain is the worst of the three input common modes at each point, as the gain row takes it.
+
+<!-- generated by make datasheet: gain_drift -->
+| Corner | 10 V/V, 3.0 V | 10 V/V, 3.6 V | 4.5 V/V, 3.0 V | 4.5 V/V, 3.6 V |
+|---|---|---|---|---|
+| typical | -21.7 | -22.1 | -11.7 | -12.1 |
+| slow | -19.4 | -20.1 | -10.3 | -11.0 |
+| fast | -24.5 | -24.8 | -13.2 | -13.5 |
+| sf | -24.4 | -24.8 | -13.2 | -13.5 |
+| fs | -19.5 | -20.1 | -10.5 | -11.0 |
+<!-- end of generated table -->
+
+The gain falls as the temperature rises, because the core's open-loop gain falls and the error of the finite loop gain grows with it. The low gain has twice the loop gain, and its drift is about half the high gain's.
+
+## Offset drift over temperature
+
+The untrimmed offset is taken at -40 and 105 C on the same 30 mismatch samples at the typical corner and 3.3 V, so that each sample's drift is its own change over the 145 C span. A trim or a zero-current reading at 27 C leaves this drift. The table gives the mean and 3 sigma at each end and of the drift, input-referred, and names its run. It is written by `make drift`, which runs outside CI, and was last run on the circuits of 56b12e3. A drift of 2 uV/C at 3 sigma moves the offset by about 0.16 mV from 27 C to either end, 0.2% of the high gain's full scale.
+
+<!-- generated by make drift -->
+| Gain | Figure | Mean | 3 sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |
+|---|---|---|---|---|---|---|
+| 10 V/V | Offset at -40 C | -0.079 | 2.019 | -2.098 | 1.940 | mV |
+| 10 V/V | Offset at 105 C | -0.091 | 2.103 | -2.194 | 2.012 | mV |
+| 10 V/V | Drift, (105 C - -40 C) / 145 C | -0.08 | 1.88 | -1.97 | 1.80 | uV/C |
+| 4.5 V/V | Offset at -40 C | -0.135 | 2.530 | -2.665 | 2.395 | mV |
+| 4.5 V/V | Offset at 105 C | -0.149 | 2.620 | -2.770 | 2.471 | mV |
+| 4.5 V/V | Drift, (105 C - -40 C) / 145 C | -0.10 | 1.95 | -2.06 | 1.85 | uV/C |
+
+30 samples at typical, 3.3 V, each with the same mismatch draw at both temperatures, input-referred. Run: `signoff sim signoff/sense_channel.toml offset --corner typical --samples 30 --at vdd=3.3 --at temp=-40,105 -j 4 --out build/drift`.
+<!-- end of generated table -->
+
+## Gain-select logic
+
+sense_gain_ctrl is one synthesisable SystemVerilog module in the vddd domain, clocked by the housekeeping clock. It takes the radio's request for a gain and drives the channel's three logic inputs, and it tells the radio when the output may be sampled.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | housekeeping clock, 20 MHz |
+| rst_n | input | asynchronous reset, active low |
+| gain_low_req | input | request, 1 for 4.5 V/V, need not be synchronous to clk |
+| tap_high, tap_low | output | to the channel's pins of the same names, registered |
+| comp_low | output | to the channel's pin comp_low, registered |
+| gain_low | output | the gain in force, 1 for 4.5 V/V |
+| ready | output | high once the output has settled in the gain in force |
+
+The request is synchronised by two flip-flops. When it differs from the gain in force, the new tap closes and ready falls on the same clock. On the next clock the old tap opens, and comp_low and gain_low change with it, so that the core's inputs are never left open and only one Cf is connected. ready rises SETTLE_CYCLES clocks after that. A request that reverses during the overlap clock opens the tap that has just closed, and one that reverses while the output settles starts a new change from the gain in force.
+
+Reset is synchronised so that it asserts at once and releases on the clock. On reset tap_high sets and ready clears at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. The clock must therefore run during reset. After the release, ready stays low for STARTUP_CYCLES clocks after the two synchroniser clocks. A change requested during that count goes ahead, and ready rises when the later of the two counts ends.
+
+| Parameter | Value | At 20 MHz | Source |
+|---|---|---|---|
+| SETTLE_CYCLES | 15 | 750 ns | 1.62 times the slowest change of a first run over every corner and point, 464.2 ns to the low gain at slow, 105 C, 3.6 V (design note "Mode-change timing") |
+| STARTUP_CYCLES | 400 | 20 us | the specification's 20 us start-up limit. The slowest start-up with a late iref settles 13.3 us after the reset release (slow, -40 C), and 1.5 times that is 19.9 us (design note "Mode-change timing") |
+
+The module's own benches check it once, since no analog corner bears on it. A self-checking testbench compares every output cycle by cycle with a reference model of the sequence, over every request order, reversals at every clock of a change, requests during the start-up count and reset in every state. A reset test in Icarus counts the outputs that are unknown after reset. The kit's stock OpenROAD flow routes the module with its slow and fast corners, a 5% derate and a 50 ns clock. The results are from the sign-off run.
+
+<!-- generated by make datasheet: logic -->
+| Check | Result | Unit | Limit | From |
+|---|---|---|---|---|
+| Gain-select logic against its reference model, self-checking bench, failures | 0 | failures | at most 0 | RTL in Icarus |
+| Gain-select logic after reset in Icarus, unknown outputs | 0 | outputs | at most 0 | RTL in Icarus |
+| Gain-select logic through the kit's OpenROAD flow, routed, violations | 0 | violations | at most 0 | routed design, OpenROAD |
+| Setup slack of the routed logic at the slow corner with a 5% derate | 38.71 | ns | at least 0 | routed design, OpenROAD |
+| Setup slack of the routed logic at the fast corner with a 5% derate | 39.32 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the slow corner with a 5% derate | 0.6046 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the fast corner with a 5% derate | 0.1035 | ns | at least 0 | routed design, OpenROAD |
+<!-- end of generated table -->
+
+## Mode change
+
+The mode-change bench runs sense_gain_ctrl in Icarus inside the channel's own transient, with the level shifters, switches and channel as transistors. vdd ramps over 1 us, reset is released at the end of the ramp with the clock already running, and the shunt holds 70 mV, inside both full scales. The low gain is requested at 22 us and the high gain at 24 us. For the first ready and for each change the bench gives the settling time into the step bench's 0.1% band (1 mV of the differential output), the error at the first clock edge after ready against the nominal gain in force as a share of its full scale, and ready minus the settling time. Settling is timed from the reset release for the first ready and from the last switch change for a gain change, where the logic's count starts.
+
+Each corner runs at its slowest point, which a first run over every point found at 105 C with 3.6 V for typical, slow and fs and with 3.0 V for fast and sf (design note "Mode-change timing"). The figures are from the sign-off run, with the limits of the rows mode_change and ready_margin (at most 2% of full scale, and a margin of at least 0).
+
+<!-- generated by make datasheet: mode_change -->
+| Corner | Point | Settling: reset, to 4.5 V/V, to 10 V/V | Ready margin: reset, to 4.5 V/V, to 10 V/V | Error at the first sample after ready: reset, 4.5 V/V, 10 V/V |
+|---|---|---|---|---|
+| typical | 105 C, 3.6 V | 248.0 / 369.1 / 200.2 ns | 19.82 us / 380.9 / 549.3 ns | 1.017 / 0.205 / 1.018 % |
+| slow | 105 C, 3.6 V | 313.3 / 464.2 / 257.0 ns | 19.76 us / 286.0 / 492.6 ns | 0.947 / 0.183 / 0.947 % |
+| fast | 105 C, 3.0 V | 233.5 / 280.6 / 150.2 ns | 19.84 us / 469.4 / 600.0 ns | 1.147 / 0.247 / 1.148 % |
+| sf | 105 C, 3.0 V | 277.8 / 281.9 / 152.6 ns | 19.79 us / 468.1 / 597.4 ns | 1.166 / 0.254 / 1.167 % |
+| fs | 105 C, 3.6 V | 284.2 / 463.8 / 253.9 ns | 19.79 us / 286.6 / 495.6 ns | 0.932 / 0.177 / 0.932 % |
+<!-- end of generated table -->
+
+The change to the low gain is the slowest event, because the switched cmim must charge to the output's 1.5 V and pulls the output common mode down for a few hundred nanoseconds. The error after ready is the static gain error of the gain in force, at 70 mV on the shunt.
+
+![Gain change and back](img/mode_change.png)
+
+The change to 4.5 V/V and back to 10 V/V at slow, 105 C, 3.6 V, with ready and comp_low below. The dots mark where the output enters the 0.1% band for good, and the dotted lines are the nominal gains times the shunt voltage.
+
+## Level shifters
+
+Each logic input passes through its own level shifter, a cross-coupled latch in vdd driven by hv NMOS pull-downs from the input and its complement, which gives the switches vdd levels and their complements. Once it has switched, its current from either supply is leakage alone. The table comes from the level shifter's own bench in the sign-off run, on its schematic, with the input driven through 1 kohm and 0.3 pF on each output. The delay is from the input at vddd/2 to each output at vdd/2, the slower of both outputs and both edges, over 3.0 and 3.6 V and -40 and 105 C, and the row level_shift_delay holds it at 50 ns. The static currents are averaged over each held input state, and the largest of all points and both states is given.
+
+<!-- generated by make datasheet: level_shift -->
+| Corner | vddd | Delay, slowest edge | Static current from vdd, largest | Static current from vddd, largest |
+|---|---|---|---|---|
+| typical | 1.2 V | 3.692 to 5.475 ns | 0.1711 nA | 0.02625 nA |
+| slow | 1.08 V | 5.065 to 6.721 ns | 0.04629 nA | 0.00813 nA |
+| fast | 1.32 V | 3.059 to 4.714 ns | 0.6942 nA | 0.09431 nA |
+| sf | 1.2 V | 3.636 to 5.387 ns | 0.1942 nA | 0.04895 nA |
+| fs | 1.2 V | 3.783 to 5.588 ns | 0.2346 nA | 0.01456 nA |
 <!-- end of generated table -->
 
 ## Typical performance
 
-All plots are drawn by `make datasheet` from the run folders of `signoff run signoff/sense_channel.toml`, except the offset histogram, which is from the 300-sample run of `make crossings`.
+All plots are drawn by `make datasheet` from the run folders of the sign-off run, except the offset histogram, which is from the 300-sample run of `make crossings`. The plots other than the mode change are of the high gain.
 
 ![End-point gain against temperature](img/gain_vs_temperature.png)
 
@@ -164,23 +338,27 @@ Input offset over 300 mismatch samples at the typical corner, core schematic.
 
 Start-up after a 1 us supply ramp at the slowest corner and temperature.
 
-After a fast supply ramp the output common mode rises through vcmref and overshoots before it settles, and the ADC's inputs see that excursion. The startup bench prints it as vocm_peak_mv, the signed (outp + outn)/2 - vcmref furthest from zero once the common mode has first come within 50 mV of vcmref (after vcmref has arrived). No row judges it.
+After a fast supply ramp the output common mode rises through vcmref and overshoots before it settles, and the ADC's inputs see that excursion. The startup bench prints it as vocm_peak_mv, the signed (outp + outn)/2 - vcmref furthest from zero once the common mode has first come within 50 mV of vcmref (after vcmref has arrived). No row judges it. The table gives the worst over every corner and point of the three start-up rows in the sign-off run.
 
+<!-- generated by make datasheet: startup_peak -->
 | Start-up case | Worst peak output common-mode excursion | Where |
 |---|---|---|
-| 1 us supply ramp | +667 mV | fs, -40 C |
-| iref 10 us after a 1 us ramp | +695 mV | fs, -40 C |
-| vcmref 10 us after a 1 us ramp | +50 mV, no overshoot beyond the 50 mV band | fast, 105 C |
-| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | sf, 105 C |
+| 1 us supply ramp | +545 mV | fs, -40 C |
+| iref 10 us after a 1 us ramp | +561 mV | fs, -40 C |
+| vcmref 10 us after a 1 us ramp | +573 mV | slow, -40 C |
+| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | fast, 105 C |
+<!-- end of generated table -->
 
-The excursion is from `signoff sim signoff/sense_channel.toml startup` over every corner and point of the three start-up rows (40 runs on the extracted core).
+The figure's window opens when the common mode first enters the 50 mV band, so it misses an overshoot that comes before that. With vcmref arriving late, the common mode follows vcmref's 1.5 V/us ramp with the CMFB's pull cut off, and when the ramp ends it overshoots vcmref by about 0.55 V for about 1 us while the pull returns (slow, -40 C). The channel before the second gain did the same (0.553 V above vcmref 0.5 us after the ramp), but its common mode first entered the band after the overshoot, so its figure read +48 mV (design note "Common-mode overshoot after a late vcmref").
 
 ## Limits of use
 
-- Inputs beyond +-80 mV are characterised only by the output swing above. The input common-mode range holds at least 250 mV beyond -50 and +100 mV before the end-point gain falls by 0.5% (the reach of the headroom sweep).
+- Inputs beyond full scale are characterised in the high gain only, by the output swing above. The input common-mode range holds at least 250 mV beyond -50 and +100 mV in both gains before the end-point gain falls by 0.5% (the reach of the headroom sweep).
 - The loop was run with 0 and 5 pF per output and the step with 5 and 10 pF. Loads above 10 pF were not simulated.
 - The figures hold for vcmref at 1.5 V and iref at 10 uA. Other values were not simulated.
-- Start-up was simulated with 1 us and 1 ms supply ramps, and with iref or vcmref arriving 10 us after the supply.
-- THD is from the model only, with the input common mode held while the differential input swings, as in the gain bench. A transient THD on the transistors was not run.
-- The kit's extraction holds no n-well capacitance. Loop runs on a copy of the core schematic with the drawn wells show 0.33 degrees less phase margin than the schematic alone with 5 pF per output and 0.44 degrees less with no load, which the extracted phase margin does not include.
-- The offset is untrimmed, and the channel has no second gain setting.
+- Start-up was simulated in the high gain with 1 us and 1 ms supply ramps, and with iref or vcmref arriving 10 us after the supply. The mode-change bench starts with a 1 us ramp and reset released at its end.
+- The mode change was simulated with the shunt at 70 mV, at each corner's slowest point. Reversed requests and reset during a change are covered by the logic's own testbench, not in the channel's transient.
+- THD is from the model only, in the high gain, with the input common mode held while the differential input swings, as in the gain bench. A transient THD on the transistors was not run.
+- The kit's extraction holds no n-well capacitance. Loop runs on a copy of the core schematic with the drawn wells show 0.33 degrees less phase margin than the schematic alone with 5 pF per output and 0.44 degrees less with no load, in the high gain, which the extracted phase margin does not include.
+- vddd must be up whenever vdd is. The channel has no detector that sets the switches to a safe state without vddd, and operation with vddd absent was not simulated.
+- The offset is untrimmed, and the channel has no power-down.
