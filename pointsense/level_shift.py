@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from pointsense.post import folder_main
 from pointsense.wrdata import read_wrdata
 
 COLUMNS = ("time", "vin", "vout", "vout_b", "idd", "iddd")
@@ -113,19 +114,7 @@ def level_shift(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: python3 -m pointsense.level_shift [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        level_shift(folder)
-    except (ValueError, KeyError) as error:
-        print(f"level_shift: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return folder_main(argv, "level_shift", level_shift)
 
 
 if __name__ == "__main__":

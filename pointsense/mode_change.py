@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pointsense import measure
-from pointsense.post import plateau_mean
+from pointsense.post import folder_main, plateau_mean
 from pointsense.wrdata import read_wrdata
 
 GAINS = {"start": 10.0, "low": 4.5, "high": 10.0}  # nominal gain in force after each event
@@ -178,19 +178,7 @@ def figures(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: python3 -m pointsense.mode_change [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures(folder)
-    except (ValueError, KeyError) as error:
-        print(f"mode_change: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return folder_main(argv, "mode_change", figures)
 
 
 if __name__ == "__main__":

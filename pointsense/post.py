@@ -248,6 +248,23 @@ BENCHES = {"gain": gain, "loop": loop, "step": step, "offset": offset, "noise": 
            "swing": swing}
 
 
+def folder_main(argv, prog, function):
+    """Command line of a bench's own figures script: the run folder as its argument, or SIGNOFF_DIR."""
+    if len(argv) > 2:
+        print(f"usage: python3 -m pointsense.{prog} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        function(folder)
+    except (ValueError, KeyError) as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m pointsense.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)

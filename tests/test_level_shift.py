@@ -6,21 +6,13 @@ import pytest
 
 from pointsense import level_shift
 from pointsense.wrdata import read_wrdata
+from printed import figures
 
 CASES = Path(__file__).resolve().parent / "cases" / "level_shift"
 COLUMNS = ("time", "vin", "vout", "vout_b", "idd", "iddd")
 
 # good/: vdd 3.0 V, vddd 1.2 V, input edges at 0.501 and 2.501 us, 0.3 nA high and 1.2 nA low
 GOOD_DELAYS_NS = {"out_rise": 2.0, "out_b_fall": 6.0, "out_fall": 8.0, "out_b_rise": 2.5}
-
-
-def figures(capsys):
-    result = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            result[name] = float(value)
-    return result
 
 
 def copy_case(folder, name="good"):

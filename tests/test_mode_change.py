@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from pointsense import mode_change
+from printed import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "mode_change")
@@ -110,15 +111,6 @@ class Case:
     def error(self, event):
         gain = (10.0, 4.5, 10.0)[event]
         return abs(self.finals[event] - gain * VSHUNT) / 0.8 * 100
-
-
-def figures(capsys):
-    result = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            result[name] = float(value)
-    return result
 
 
 EVENTS = ("start", "low", "high")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from pointsense import post
+from printed import figures
 
 HEADER_GAIN = " index           vcm             vsense          vout            nominal\n"
 HEADER_PAIRS = " index           vcm             vsense          vout\n"
@@ -13,15 +14,6 @@ def write_gain(folder, gains, nominal=10.0, full_scale=0.08):
         for vsense in (-full_scale, full_scale):
             rows.append(f" {len(rows)} {cm} {vsense} {gain * vsense} {nominal}\n")
     (folder / "gain.txt").write_text(HEADER_GAIN + "".join(rows))
-
-
-def figures(capsys):
-    result = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            result[name] = float(value)
-    return result
 
 
 # PLATEAU ENDS

@@ -1,4 +1,4 @@
-// Short counts of the gain-select logic for the mode-change figures' tests.
+// Gain-select logic without its start-up count, which the mode-change figures must refuse.
 module sense_gain_ctrl #(
     parameter int SETTLE_CYCLES = 3
 ) (
