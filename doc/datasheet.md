@@ -65,7 +65,7 @@ The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and th
 
 ## Electrical characteristics
 
-Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml` on a clean clone of commit 56b12e3, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings`, rerun alone on the circuits of 56b12e3 (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 4`).
+Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml` on a clean clone of commit 56b12e3, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings` on the circuits of 56b12e3 (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 3`).
 
 The first table is the high gain (10 V/V), which every row of the specification holds.
 
