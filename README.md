@@ -172,7 +172,7 @@ make drift     # outside CI: the untrimmed offset's drift from -40 to 105 C, 30 
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
-CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores. A `.ci/run` on a clean clone of commit f5855ac, with an empty HOME on an 8-core machine, took 17.2 minutes and 111.4 CPU minutes, and one on 1702d1f, whose figures are identical, took 12.0 minutes and 85.0 CPU minutes on a less loaded machine. The design note "Bench cost" gives the time of each step and of each bench.
+CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores. A `.ci/run` on a clean clone of commit de00eea, with an empty HOME on an 8-core machine, took 22.4 minutes and 122.6 CPU minutes, against the plan's budget of 30 minutes and 190 CPU minutes with the low gain's rows and the mode change. The design note "Bench cost" gives the time of each step and of each bench.
 
 ## Layout of the repository
 

@@ -182,6 +182,20 @@ The cause is the solver's tolerance, not the cut. With reltol=1e-4 a sweep point
 
 Runs: the gain decks of `signoff sim signoff/sense_channel.toml gain --corner typical` in both forms, run again by ngspice with `.option reltol=1e-7 vntol=1e-10 abstol=1e-15`, and the model_offset bench run again in its sample folders with the same option.
 
+## CI time of the run of de00eea
+
+The second gain added 19 project rows: the low gain's rows on the existing benches (30 gain, 20 loop, 10 step, 10 headroom, 30 offset, 5 noise, 5 supply and 5 model runs), the switch and level-shifter block benches (20 runs each, on one cell), the mode_change bench (5 runs at about 2.4 CPU minutes each, most of it the 20 us start-up count at a 20 MHz clock) and the planted SETTLE_CYCLES fault, which reruns ready_margin at its three corners one after another. The run below is `.ci/run` on a clean clone of de00eea with an empty HOME and no shared/ beside it, on an 8-core machine, with nothing else running. Its values.csv is identical to that of the sign-off run of 56b12e3.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (380 tests) | 9 s | 0.1 min |
+| make layout | 2 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml | 17 s | 1.5 min |
+| signoff run signoff/sense_channel.toml (49 rows in 898 s, five faults in 416 s) | 1314 s | 120.9 min |
+| whole .ci/run, with the apt step | 1344 s (22.4 min) | 122.6 min |
+
+The faults' 416 s is mostly the SETTLE_CYCLES fault's three mode-change runs in a row. A loop run costs its four cold operating points, about 3.3 s each on one unloaded thread by dynamic gmin stepping (typical, -40 C, 3.0 V), and almost nothing for its AC sweeps: the same deck with 2 points a decade in place of 20 took as long.
+
 ## CI time of the run of f5855ac
 
 The core's output cmim grew to 12.6 pF per output in f5855ac, which added the rows phase_margin_no_load and cm_phase_margin_no_load (10 loop runs) and settling_heavy_load (5 step runs), and the noise bench gained an AC run of the channel for the closed-loop bandwidth. That AC run needs a second cold operating point and took one noise run on the extracted core from about 3.6 to 6.3 s at typical. The model bench runs the same noise deck, so its 25 runs pay it too. The run below is `.ci/run` on a clean clone of f5855ac with an empty HOME and no shared/ beside it, on an 8-core machine.
