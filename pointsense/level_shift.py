@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from pointsense import measure
 from pointsense.post import folder_main
 from pointsense.wrdata import read_wrdata
 
@@ -16,24 +17,13 @@ STILL_FRACTION = 1e-3  # share of vddd by which the input moves when its next ed
 RAIL_FRACTION = 0.1  # a settled output lies within this share of vdd from its rail
 
 
-def crossings(time, values, level):
-    """Interpolated times at which values cross level, with +1 for a rise and -1 for a fall."""
-    above = values > level
-    found = []
-    for index in np.flatnonzero(above[1:] != above[:-1]):
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        found.append((float(time[index] + fraction * (time[index + 1] - time[index])),
-                      1 if above[index + 1] else -1))
-    return found
-
-
 def input_edges(time, vin, vddd):
     """The input's rise and fall at vddd/2, the rise first."""
-    edges = crossings(time, vin, vddd / 2)
-    if [direction for _, direction in edges] != [1, -1]:
+    edges, directions = measure.level_crossings(time, vin, vddd / 2)
+    if list(directions) != [1, -1]:
         raise ValueError(f"the input crosses vddd/2 {len(edges)} times, the bench makes one rise "
                          "and then one fall")
-    return [edge for edge, _ in edges]
+    return [float(edge) for edge in edges]
 
 
 def output_delay(time, values, vdd, edge, stop, direction, name):
@@ -42,7 +32,8 @@ def output_delay(time, values, vdd, edge, stop, direction, name):
     The output must cross exactly once in that interval, and it must sit at the rail it
     leaves at the edge and at the rail it reaches at stop.
     """
-    inside = [(moment, sign) for moment, sign in crossings(time, values, vdd / 2)
+    moments, directions = measure.level_crossings(time, values, vdd / 2)
+    inside = [(float(moment), sign) for moment, sign in zip(moments, directions)
               if edge <= moment < stop]
     if len(inside) != 1 or inside[0][1] != direction:
         turns = "rise" if direction > 0 else "fall"

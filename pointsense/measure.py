@@ -196,6 +196,18 @@ def steepest_slope(t, v, direction):
     return steepest
 
 
+def level_crossings(t, v, level):
+    """Times at which v crosses level, interpolated between samples, with +1 for a rise and
+    -1 for a fall."""
+    t = _real_array("t", t, minimum_length=2)
+    v = _real_array("v", v, minimum_length=2)
+    _same_length(t=t, v=v)
+    above = v > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index]), np.where(above[index + 1], 1, -1)
+
+
 def startup_time(t, ok, t_ramp_end, hold=0.0):
     """Time after t_ramp_end at which every check passes for good, clipped at zero.
 

@@ -47,11 +47,8 @@ def rtl_counts(path):
 
 def crossings(time, values, level, rising):
     """Times at which values cross level in one direction, interpolated between samples."""
-    values = np.asarray(values, dtype=float)
-    above = values > level
-    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    times, directions = measure.level_crossings(time, values, level)
+    return times[directions == (1 if rising else -1)]
 
 
 def single(times, what):

@@ -35,13 +35,6 @@ def sample(data, time):
     return int(np.flatnonzero(np.isclose(data["time"], time, rtol=0, atol=1e-12))[0])
 
 
-# CROSSINGS
-def test_crossings_interpolate_both_directions():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    found = level_shift.crossings(time, np.array([0.0, 2.0, 2.0, 0.0]), 0.5)
-    assert found == [(pytest.approx(0.25), 1), (pytest.approx(2.75), -1)]
-
-
 # GOOD CASE
 def test_good_case_delays_and_currents(tmp_path, capsys):
     copy_case(tmp_path)

@@ -554,3 +554,16 @@ def test_swing_out_at_the_first_point_fails(first):
 def test_swing_rejects_bad_input(amplitude, gain, swing, limits):
     with pytest.raises(ValueError):
         measure.swing_within_gain(amplitude, gain, swing, *limits)
+
+
+# LEVEL CROSSINGS
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    times, directions = measure.level_crossings(time, np.array([0.0, 2.0, 2.0, 0.0]), 0.5)
+    assert list(times) == [pytest.approx(0.25), pytest.approx(2.75)]
+    assert list(directions) == [1, -1]
+
+
+def test_crossings_reject_unequal_records():
+    with pytest.raises(ValueError):
+        measure.level_crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
