@@ -10,7 +10,8 @@ import tomllib
 
 import numpy as np
 
-from pointsense.plots import OFFSET_SAMPLES, bench_runs, read_columns, read_figure, read_offsets
+from pointsense.plots import (OFFSET_SAMPLES, bench_runs, point_text, read_columns, read_figure,
+                              read_offsets)
 
 FULL_SCALE_MV = {"high": 80.0, "low": 177.8}  # at the sense pins
 CONFIG = "signoff/sense_channel.toml"
@@ -126,16 +127,6 @@ def row_values(values, name):
     if name not in values:
         raise ValueError(f"values.csv has no row {name}")
     return [(*parse_where(where), value, where) for where, value in values[name]]
-
-
-def point_text(corner, params):
-    """A point for a reader, such as 'sf, 105 C, 3.0 V'."""
-    parts = [corner]
-    if "temp" in params:
-        parts.append(f"{float(params['temp']):g} C")
-    if "vdd" in params:
-        parts.append(f"{float(params['vdd']):.1f} V")
-    return ", ".join(parts)
 
 
 def model_figure(run, corner):

@@ -135,13 +135,13 @@ def read_offsets(run, samples=None):
     return runs, np.array([read_figure(one.path, "offset_mv") for one in runs])
 
 
-def point_text(run):
-    """Corner and point of a run for a legend, such as 'sf, 105 C, 3.0 V'."""
-    parts = [run.corner]
-    if "temp" in run.params:
-        parts.append(f"{float(run.params['temp']):g} C")
-    if "vdd" in run.params:
-        parts.append(f"{float(run.params['vdd']):.1f} V")
+def point_text(corner, params):
+    """A corner and its point for a reader, such as 'sf, 105 C, 3.0 V'."""
+    parts = [corner]
+    if "temp" in params:
+        parts.append(f"{float(params['temp']):g} C")
+    if "vdd" in params:
+        parts.append(f"{float(params['vdd']):.1f} V")
     return ", ".join(parts)
 
 
@@ -247,7 +247,7 @@ def loop_figure(run):
         degrees = np.degrees(np.unwrap(np.angle(ratio)))
         lowest = ", the lowest PM" if one is worst else ", PM"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(ratio)), color=colour, linewidth=1,
-                           label=f"{point_text(one)}{lowest} {margin:.1f} deg")
+                           label=f"{point_text(one.corner, one.params)}{lowest} {margin:.1f} deg")
         phase.semilogx(frequency, degrees, color=colour, linewidth=1)
         phase_at = np.interp(np.log(crossover), np.log(frequency), degrees)
         magnitude.plot([crossover], [0], "o", color=colour, markersize=4)
@@ -290,7 +290,8 @@ def step_figure(run):
     axes.set_xlabel("time after the input edge (us)")
     axes.set_ylabel("differential output (V)")
     axes.set_xlim(-0.1, 1.0)
-    legend(axes, title=f"{point_text(slowest)}, 0.1% band", title_fontsize="small", loc="center right")
+    legend(axes, title=f"{point_text(slowest.corner, slowest.params)}, 0.1% band", title_fontsize="small",
+           loc="center right")
     return figure, runs
 
 
@@ -305,7 +306,7 @@ def noise_figure(run):
         frequency, density = data["frequency"], data["inoise_spectrum"]
         rms = measure.integrate_noise(frequency, density, *NOISE_BAND_HZ)
         axes.loglog(frequency, density * 1e9, color=COLOURS[one.corner], linewidth=1,
-                    label=f"{point_text(one)}, {rms * 1e6:.1f} uVrms")
+                    label=f"{point_text(one.corner, one.params)}, {rms * 1e6:.1f} uVrms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/sqrt(Hz))")
     axes.yaxis.set_major_formatter(ScalarFormatter())
@@ -361,7 +362,8 @@ def startup_figure(run):
     current.set_ylabel("supply (mA)")
     current.set_xlabel("time (us)")
     current.set_xlim(0, 3 * held)
-    legend(outputs, loc="lower right", title=point_text(slowest) + ", 1 us ramp", title_fontsize="small")
+    legend(outputs, loc="lower right", title=point_text(slowest.corner, slowest.params) + ", 1 us ramp",
+           title_fontsize="small")
     legend(current, loc="lower right")
     return figure, runs
 
@@ -404,8 +406,8 @@ def mode_change_figure(run):
     logic.set_ylabel("logic (V)")
     logic.set_xlabel("time (us)")
     logic.set_xlim(start * 1e6, stop * 1e6)
-    legend(output, title=f"{point_text(runs[0])}, 0.1% band", title_fontsize="small", loc="center",
-           bbox_to_anchor=(0.55, 0.55))
+    legend(output, title=f"{point_text(runs[0].corner, runs[0].params)}, 0.1% band", title_fontsize="small",
+           loc="center", bbox_to_anchor=(0.55, 0.55))
     legend(logic, loc="center right", ncol=2)
     return figure, runs
 
