@@ -5,13 +5,11 @@ import sys
 import numpy as np
 
 from pointsense import measure
-from pointsense.post import folder_main, plateau_mean
+from pointsense.post import (FINAL_WINDOW_S, FULL_SCALE_V, NOMINAL_GAINS, STEP_BAND_V, folder_main,
+                             plateau_mean)
 from pointsense.wrdata import read_wrdata
 
-GAINS = {"start": 10.0, "low": 4.5, "high": 10.0}  # nominal gain in force after each event
-FULL_SCALE_V = 0.8  # differential output at full scale, the same in both gains
-BAND_V = 1e-3  # the step bench's 0.1% band
-FINAL_WINDOW_S = 0.5e-6  # end of each plateau that sets its final value
+GAINS = {"start": NOMINAL_GAINS[0], "low": NOMINAL_GAINS[1], "high": NOMINAL_GAINS[0]}  # after each event
 SWITCHES = ("tap_high", "tap_low", "comp_low")
 COLUMNS = ("time", "vshunt", "vod", "clk", "rst_n", "request", "ready") + SWITCHES
 STATES = {"start": (1, 0, 0), "low": (0, 1, 1), "high": (1, 0, 0)}
@@ -150,7 +148,7 @@ def figures(folder):
         final = plateau_mean(time, vod, last, FINAL_WINDOW_S)
         first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
         window = slice(first, last + 1)
-        settle = measure.settling_time(time[window], vod[window], start, final, BAND_V)
+        settle = measure.settling_time(time[window], vod[window], start, final, STEP_BAND_V)
         if start + settle > time[last] - FINAL_WINDOW_S:
             raise ValueError(f"{name}: the output leaves the 0.1% band {settle * 1e9:.4g} ns "
                              "after its start, inside the window that sets its final value")

@@ -10,7 +10,7 @@ from pointsense.wrdata import read_wrdata
 
 NOMINAL_GAIN = 10.0
 NOMINAL_GAINS = (10.0, 4.5)  # high (reset) and low gain, V/V
-FULL_SCALE_V = 0.8  # output at the +-80 mV end points
+FULL_SCALE_V = 0.8  # differential output at full scale, the same in both gains
 FULL_SCALE_IN_V = 0.08
 GAIN_LIMITS = (9.8, 10.2)  # the gain row's limits, V/V
 STEP_BAND_V = 1e-3  # 0.1% of the 1 V step
