@@ -7,7 +7,7 @@ vmcore vdd corediode 0
 xcore ibcore ibcore corediode corediode sg13_hv_pmos w=20u l=2u ng=2
 vmcmfb vdd cmfbdiode 0
 xcmfb ibcmfb ibcmfb cmfbdiode cmfbdiode sg13_hv_pmos w=20u l=2u ng=2
-xbias iref ibcore ibcmfb vdd 0 sense_bias
+xbias iref ibcore ibcmfb vdd 0 vdd 0 sense_bias
 
 .control
 option method=gear

@@ -8,7 +8,7 @@ eoutn outn 0 outp 0 1
 ibias ibcmfb 0 10u
 vmeter cmc cmcload 0
 xdiode cmcload cmcload 0 0 sg13_hv_nmos w=10u l=2u ng=2
-xcmfb outp outn vcmref cmc ibcmfb vdd 0 sense_cmfb
+xcmfb outp outn vcmref cmc ibcmfb vdd 0 vdd 0 sense_cmfb
 
 * The core copies cmc three times into each side. The floor and ceiling are taken at the
 * ends of the output swing, the low and high points 50 mV either side of vcmref.

@@ -7,6 +7,7 @@ core_gain: open-loop differential gain of the core with its real loads
 .include cells/sense_level_shift.spice
 .include cells/sense_cmfb.spice
 .include cells/sense_bias.spice
+.include cells/sense_vddd_detect.spice
 
 * The loop stays closed, so the common-mode loop holds the outputs and no
 * offset can rail them. The gain is the output over the summing-node error.

@@ -34,9 +34,11 @@ xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 .param shunt_full_scale={full_scale / 50m}
 
 * the logic's output impedance, and its three controls held in the gain that gain_low selects
+* with the channel powered up unless power_on is 0
 .param logic_impedance=1k
+.param power_on=1
 
-.subckt bench_controls tap_high tap_low comp_low vddd vss
+.subckt bench_controls tap_high tap_low comp_low power_on vddd vss
 vlogic vddd vss {vddd}
 vtap_high tap_high_src vss {gain_low ? 0 : vddd}
 vtap_low tap_low_src vss {gain_low ? vddd : 0}
@@ -44,13 +46,16 @@ vcomp_low comp_low_src vss {gain_low ? vddd : 0}
 rtap_high tap_high_src tap_high {logic_impedance}
 rtap_low tap_low_src tap_low {logic_impedance}
 rcomp_low comp_low_src comp_low {logic_impedance}
+vpower_on power_on_src vss {power_on ? vddd : 0}
+rpower_on power_on_src power_on {logic_impedance}
 .ends bench_controls
 
 * channel in its bench: shunt, references, ADC loads
 .subckt bench_channel pa ret outp outn vdd vss
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd vss bench_refs
-xcontrols tap_high tap_low comp_low vddd vss bench_controls
-xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vdd vss sense_channel
+xcontrols tap_high tap_low comp_low power_on vddd vss bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd vdd vss
++ sense_channel
 xload outp outn vss bench_load
 .ends bench_channel

@@ -9,7 +9,7 @@ vddd vddd 0 {vddd}
 vmeter_logic vddd vdddcell 0
 vlogic logic 0 pwl(0 0 0.5u 0 0.502u {vddd} 2.5u {vddd} 2.502u 0 4.5u 0)
 rlogic logic in 1k
-xdut in out out_b vdddcell vddcell 0 sense_level_shift
+xdut in out out_b 0 0 vdddcell vddcell 0 sense_level_shift
 cout out 0 0.3p
 cout_b out_b 0 0.3p
 

@@ -6,26 +6,30 @@ module logic_tb;
     int SETTLE_CYCLES = dut.SETTLE_CYCLES;
     int STARTUP_CYCLES = dut.STARTUP_CYCLES;
     localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
-    localparam int RANDOM_CYCLES = 40000;
+    localparam int RANDOM_CYCLES = 80000;
     localparam int REPORT_LIMIT = 40;
 
     logic clk = 1'b0;
     logic rst_n;
     logic gain_low_req = 1'b0;
+    logic enable_req = 1'b0;
     wire tap_high;
     wire tap_low;
     wire comp_low;
     wire gain_low;
+    wire power_on;
     wire ready;
 
     sense_gain_ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
         .gain_low_req(gain_low_req),
+        .enable_req(enable_req),
         .tap_high(tap_high),
         .tap_low(tap_low),
         .comp_low(comp_low),
         .gain_low(gain_low),
+        .power_on(power_on),
         .ready(ready)
     );
 
@@ -41,38 +45,92 @@ module logic_tb;
         reported++;
     endtask
 
+    // STATES
+    // Resets and the logic's view of enable_req are counted in each state of the model.
+    localparam int STATES = 10;
+    localparam int HIGH = 0, LOW = 1, OVERLAP_TO_LOW = 2, OVERLAP_TO_HIGH = 3, SETTLING_LOW = 4,
+                   SETTLING_HIGH = 5, STARTING = 6, STOPPING = 7, POWERED_DOWN = 8,
+                   CHANGING_POWERED_DOWN = 9;
+
+    function automatic string state_name(input int state);
+        case (state)
+            HIGH: return "high";
+            LOW: return "low";
+            OVERLAP_TO_LOW: return "the overlap to low";
+            OVERLAP_TO_HIGH: return "the overlap to high";
+            SETTLING_LOW: return "settling in low";
+            SETTLING_HIGH: return "settling in high";
+            STARTING: return "the start-up count";
+            STOPPING: return "the shut-down clock";
+            POWERED_DOWN: return "power-down";
+            default: return "a gain change in power-down";
+        endcase
+    endfunction
+
     // REFERENCE MODEL
-    // The model holds the gain in force, whether a change is in its overlap clock, and the
-    // numbers of the clock edges of the last break and of the reset release. Its outputs follow
-    // from those alone. The reset reaches the sequence through two flip-flops, as the request does.
+    // The model holds the gain in force, whether a change is in its overlap clock, the power
+    // state, and the numbers of the clock edges of the last break and of the last power-up.
+    // Its outputs follow from those alone. The reset and both requests reach the sequence
+    // through two flip-flops.
+    localparam int OFF = 0, ON = 1, SHUTTING_DOWN = 2;
     int edge_number = 0;
     int edges_released = 0;
-    int release_edge = 0;
+    int power_up_edge = 0;
     int last_break = 0;
+    int power = OFF;
     bit in_overlap = 1'b0;
     bit gain_in_force = 1'b0;
+    bit enabled = 1'b0;
     bit [1:0] seen_request = 2'b00;
+    bit [1:0] seen_enable = 2'b00;
     bit wanted;
-    logic expect_tap_high, expect_tap_low, expect_comp_low, expect_gain_low, expect_ready;
+    bit was_enabled;
+    int state_before;
+    int rises_in[STATES];
+    int falls_in[STATES];
+    logic expect_tap_high, expect_tap_low, expect_comp_low, expect_gain_low, expect_power_on;
+    logic expect_ready;
+
+    function automatic int model_state();
+        if (power == SHUTTING_DOWN) return STOPPING;
+        if (power == OFF)
+            return (in_overlap || edge_number - last_break < SETTLE_CYCLES) ? CHANGING_POWERED_DOWN
+                                                                            : POWERED_DOWN;
+        if (edge_number - power_up_edge < STARTUP_CYCLES) return STARTING;
+        if (in_overlap) return gain_in_force ? OVERLAP_TO_HIGH : OVERLAP_TO_LOW;
+        if (edge_number - last_break < SETTLE_CYCLES) return gain_in_force ? SETTLING_LOW : SETTLING_HIGH;
+        return gain_in_force ? LOW : HIGH;
+    endfunction
 
     always @(negedge rst_n) begin
         edges_released = 0;
         expect_tap_high = 1'b1;
+        expect_power_on = 1'b0;
         expect_ready = 1'b0;
     end
 
     always @(posedge clk) begin
+        state_before = model_state();
         edge_number++;
         if (!rst_n || edges_released < 2) begin
             if (rst_n) edges_released++;
-            release_edge = edge_number;
+            power_up_edge = edge_number - STARTUP_CYCLES;
             last_break = edge_number - SETTLE_CYCLES;
+            power = OFF;
             in_overlap = 1'b0;
             gain_in_force = 1'b0;
+            enabled = 1'b0;
             seen_request = 2'b00;
+            seen_enable = 2'b00;
         end else begin
             wanted = seen_request[1];
             seen_request = {seen_request[0], gain_low_req};
+            was_enabled = enabled;
+            enabled = seen_enable[1];
+            seen_enable = {seen_enable[0], enable_req};
+            if (enabled && !was_enabled) rises_in[state_before]++;
+            if (!enabled && was_enabled) falls_in[state_before]++;
+
             if (in_overlap) begin
                 in_overlap = 1'b0;
                 gain_in_force = wanted;
@@ -80,13 +138,24 @@ module logic_tb;
             end else if (wanted != gain_in_force) begin
                 in_overlap = 1'b1;
             end
+
+            // A shut-down, once begun, takes power_on low even if the request returns.
+            case (power)
+                OFF: if (enabled) begin
+                    power = ON;
+                    power_up_edge = edge_number;
+                end
+                ON: if (!enabled) power = SHUTTING_DOWN;
+                default: power = OFF;
+            endcase
         end
         expect_tap_high = in_overlap || !gain_in_force;
         expect_tap_low = in_overlap || gain_in_force;
         expect_comp_low = gain_in_force;
         expect_gain_low = gain_in_force;
-        expect_ready = !in_overlap && (edge_number - last_break >= SETTLE_CYCLES)
-                       && (edge_number - release_edge >= STARTUP_CYCLES);
+        expect_power_on = power != OFF;
+        expect_ready = power == ON && !in_overlap && (edge_number - last_break >= SETTLE_CYCLES)
+                       && (edge_number - power_up_edge >= STARTUP_CYCLES);
     end
 
     // CYCLE BY CYCLE COMPARISON
@@ -103,16 +172,21 @@ module logic_tb;
             fail($sformatf("%s: comp_low %b, model %b", when, comp_low, expect_comp_low));
         if (gain_low !== expect_gain_low)
             fail($sformatf("%s: gain_low %b, model %b", when, gain_low, expect_gain_low));
+        if (power_on !== expect_power_on)
+            fail($sformatf("%s: power_on %b, model %b", when, power_on, expect_power_on));
         if (ready !== expect_ready)
             fail($sformatf("%s: ready %b, model %b", when, ready, expect_ready));
     endtask
 
     // PROPERTIES
-    // These read the outputs alone, with no help from the model.
-    logic last_tap_high, last_tap_low, last_comp_low, last_ready;
+    // These read the outputs and the requests alone, with no help from the model. A request
+    // is sampled into the first flip-flop at edge k, so the sequence acts on it at edge k + 2.
+    logic last_tap_high, last_tap_low, last_comp_low, last_power_on, last_ready;
+    bit [3:0] enable_samples = 4'b0000;  // enable_req at the last four edges, the latest in bit 0
     bit both_closed_at_last_edge = 1'b0;
     int since_switch = 0;  // clock edges since a tap last moved
     int since_release = 0;  // clock edges since rst_n rose
+    int since_power_on = 0;  // clock edges since power_on rose
     int breaks_up = 0, breaks_down = 0, aborts_up = 0, aborts_down = 0, restarts = 0;
 
     bit primed = 1'b0;
@@ -120,24 +194,33 @@ module logic_tb;
     task automatic check_properties(input bit at_edge);
         bit both_closed;
         bit tap_moved;
+        bit power_rose;
+        bit power_fell;
         if (!primed) begin
             last_tap_high = tap_high;
             last_tap_low = tap_low;
             last_comp_low = comp_low;
+            last_power_on = power_on;
             last_ready = ready;
             primed = 1'b1;
             return;
         end
         both_closed = (tap_high === 1'b1) && (tap_low === 1'b1);
         tap_moved = (tap_high !== last_tap_high) || (tap_low !== last_tap_low);
+        power_rose = (power_on === 1'b1) && (last_power_on !== 1'b1);
+        power_fell = (power_on === 1'b0) && (last_power_on === 1'b1);
         if (at_edge) begin
             since_switch++;
             since_release = rst_n ? since_release + 1 : 0;
+            since_power_on++;
+            enable_samples = {enable_samples[2:0], enable_req};
         end else begin
             since_release = 0;
         end
         if (tap_moved) since_switch = 0;
+        if (power_rose) since_power_on = 0;
 
+        // TAPS
         if (tap_high === 1'b0 && tap_low === 1'b0) fail("both taps open");
         if (at_edge && both_closed && both_closed_at_last_edge)
             fail("both taps closed for more than one clock");
@@ -154,19 +237,42 @@ module logic_tb;
             if (comp_low === last_comp_low && comp_low === 1'b0) aborts_up++;
             if (comp_low === last_comp_low && comp_low === 1'b1) aborts_down++;
         end
-        if (at_edge && both_closed && last_ready === 1'b0 && since_release > STARTUP_CYCLES + 2)
+        if (at_edge && both_closed && last_ready === 1'b0 && power_on === 1'b1
+            && since_power_on > STARTUP_CYCLES + 2 && enable_samples == 4'b1111)
             restarts++;
 
+        // POWER
+        if (power_on !== 1'b0 && power_on !== 1'b1) fail("power_on unknown");
+        if (!rst_n && power_on !== 1'b0) fail("power_on high while reset is held");
+        if (at_edge && power_rose) begin
+            if (since_release < 5) fail($sformatf("power_on rose %0d clocks after reset", since_release));
+            if (!enable_samples[2]) fail("power_on rose with enable_req low two clocks before");
+        end
+        if (at_edge && power_fell) begin
+            if (enable_samples[3]) fail("power_on fell with enable_req high three clocks before");
+            if (last_ready !== 1'b0) fail("power_on fell in the same clock as ready");
+        end
+        if (at_edge && since_release >= 6) begin
+            if (!enable_samples[3] && last_power_on === 1'b1 && power_on !== 1'b0)
+                fail("power_on still high three clocks after enable_req fell");
+            if (enable_samples[3:2] == 2'b11 && power_on !== 1'b1)
+                fail("power_on still low three clocks after enable_req rose");
+        end
+
+        // READY
         if (ready === 1'b1) begin
             if (both_closed) fail("ready high with both taps closed");
             if (tap_low !== comp_low || gain_low !== comp_low)
                 fail("ready high with the taps, comp_low and gain_low disagreeing");
             if (since_switch < SETTLE_CYCLES)
                 fail($sformatf("ready high %0d clocks after a switch change", since_switch));
-            if (since_release < STARTUP_CYCLES)
-                fail($sformatf("ready high %0d clocks after reset", since_release));
+            if (power_on !== 1'b1) fail("ready high with power_on low");
+            else if (since_power_on < STARTUP_CYCLES)
+                fail($sformatf("ready high %0d clocks after power_on rose", since_power_on));
+            if (at_edge && !enable_samples[2]) fail("ready high two clocks after enable_req fell");
         end else if (at_edge && !both_closed && !tap_moved && since_switch >= SETTLE_CYCLES
-                     && since_release >= STARTUP_CYCLES + 2) begin
+                     && power_on === 1'b1 && since_power_on >= STARTUP_CYCLES
+                     && enable_samples[3:2] == 2'b11 && since_release >= 6) begin
             fail($sformatf("ready still low %0d clocks after the last switch change", since_switch));
         end
 
@@ -174,6 +280,7 @@ module logic_tb;
         last_tap_high = tap_high;
         last_tap_low = tap_low;
         last_comp_low = comp_low;
+        last_power_on = power_on;
         last_ready = ready;
     endtask
 
@@ -185,42 +292,37 @@ module logic_tb;
         end
     end
 
+    int resets_in[STATES];
+
     always @(negedge rst_n) begin
         #1;
         if (comparing) begin
             compare("at reset");
             if (tap_high !== 1'b1) fail("tap_high not set at once by reset");
+            if (power_on !== 1'b0) fail("power_on not cleared at once by reset");
             if (ready !== 1'b0) fail("ready not cleared at once by reset");
             check_properties(1'b0);
-            note_reset_state();
+            resets_in[model_state()]++;
         end
     end
 
-    // RESETS BY STATE
-    // The state in force when reset arrives, taken from the model.
-    localparam int STATES = 7;
-    int resets_in[STATES];
+    // REQUESTS IN ONE CLOCK
+    // Both requests changed between the same two edges, counted by which moved first.
+    realtime gain_moved = 0.0;
+    realtime enable_moved = 0.0;
+    realtime last_edge = 0.0;
+    int enable_first = 0, gain_first = 0;
 
-    function automatic string state_name(input int state);
-        case (state)
-            0: return "high";
-            1: return "low";
-            2: return "the overlap to low";
-            3: return "the overlap to high";
-            4: return "settling in low";
-            5: return "settling in high";
-            default: return "the start-up count";
-        endcase
-    endfunction
+    always @(gain_low_req) gain_moved = $realtime;
+    always @(enable_req) enable_moved = $realtime;
 
-    task automatic note_reset_state();
-        int state;
-        if (edge_number - release_edge < STARTUP_CYCLES) state = 6;
-        else if (in_overlap) state = gain_in_force ? 3 : 2;
-        else if (edge_number - last_break < SETTLE_CYCLES) state = gain_in_force ? 4 : 5;
-        else state = gain_in_force ? 1 : 0;
-        resets_in[state]++;
-    endtask
+    always @(posedge clk) begin
+        if (gain_moved > last_edge && enable_moved > last_edge) begin
+            if (enable_moved < gain_moved) enable_first++;
+            if (gain_moved < enable_moved) gain_first++;
+        end
+        last_edge = $realtime;
+    end
 
     // STIMULUS
     task automatic mid_cycle();
@@ -237,15 +339,64 @@ module logic_tb;
         gain_low_req = value;
     endtask
 
+    task automatic enable(input bit value);
+        mid_cycle();
+        enable_req = value;
+    endtask
+
+    // Both requests between two edges, in the order given, a few nanoseconds apart.
+    task automatic both_requests(input bit gain, input bit power, input bit power_first);
+        @(posedge clk);
+        #(3 + $unsigned($random(seed)) % 20);
+        if (power_first) enable_req = power;
+        else gain_low_req = gain;
+        #(1 + $unsigned($random(seed)) % 20);
+        if (power_first) gain_low_req = gain;
+        else enable_req = power;
+    endtask
+
+    // A pulse of enable_req shorter than a clock, between two edges, which no flip-flop samples.
+    task automatic enable_glitch();
+        @(posedge clk);
+        #(5);
+        enable_req = !enable_req;
+        #(10 + $unsigned($random(seed)) % 25);
+        enable_req = !enable_req;
+    endtask
+
+    // The last request reaches the sequence within four edges, so ready is looked at after them.
     task automatic wait_ready();
         int waited = 0;
-        @(posedge clk);
+        edges(4);
         while (ready !== 1'b1 && waited < STARTUP_CYCLES + 100) begin
             @(posedge clk);
             waited++;
         end
         if (ready !== 1'b1) fail("ready never rose");
         edges(2);
+    endtask
+
+    task automatic wait_power_down();
+        int waited = 0;
+        @(posedge clk);
+        while (power_on !== 1'b0 && waited < 10) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (power_on !== 1'b0) fail("power_on never fell");
+        edges(2);
+    endtask
+
+    // One gain request k clocks into a start-up count, and on odd k its reversal a few clocks
+    // later, then the wait for ready.
+    task automatic requests_in_count(input int k);
+        edges(k);
+        request(!gain_low_req);
+        if (k % 2) begin
+            edges(k % 5);
+            request(!gain_low_req);
+        end
+        wait_ready();
     endtask
 
     task automatic reset_pulse(input int held_edges);
@@ -270,18 +421,36 @@ module logic_tb;
         wait_ready();
     endtask
 
+    task automatic power_down();
+        enable(1'b0);
+        wait_power_down();
+    endtask
+
+    task automatic wake();
+        enable(1'b1);
+        wait_ready();
+    endtask
+
+    function automatic bit near_start_up_edges(input int count);
+        return count < 8 || (count > STARTUP_CYCLES - SETTLE_CYCLES - 5
+                             && count < STARTUP_CYCLES - SETTLE_CYCLES + 5)
+               || count > STARTUP_CYCLES - 5;
+    endfunction
+
     initial begin
         int k;
+        int order;
         $timeformat(-9, 0, " ns", 0);
         rst_n = 1'b0;
 
-        // POWER-UP
+        // RESET RELEASE AND THE FIRST WAKE
         edges(1);
         comparing = 1'b1;
         edges(3);
         mid_cycle();
         rst_n = 1'b1;
-        wait_ready();
+        edges(40);
+        wake();
 
         // REQUEST ORDERS
         settle_in(1'b1);
@@ -326,21 +495,111 @@ module logic_tb;
         end
         settle_in(1'b0);
 
+        // POWER-DOWN AND WAKE IN EACH GAIN
+        for (k = 0; k < 4; k++) begin
+            settle_in(k % 2);
+            power_down();
+            edges(10 * k);
+            wake();
+        end
+        settle_in(1'b0);
+
+        // ENABLE_REQ LOW FOR A FEW SAMPLES
+        // Lows of one sample or more end a shut-down in each of its clocks, and a glitch between
+        // two edges is never seen.
+        for (k = 0; k < 8; k++) begin
+            enable(1'b0);
+            edges(k);
+            enable(1'b1);
+            wait_ready();
+        end
+        for (k = 0; k < 4; k++) begin
+            enable_glitch();
+            edges(3);
+        end
+        power_down();
+        for (k = 0; k < 4; k++) begin
+            enable_glitch();
+            edges(3);
+        end
+        wake();
+
         // REQUESTS DURING THE START-UP COUNT
+        // The count starts once from a reset with enable_req held high and once from a wake.
         for (k = 0; k <= STARTUP_CYCLES + 4; k++) begin
-            if (k < 8 || (k > STARTUP_CYCLES - SETTLE_CYCLES - 5 && k < STARTUP_CYCLES - SETTLE_CYCLES + 5)
-                || k > STARTUP_CYCLES - 5) begin
+            if (near_start_up_edges(k)) begin
                 reset_pulse(2);
-                edges(k);
-                request(!gain_low_req);
-                if (k % 2) begin
-                    edges(k % 5);
-                    request(!gain_low_req);
-                end
-                wait_ready();
+                requests_in_count(k);
+                power_down();
+                enable(1'b1);
+                requests_in_count(k);
             end
         end
         settle_in(1'b0);
+
+        // ENABLE_REQ FALLING DURING THE START-UP COUNT
+        for (k = 0; k <= STARTUP_CYCLES + 4; k++) begin
+            if (near_start_up_edges(k) || k % 23 == 0) begin
+                power_down();
+                enable(1'b1);
+                edges(k);
+                enable(1'b0);
+                edges(k % 5);
+                wake();
+            end
+        end
+
+        // ENABLE_REQ AT EVERY CLOCK OF A CHANGE
+        for (k = 0; k <= SETTLE_CYCLES + 4; k++) begin
+            settle_in(1'b0);
+            request(1'b1);
+            edges(k);
+            enable(1'b0);
+            edges(k % 4);
+            wake();
+            request(1'b0);
+            edges(k);
+            power_down();
+            wake();
+        end
+
+        // GAIN CHANGES IN POWER-DOWN
+        // The wake comes at every clock of the change, and the change at every clock of the
+        // shut-down.
+        for (k = 0; k <= SETTLE_CYCLES + 4; k++) begin
+            settle_in(k % 2);
+            power_down();
+            request(!(k % 2));
+            edges(k);
+            wake();
+        end
+        for (k = 0; k < 6; k++) begin
+            settle_in(k % 2);
+            enable(1'b0);
+            edges(k);
+            request(!(k % 2));
+            wait_power_down();
+            edges(SETTLE_CYCLES);
+            wake();
+        end
+
+        // BOTH REQUESTS IN ONE CLOCK
+        for (k = 0; k < 16; k++) begin
+            order = k % 2;
+            settle_in(k / 8);
+            if (k / 2 % 2) begin
+                // power-up with a gain change
+                power_down();
+                both_requests(!(k / 8), 1'b1, order);
+                wait_ready();
+            end else begin
+                // power-down with a gain change
+                both_requests(!(k / 8), 1'b0, order);
+                wait_power_down();
+                edges(k / 4 % 2 ? 1 : SETTLE_CYCLES);
+                wake();
+            end
+        end
 
         // RESET IN EVERY STATE
         for (k = 0; k < 4; k++) begin
@@ -375,6 +634,21 @@ module logic_tb;
             reset_glitch();
             wait_ready();
         end
+        for (k = 0; k < 6; k++) begin
+            settle_in(k % 2);
+            enable(1'b0);
+            edges(k);
+            reset_pulse(k % 3);
+            edges(20);
+            wake();
+        end
+        for (k = 0; k < 4; k++) begin
+            power_down();
+            request(!gain_low_req);
+            edges(k);
+            reset_pulse(k % 2);
+            wake();
+        end
         reset_pulse(3);
         edges(2);
         reset_pulse(1);
@@ -385,6 +659,8 @@ module logic_tb;
             @(posedge clk);
             #(3 + $unsigned($random(seed)) % 40);
             if ($unsigned($random(seed)) % 9 == 0) gain_low_req = !gain_low_req;
+            #($unsigned($random(seed)) % 5);
+            if ($unsigned($random(seed)) % 700 == 0) enable_req = !enable_req;
             if ($unsigned($random(seed)) % 2000 == 0) begin
                 rst_n = 1'b0;
                 edges($unsigned($random(seed)) % 4);
@@ -392,18 +668,27 @@ module logic_tb;
                 rst_n = 1'b1;
             end
             if ($unsigned($random(seed)) % 500 == 0) edges(SETTLE_CYCLES + 5);
+            if ($unsigned($random(seed)) % 3000 == 0) edges(STARTUP_CYCLES + 5);
         end
-        wait_ready();
+        wake();
 
         // COVERAGE
         for (k = 0; k < STATES; k++) begin
-            $display("resets in %s: %0d", state_name(k), resets_in[k]);
+            $display("resets in %s: %0d, enable_req seen rising %0d, falling %0d", state_name(k),
+                     resets_in[k], rises_in[k], falls_in[k]);
             if (resets_in[k] == 0) fail($sformatf("no reset in %s", state_name(k)));
+            if (k <= STARTING && falls_in[k] == 0)
+                fail($sformatf("enable_req never seen falling in %s", state_name(k)));
+            if (k >= STOPPING && rises_in[k] == 0)
+                fail($sformatf("enable_req never seen rising in %s", state_name(k)));
         end
         $display("breaks to low %0d, to high %0d, aborted overlaps to low %0d, to high %0d, restarts %0d",
                  breaks_up, breaks_down, aborts_up, aborts_down, restarts);
         if (breaks_up == 0 || breaks_down == 0 || aborts_up == 0 || aborts_down == 0 || restarts == 0)
             fail("a kind of change was never reached");
+        $display("both requests in one clock: enable_req first %0d, gain_low_req first %0d",
+                 enable_first, gain_first);
+        if (enable_first == 0 || gain_first == 0) fail("both requests never moved in one clock in each order");
         $display("compared %0d samples", compared);
         if (compared < 10000) fail("too few samples compared");
 

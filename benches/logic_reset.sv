@@ -5,31 +5,35 @@ module logic_reset_tb;
     localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
     localparam int HELD_EDGES = 3;
     int STARTUP_LIMIT = dut.STARTUP_CYCLES + 100;  // clock edges allowed for ready after release
-    localparam int SCENARIOS = 8;
+    localparam int SCENARIOS = 11;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic gain_low_req = 1'bx;
+    logic enable_req = 1'bx;
     wire tap_high;
     wire tap_low;
     wire comp_low;
     wire gain_low;
+    wire power_on;
     wire ready;
 
     sense_gain_ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
         .gain_low_req(gain_low_req),
+        .enable_req(enable_req),
         .tap_high(tap_high),
         .tap_low(tap_low),
         .comp_low(comp_low),
         .gain_low(gain_low),
+        .power_on(power_on),
         .ready(ready)
     );
 
     always #(HALF_PERIOD_NS) clk = !clk;
 
-    bit [4:0] unknown;  // tap_high, tap_low, comp_low, gain_low, ready
+    bit [5:0] unknown;  // tap_high, tap_low, comp_low, gain_low, power_on, ready
     int unknown_outputs = 0;
     bit could_not_run = 1'b0;
 
@@ -37,12 +41,13 @@ module logic_reset_tb;
         return value === 1'b0 || value === 1'b1;
     endfunction
 
-    task automatic check(input bit [4:0] outputs, input string when);
-        bit [4:0] seen;
-        seen = {!known(tap_high), !known(tap_low), !known(comp_low), !known(gain_low), !known(ready)};
+    task automatic check(input bit [5:0] outputs, input string when);
+        bit [5:0] seen;
+        seen = {!known(tap_high), !known(tap_low), !known(comp_low), !known(gain_low), !known(power_on),
+                !known(ready)};
         seen &= outputs;
         if (seen != 0 && (seen & ~unknown) != 0)
-            $display("  unknown %b (tap_high tap_low comp_low gain_low ready) %s at %0t",
+            $display("  unknown %b (tap_high tap_low comp_low gain_low power_on ready) %s at %0t",
                      seen, when, $time);
         unknown |= seen;
     endtask
@@ -56,7 +61,10 @@ module logic_reset_tb;
             4: return "in the overlap to high";
             5: return "settling in low";
             6: return "settling in high";
-            default: return "during the start-up count";
+            7: return "during the start-up count";
+            8: return "in the shut-down clock";
+            9: return "in power-down";
+            default: return "in a gain change in power-down";
         endcase
     endfunction
 
@@ -79,6 +87,11 @@ module logic_reset_tb;
         gain_low_req = low;
     endtask
 
+    task automatic enable(input bit value);
+        mid_cycle();
+        enable_req = value;
+    endtask
+
     task automatic reach(input int scenario);
         case (scenario)
             0: repeat (3) @(posedge clk);
@@ -92,11 +105,21 @@ module logic_reset_tb;
                 request(scenario == 3 || scenario == 5);
                 wait_for(scenario);
             end
-            default: begin
+            7: begin
                 rst_n = 1'b0;
                 mid_cycle();
                 rst_n = 1'b1;
                 repeat (100) @(posedge clk);
+            end
+            8, 9: begin
+                enable(1'b0);
+                wait_for(scenario);
+            end
+            default: begin
+                enable(1'b0);
+                wait_for(9);
+                request(1'b1);
+                wait_for(scenario);
             end
         endcase
         @(negedge clk);
@@ -111,7 +134,10 @@ module logic_reset_tb;
             4: return tap_high === 1'b1 && tap_low === 1'b1 && comp_low === 1'b1;
             5: return ready === 1'b0 && tap_high === 1'b0 && tap_low === 1'b1;
             6: return ready === 1'b0 && tap_high === 1'b1 && tap_low === 1'b0 && comp_low === 1'b0;
-            default: return ready === 1'b0 && tap_high === 1'b1 && tap_low === 1'b0;
+            7: return ready === 1'b0 && power_on === 1'b1 && tap_high === 1'b1 && tap_low === 1'b0;
+            8: return ready === 1'b0 && power_on === 1'b1 && enable_req === 1'b0;
+            9: return power_on === 1'b0 && ready === 1'b0;
+            default: return power_on === 1'b0 && tap_high === 1'b1 && tap_low === 1'b1;
         endcase
     endfunction
 
@@ -127,22 +153,23 @@ module logic_reset_tb;
 
             // ASSERTED
             rst_n = 1'b0;
-            #1 check(5'b10000, "at once");
+            #1 check(6'b100011, "at once");
             @(posedge clk);
-            #1 check(5'b11111, "after the first edge");
+            #1 check(6'b111111, "after the first edge");
             repeat (HELD_EDGES - 1) begin
                 @(posedge clk);
-                #1 check(5'b11111, "while held");
+                #1 check(6'b111111, "while held");
             end
 
             // RELEASED
             mid_cycle();
             gain_low_req = 1'b0;
+            enable_req = 1'b1;
             rst_n = 1'b1;
-            #1 check(5'b11111, "at release");
+            #1 check(6'b111111, "at release");
             for (int edge_count = 0; edge_count < STARTUP_LIMIT && ready !== 1'b1; edge_count++) begin
                 @(posedge clk);
-                #1 check(5'b11111, "after release");
+                #1 check(6'b111111, "after release");
             end
             if (ready !== 1'b1) begin
                 $display("reset %s: ready never rose", scenario_name(scenario));
@@ -150,7 +177,7 @@ module logic_reset_tb;
             end
             repeat (4) begin
                 @(posedge clk);
-                #1 check(5'b11111, "after ready");
+                #1 check(6'b111111, "after ready");
             end
 
             $display("reset %s: %0d unknown outputs", scenario_name(scenario), $countones(unknown));

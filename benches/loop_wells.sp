@@ -6,21 +6,26 @@ loop_wells: the loop bench on the core schematic with its signal n-wells to subs
 * Magic's extraction of the kit holds no n-well capacitance, so this channel takes the
 * schematic core with the drawn wells as junctions to vss.
 .subckt sense_channel_wells sensep sensen outp outn coreoutp coreoutn vcmref iref
-+ tap_high tap_low comp_low vddd vdd vss
++ tap_high tap_low comp_low power_on vddd vdd vss
 xnet sensep sensen sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo outp outn vss sense_gain_network
 xselect sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo inp inn tap_high_hv tap_low_hv
 + comp_low_hv comp_high_hv vss sense_gain_select
-xcore inp inn coreoutp coreoutn cmc ibcore vdd vss sense_amp_core_wells
+xcore inp inn coreoutp coreoutn cmc ibcore power_on_hv power_off_hv vdd vss sense_amp_core_wells
 xload outp outn comp_low_hv comp_high_hv vdd vss sense_gain_load
-xshift_tap_high tap_high tap_high_hv tap_high_hv_b vddd vdd vss sense_level_shift
-xshift_tap_low tap_low tap_low_hv tap_low_hv_b vddd vdd vss sense_level_shift
-xshift_comp_low comp_low comp_low_hv comp_high_hv vddd vdd vss sense_level_shift
+xdetect vddd force vdd vss sense_vddd_detect
+xshift_power_on power_on power_on_hv power_off_hv force vss vddd vdd vss sense_level_shift
+xshift_tap_high tap_high tap_high_hv tap_high_hv_b vss force vddd vdd vss sense_level_shift
+xshift_tap_low tap_low tap_low_hv tap_low_hv_b force vss vddd vdd vss sense_level_shift
+xshift_comp_low comp_low comp_low_hv comp_high_hv force vss vddd vdd vss sense_level_shift
 xwtap_high tap_high_hv vss cparasitic c=30f
 xwtap_low tap_low_hv vss cparasitic c=30f
 xwcomp_low comp_low_hv vss cparasitic c=40f
 xwcomp_high comp_high_hv vss cparasitic c=30f
-xcmfb outp outn vcmref cmc ibcmfb vdd vss sense_cmfb
-xbias iref ibcore ibcmfb vdd vss sense_bias
+xwpower_on power_on_hv vss cparasitic c=60f
+xwpower_off power_off_hv vss cparasitic c=60f
+xwforce force vss cparasitic c=40f
+xcmfb outp outn vcmref cmc ibcmfb power_on_hv power_off_hv vdd vss sense_cmfb
+xbias iref ibcore ibcmfb power_on_hv power_off_hv vdd vss sense_bias
 xwcmc cmc vss cparasitic c=30f
 xwibcore ibcore vss cparasitic c=40f
 xwibcmfb ibcmfb vss cparasitic c=40f
@@ -31,8 +36,8 @@ vret ret 0 0
 ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
-xcontrols tap_high tap_low comp_low vddd 0 bench_controls
-xdut sensep sensen outp outn ap an vcmref iref tap_high tap_low comp_low vddd vdd 0
+xcontrols tap_high tap_low comp_low power_on vddd 0 bench_controls
+xdut sensep sensen outp outn ap an vcmref iref tap_high tap_low comp_low power_on vddd vdd 0
 + sense_channel_wells
 xload outp outn 0 bench_load
 

@@ -1,21 +1,32 @@
-mode_change: gain changes through the gain-select logic, from the supply ramp to ready in both gains
+mode_change: a wake and two gain changes through the gain-select logic, from power-down to ready in both gains
 .include benches/fixture.spice
 .include cells/sense_channel.spice
 .param supply_ramp=1u
 .param clock_period=50n
+.param clock_delay=20n
 .param clock_edge=2n
 .param logic_delay=0.3n
 .param logic_edge=0.5n
 .param max_step=5n
 
 * REQUEST TIMES
-* The start-up count ends about 20.1 us after the reset release and each change about 0.7 us
-* after its request, so every plateau holds for at least 0.9 us after its ready. The last
-* 0.5 us of a plateau sets its final value, and the post script fails a request that comes
-* before its ready.
-.param request_low=22u
-.param request_high=24u
-.param record_end=26u
+* The channel stays powered down for 2 us after the reset release. The start-up count ends
+* under 20 us after enable_req and each change about 0.7 us after its request, so every
+* plateau holds for at least 0.9 us after its ready. The last 0.5 us of a plateau sets its
+* final value, and the post script fails a request that comes before its ready.
+.param enable_at=3u
+.param request_low=24u
+.param request_high=26u
+.param record_end=28u
+
+* LATE IREF
+* With iref_delay above zero the iref source is held at zero until that long after power_on
+* rises, then ramps over reference_ramp, as in the start-up bench. power_on rises at the third
+* clock edge after enable_req, and the post script checks that it did.
+.param iref_delay=0
+.param reference_ramp=1u
+.param power_on_edge={enable_at + clock_delay + 2 * clock_period}
+.param iref_start={iref_delay > 0 ? power_on_edge + iref_delay : 0}
 
 * SUPPLY, SHUNT AND REFERENCES
 * The shunt holds 70 mV from the end of the ramp. It ramps with the supply, because ngspice
@@ -27,41 +38,53 @@ ipa ret pa pwl(0 0 {supply_ramp} 1.4)
 xshunt pa ret sensep sensen bench_shunt
 vcm vcmsrc 0 1.5
 rcm vcmsrc vcmref 10k
-iset irefdiode 0 pwl(0 0 {supply_ramp} 10u)
+iset irefdiode 0 pwl(0 0 {iref_delay > 0 ? iref_start : supply_ramp} {iref_delay > 0 ? 0 : 10u}
++ {iref_delay > 0 ? iref_start + reference_ramp : supply_ramp + reference_ramp} 10u)
 xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 
 * LOGIC INPUTS
 * The clock runs from the start, because tap_low and comp_low clear only on a clock while
 * reset is held. Its rising edges come 20 ns after the reset release and after each request.
+* It is a sine through vddd/2 where a 2 ns edge from clock_delay would cross it, rising and
+* falling. A sine sets no breakpoints, and the grid below sets two a period, 10 ps after each
+* crossing, so that the input bridge sees each edge at its time and the time steps in between
+* need not restart from a tenth of a 2 ns edge four times a period.
 vlogic vddd 0 {vddd}
-vclock clk 0 pulse(0 {vddd} 20n {clock_edge} {clock_edge}
-+ {clock_period / 2 - clock_edge} {clock_period})
+.param clock_cross={clock_delay + clock_edge / 2}
+vclock clk 0 sin({vddd / 2} {vddd / 2} {1 / clock_period} 0 0 {-360 * clock_cross / clock_period})
+vgrid clock_grid 0 pwl(0 0 {clock_period} 0) r=0 td={clock_cross + 10p}
+rgrid clock_grid 0 1meg
 vreset rst_n 0 pwl(0 0 {supply_ramp} 0 {supply_ramp + clock_edge} {vddd})
 vrequest request 0 pwl(0 0 {request_low} 0 {request_low + clock_edge} {vddd}
 + {request_high} {vddd} {request_high + clock_edge} 0)
-ainputs [clk rst_n request] [clk_d rst_n_d request_d] logic_in
+venable enable 0 pwl(0 0 {enable_at} 0 {enable_at + clock_edge} {vddd})
+ainputs [clk rst_n request enable] [clk_d rst_n_d request_d enable_d] logic_in
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p
 
 * GAIN-SELECT LOGIC
 * Icarus takes the module's ports in their declared order, inputs first
-actrl [clk_d rst_n_d request_d] [tap_high_d tap_low_d comp_low_d gain_low_d ready_d] gain_ctrl
+actrl [clk_d rst_n_d request_d enable_d]
++ [tap_high_d tap_low_d comp_low_d gain_low_d power_on_d ready_d] gain_ctrl
 .model gain_ctrl d_cosim simulation="ivlng" sim_args=["sense_gain_ctrl.vvp"] delay={logic_delay}
-aoutputs [tap_high_d tap_low_d comp_low_d ready_d] [tap_high_logic tap_low_logic comp_low_logic ready]
-+ logic_out
+aoutputs [tap_high_d tap_low_d comp_low_d power_on_d ready_d]
++ [tap_high_logic tap_low_logic comp_low_logic power_on_logic ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2}
 + t_rise={logic_edge} t_fall={logic_edge}
 rtap_high tap_high_logic tap_high {logic_impedance}
 rtap_low tap_low_logic tap_low {logic_impedance}
 rcomp_low comp_low_logic comp_low {logic_impedance}
+rpower_on power_on_logic power_on {logic_impedance}
 
 * CHANNEL
-xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vdd 0 sense_channel
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd vdd 0 sense_channel
 xload outp outn 0 bench_load
 
 .csparam vddd_level = {vddd}
 .csparam record_end = {record_end}
 .csparam max_step = {max_step}
+.csparam iref_delay_s = {iref_delay}
+.csparam iref_start_s = {iref_start}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -80,19 +103,20 @@ if $shellstatus <> 0
 end
 
 * The logic can count a different clock from the one fed at some step caps, so the post
-* script checks the counts in every run. The clock's edges set most time points, so the
-* 5 ns cap costs little.
-save pa ret outp outn clk rst_n request ready tap_high_logic tap_low_logic comp_low_logic
+* script checks the counts in every run.
+save pa ret outp outn clk rst_n request enable ready tap_high_logic tap_low_logic comp_low_logic
++ power_on_logic
 tran 1n $&record_end 0 $&max_step
 let vshunt = v(pa) - v(ret)
 let vod = v(outp) - v(outn)
 let tap_high = v(tap_high_logic)
 let tap_low = v(tap_low_logic)
 let comp_low = v(comp_low_logic)
-wrdata mode_change.txt vshunt vod clk rst_n request ready tap_high tap_low comp_low
+let power_on = v(power_on_logic)
+wrdata mode_change.txt vshunt vod clk rst_n request enable ready tap_high tap_low comp_low power_on
 setplot const
 let index = vector(1)
 setscale index
-wrdata mode_change_params.txt vddd_level
+wrdata mode_change_params.txt vddd_level iref_delay_s iref_start_s
 .endc
 .end

@@ -20,9 +20,9 @@ xnet in in sump_high sumn_high sump sumn 0 0 sump sumn outp outn 0 sense_gain_ne
 .else
 xnet in in sump sumn sump_lo sumn_lo sump sumn 0 0 outp outn 0 sense_gain_network
 .endif
-xcore sump sumn outp outn cmc ibcore vdd 0 sense_amp_core
-xcmfb outp outn vcmref cmc ibcmfb vdd 0 sense_cmfb
-xbias iref ibcore ibcmfb vdd 0 sense_bias
+xcore sump sumn outp outn cmc ibcore vdd 0 vdd 0 sense_amp_core
+xcmfb outp outn vcmref cmc ibcmfb vdd 0 vdd 0 sense_cmfb
+xbias iref ibcore ibcmfb vdd 0 vdd 0 sense_bias
 xwcmc cmc 0 cparasitic c=30f
 xwibcore ibcore 0 cparasitic c=40f
 xwibcmfb ibcmfb 0 cparasitic c=40f

@@ -11,8 +11,8 @@ vret ret 0 pwl(0 0 5u 0 5.01u -0.05 15u -0.05 15.01u 0.1 25u 0.1)
 ipa ret pa 0
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
-xcontrols tap_high tap_low comp_low vddd 0 bench_controls
-xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vddchannel 0
+xcontrols tap_high tap_low comp_low power_on vddd 0 bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd vddchannel 0
 + sense_channel
 xload outp outn 0 bench_load
 

@@ -26,8 +26,8 @@ rcm vcmsrc vcmref 10k
 iset irefdiode 0 pwl(0 0 {iref_start} {iref_delay > 0 ? 0 : 10u} {iref_start + reference_ramp} 10u)
 xmdiode irefdiode irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xmout iref irefdiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1
-xcontrols tap_high tap_low comp_low vddd 0 bench_controls
-xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vddchannel 0
+xcontrols tap_high tap_low comp_low power_on vddd 0 bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd vddchannel 0
 + sense_channel
 xload outp outn 0 bench_load
 

@@ -10,8 +10,8 @@ ipa ret pa pwl(0 0 0.5u 0 0.51u -1.6 2.5u -1.6 2.51u -1.2 4.5u -1.2 4.51u -0.8 6
 + 14.51u 1.2 16.5u 1.2 16.51u 1.6 18.5u 1.6)
 xshunt pa ret sensep sensen bench_shunt
 xrefs vcmref iref vdd 0 bench_refs
-xcontrols tap_high tap_low comp_low vddd 0 bench_controls
-xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low vddd vdd 0
+xcontrols tap_high tap_low comp_low power_on vddd 0 bench_controls
+xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd vdd 0
 + sense_channel
 xload outp outn 0 bench_load
 

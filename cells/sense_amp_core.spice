@@ -1,4 +1,4 @@
-.subckt sense_amp_core sump sumn outp outn cmc ibcore vdd vss
+.subckt sense_amp_core sump sumn outp outn cmc ibcore power_on_hv power_off_hv vdd vss
 
 * BIAS
 * Every PMOS source is a multiple of one 10u/2u finger at 5 uA, so the ratios hold at every corner.
@@ -64,6 +64,17 @@ xcmc_p drain_nb cmc vss vss sg13_hv_nmos w=30u l=2u ng=6        ; 3x cmc
 xcmc_n drain_na cmc vss vss sg13_hv_nmos w=30u l=2u ng=6
 xpush_p drain_pa ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8    ; 40 uA
 xpush_n drain_pb ibcore vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+
+* POWER-DOWN
+* The loop can hold a state of its own with ibcore gone, so the quad NMOS gates and both
+* mirror pairs are held off as well. Release leaves by the start-up path, ibcore first.
+xoff_gate_pa gate_pa power_on_hv vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xoff_ibcore ibcore power_on_hv vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1   ; every PMOS source off
+xoff_gate_pb gate_pb power_on_hv vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xoff_shift_p shift_p power_off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xoff_gate_na gate_na power_off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xoff_gate_nb gate_nb power_off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xoff_shift_n shift_n power_off_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * OUTPUT LOAD, THE LOOP'S COMPENSATION
 * The loop must hold with the ADC's sampling capacitor disconnected, so the core's own

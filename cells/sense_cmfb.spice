@@ -1,4 +1,4 @@
-.subckt sense_cmfb outp outn vcmref cmc ibcmfb vdd vss
+.subckt sense_cmfb outp outn vcmref cmc ibcmfb power_on_hv power_off_hv vdd vss
 
 * COMMON-MODE SENSE
 XRP outp sense vss rhigh w=0.5u l=61.2u b=9         ; 2 Mohm, keeps the outputs lightly loaded
@@ -25,5 +25,10 @@ XM1 dump sense tail tail sg13_hv_pmos w=200u l=1u ng=10 ; weak inversion for gm,
 XM2 cmc vcmref tail tail sg13_hv_pmos w=200u l=1u ng=10
 XMD dump dump vss vss sg13_hv_nmos w=8u l=2u
 XMK cmc dump vss vss sg13_hv_nmos w=8u l=2u
+
+* POWER-DOWN
+* With ibcmfb gone the tail and XMS stop, and cmc is held low so that the core's pull is off.
+xoff_tail ibcmfb power_on_hv vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xoff_cmc cmc power_off_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends sense_cmfb

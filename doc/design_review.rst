@@ -8,7 +8,9 @@ The second gain, the gain-select logic and the drawn macro were reviewed a third
 loop, step and mode-change runs on a copy of the schematic core with its own low-gain network and
 hv NMOS switches; those findings are NR1 to NR8.
 The landed channel was reviewed a fourth time as a radio team would read it, with runs of the
-sign-off's extracted decks changed only in load or stimulus; that finding is FR1.
+sign-off's extracted decks changed only in load or stimulus; that finding is FR1. The power-down
+section of the plan was then broken against the rest of the plan by reading, hand calculation and
+the waveforms of the last sign-off run; those findings are FR2 to FR8.
 Each finding below is stated in our own words, with the fix that the design carries and the bench,
 row or run that covers it. Where coverage is still missing, the entry says so and the item is on
 ``signoff/pending``.
@@ -207,7 +209,7 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        and ``mode_change_fast_sf`` and ``ready_margin_fast_sf`` (fast and sf at 105 C, 3.0 V),
        each corner at the slowest point of a first run over every point (design note
        "Mode-change timing"). The planted fault ``settle_cycles_cut`` (SETTLE_CYCLES 2) fails
-       ``ready_margin``.
+       ``ready_margin_fast_sf``.
    * - NR4
      - serious
      - Reset released at the end of a 1 us supply ramp, slow, -40 C. Start-up takes 2.06 us, and
@@ -276,3 +278,64 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        note "Margin without the ADC's load", and in the low gain ``phase_margin_no_load_low``,
        ``cm_phase_margin_no_load_low`` and ``settling_heavy_load_low`` (design note "Low gain's
        worst points").
+   * - FR2
+     - serious
+     - Slow, -40 C, 3.0 V, with enable_req high at reset release and iref 10 us late. A start-up
+       count of 1.5 times a wake with iref present (about 2 us) would raise ready about 3.3 us
+       after the ramp while the channel is unbiased until 13 us, and with the outputs following
+       the sense pins the ADC would read an error of 96% of full scale with ready high.
+     - STARTUP_CYCLES counts from power_on and covers the wake with iref arriving 10 us after
+       power_on with 50% margin: 390 clocks (19.5 us) against a wake of 11.44 us at slow, -40 C
+       (design note "Start-up count after power-down").
+     - The mode_change bench with ``iref_delay`` = 10u, in rows ``ready_margin_late_iref`` and
+       ``ready_margin_late_iref_slow`` (ready after the settled output) and ``startup_cover`` and
+       ``startup_cover_slow`` (power_on to ready at least 1.5 times the wake), each corner at its
+       slowest wake. The rows ``mode_change`` and ``ready_margin`` hold the wake with iref present.
+   * - FR3
+     - moderate
+     - STARTUP_CYCLES = 400 raised ready 20.15 to 20.2 us after the request, past the 20 us limit,
+       and no row bounded ready from above.
+     - STARTUP_CYCLES = 390 lies in the window of 382 to 396 clocks at 20 MHz; ready follows
+       enable_req by at most 394 clocks (19.70 us). The window stays open, so the 20 us holds with
+       iref up to 10 us late as well.
+     - Project rows ``wake_ready`` and ``wake_ready_slow`` (mode_change: enable_req to ready, at
+       most 20 us, iref 10 us late, each corner at its slowest wake).
+   * - FR4
+     - moderate
+     - vddd at 0 V with vdd up. Identical level shifters with every input at 0 V settle alike, so
+       either the channel stays powered or both taps open; a default set by leakage takes seconds
+       at -40 C.
+     - ``sense_vddd_detect`` (at most 0.2 uA) forces every level shifter output to its safe state
+       (powered down, high tap closed, low tap and comp_low open) through an NMOS on a latch node
+       of each shifter (design note "vddd detector").
+     - Project rows ``supply_current_no_logic`` and ``safe_state_no_logic`` (every corner, 3.6 V,
+       -40 and 105 C, 1 us and 1 ms vdd ramps, every shifter output checked) and
+       ``vddd_detect_current``; the vddd_detect bench also turns every latch over from its unsafe
+       state at full vdd.
+   * - FR5
+     - minor
+     - A wake measured soon after power_on falls starts from a partly charged output and looks
+       faster than it is.
+     - The wake bench holds the channel powered down for 30 us before power_on rises, more than
+       15 us and ten output time constants in either gain.
+     - Project row ``wake``.
+   * - FR6
+     - minor
+     - With iref still sunk in power-down, 10 uA flows from the 3.3 V rail, ten times the 1 uA
+       limit, unseen by a row that meters vdd alone.
+     - ``sense_bias`` opens the iref pin through a PMOS switch when powered down, and holds every
+       mirror gate at vss.
+     - Project row ``supply_current_off``, which meters the vdd and iref pins together.
+   * - FR7
+     - minor
+     - The plan said that no output goes below vss when powered down, but the outputs follow the
+       sense pins down to -50 mV.
+     - The datasheet's power-down section says so, and that the 50 mV forward bias is harmless.
+     - Datasheet text; ``power_down.vcm_off_mv`` prints the outputs' level with no shunt current.
+   * - FR8
+     - minor
+     - The start-up rows run each corner at its own supply only.
+     - Not taken for the locked rows. The wake row runs at 3.0 and 3.6 V at every corner, so the
+       core's escape from its zero-current state is shown at both supply ends, though not under a
+       supply ramp.
+     - Project row ``wake`` (every corner, 3.0 and 3.6 V, -40 and 105 C, both gains).

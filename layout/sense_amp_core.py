@@ -194,6 +194,11 @@ sources = chain([(n, devices[n]["ng"]) for n in
 cmc_group = chain([("xcmc_n", devices["xcmc_n"]["ng"]), ("xcmc", devices["xcmc"]["ng"]),
                    ("xcmc_p", devices["xcmc_p"]["ng"])])
 
+# power-down switches, side B mirrored, in the centre of their rows
+off_n = (single("xoff_shift_p") + single("xoff_gate_na") + single("xcasd")
+         + flip(single("xoff_gate_na")) + flip(single("xoff_shift_p")))
+off_p = single("xoff_gate_pa") + single("xoff_ibcore") + flip(single("xoff_gate_pa"))
+
 ROWS = [
     ("w", [half_well("xlift_n", 1), half_well("xlift_p", 1)]),
     ("w", [half_well("xlift_p", 0), half_well("xlift_n", 0)]),
@@ -201,16 +206,16 @@ ROWS = [
     ("w", [half_well("xquad_pa", 0), half_well("xquad_pb", 0)]),
     ("n", quad_n("BAAB")),
     ("n", quad_n("ABBA")),
-    ("n", pair(single("xshift_p"), around("xoutn_a", "xmirn_a"), single("xcasd"))),
+    ("n", pair(single("xshift_p"), around("xoutn_a", "xmirn_a"), off_n)),
     ("n", pair(single("xcasn_a"), single("xfvf_a"), cmc_group)),
     ("r", None),
     ("p", [dict(islands=sources)]),
-    ("p", pair(single("xcasp_a"), around("xoutp_a", "xmirp_a"), single("xcopy_a"), [])),
+    ("p", pair(single("xcasp_a"), around("xoutp_a", "xmirp_a"), single("xcopy_a"), off_p)),
 ]
 
 # Metal3 columns, one per net, side A left of the axis
 SPINE_A = ["lift_p", "shift_p", "cs_a", "x_a", "top_a", "outp", "gate_na", "drain_na", "gate_pa", "drain_pa", "sump"]
-SPINE = SPINE_A + ["casd", "casf", "ibcore", "casn", "cmc"] + [mirror_net(n) for n in reversed(SPINE_A)]
+SPINE = SPINE_A + ["casd", "power_off_hv", "casf", "ibcore", "casn", "power_on_hv", "cmc"] + [mirror_net(n) for n in reversed(SPINE_A)]
 column = {net: snap((i - (len(SPINE) - 1) / 2) * COLUMN_PITCH) for i, net in enumerate(SPINE)}
 
 
@@ -467,7 +472,7 @@ for name, (x0, y0) in plates.items():
     plate_centres.setdefault(devices[name]["nodes"][0], []).append(snap(y0 + 0.6 + devices[name]["l"] / 2))
 
 # COLUMNS
-PORTS_UP, PORTS_DOWN = ["outp", "outn", "cmc", "ibcore"], ["sump", "sumn"]
+PORTS_UP, PORTS_DOWN = ["outp", "outn", "cmc", "ibcore", "power_on_hv", "power_off_hv"], ["sump", "sumn"]
 for net, x in column.items():
     ys = [t[0] for t in tracks.get(net, [])]
     if not ys:

@@ -44,11 +44,13 @@ DRIFT_SUPPLIES = (3.0, 3.6)
 DRIFT_TEMPERATURES = (-40.0, 27.0, 105.0)
 MODE_CHANGE_ROWS = ("mode_change", "mode_change_fast_sf")
 MODE_CHANGE_EVENTS = ("start", "low", "high")
+WAKE_READY_ROWS = ("wake_ready", "wake_ready_slow")
 STARTUP_CASES = (("1 us supply ramp", {"supply_ramp": "1u"}),
                  ("iref 10 us after a 1 us ramp", {"supply_ramp": "1u", "iref_delay": "10u"}),
                  ("vcmref 10 us after a 1 us ramp", {"supply_ramp": "1u", "vcmref_delay": "10u"}),
                  ("1 ms supply ramp", {"supply_ramp": "1m"}))
 STARTUP_BAND_MV = 50.0  # the start-up check's common-mode band
+POWER_DOWN_ROWS = ("supply_current_off", "supply_current_no_logic", "safe_state_no_logic", "wake")
 LOGIC_ROWS = (("logic_bench", "RTL in Icarus"), ("logic_reset", "RTL in Icarus"),
               ("flow_violations", "routed design, OpenROAD"), ("setup_slack_slow", "routed design, OpenROAD"),
               ("setup_slack_fast", "routed design, OpenROAD"), ("hold_slack_slow", "routed design, OpenROAD"),
@@ -336,9 +338,9 @@ def gain_drift(root, run, offsets):
 def mode_change(root, run, offsets):
     values = read_values(run)
     points = [point for name in MODE_CHANGE_ROWS for point in row_values(values, name)]
-    lines = ["| Corner | Point | Settling: reset, to 4.5 V/V, to 10 V/V | "
-             "Ready margin: reset, to 4.5 V/V, to 10 V/V | "
-             "Error at the first sample after ready: reset, 4.5 V/V, 10 V/V |",
+    lines = ["| Corner | Point | Settling: wake, to 4.5 V/V, to 10 V/V | "
+             "Ready margin: wake, to 4.5 V/V, to 10 V/V | "
+             "Error at the first sample after ready: wake, 4.5 V/V, 10 V/V |",
              "|---|---|---|---|---|"]
     for corner in corner_names(root):
         chosen = [(params, value) for at_corner, params, value, _ in points if at_corner == corner]
@@ -357,6 +359,32 @@ def mode_change(root, run, offsets):
         errors = " / ".join(f"{figure[f'error_pct_{event}']:.3f}" for event in MODE_CHANGE_EVENTS)
         lines.append(f"| {corner} | {point_text(corner, params).partition(', ')[2]} | {settle} ns | "
                      f"{start_margin:.2f} us / {margins} ns | {errors} % |")
+    return lines
+
+
+def wake_ready(root, run, offsets):
+    """The late-iref wakes of the mode-change bench, every point of the wake_ready rows."""
+    values = read_values(run)
+    points = [point for name in WAKE_READY_ROWS for point in row_values(values, name)]
+    lines = ["| Corner | Point | Wake from power_on | ready from enable_req | Ready margin of the wake | "
+             "Count over wake |",
+             "|---|---|---|---|---|---|"]
+    for corner in corner_names(root):
+        chosen = sorted(((params, value) for at_corner, params, value, _ in points if at_corner == corner),
+                        key=lambda point: float(point[0].get("vdd", 0)))
+        if not chosen:
+            raise ValueError(f"values.csv has no wake_ready point at {corner}")
+        for params, row_value in chosen:
+            folder = one_run(run, "mode_change", corner, **params)
+            figure = {name: read_figure(folder, name) for name in
+                      ("settle_ns_start", "ready_margin_ns_start", "startup_cover", "wake_ready_us")}
+            if not math.isclose(figure["wake_ready_us"], row_value, rel_tol=1e-6):
+                raise ValueError(f"{folder}: wake_ready_us {figure['wake_ready_us']:g} is not the row's "
+                                 f"{row_value:g}")
+            lines.append(f"| {corner} | {point_text(corner, params).partition(', ')[2]} | "
+                         f"{figure['settle_ns_start'] / 1000:.2f} us | {figure['wake_ready_us']:.2f} us | "
+                         f"{figure['ready_margin_ns_start'] / 1000:.2f} us | "
+                         f"{figure['startup_cover']:.2f} |")
     return lines
 
 
@@ -406,6 +434,38 @@ def startup_peak(root, run, offsets):
     return lines
 
 
+def power_down(root, run, offsets):
+    """Each corner's power-down figures: the largest over its points, and the wake's range."""
+    values = read_values(run)
+    points = {name: row_values(values, name) for name in POWER_DOWN_ROWS}
+    lines = ["| Corner | Supply current, powered down | Supply current, vddd absent | "
+             "Safe state after the vdd ramp, vddd absent | Output level, powered down | "
+             "Wake, 10 V/V | Wake, 4.5 V/V |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in corner_names(root):
+        chosen = {name: [(params, value) for at_corner, params, value, _ in found if at_corner == corner]
+                  for name, found in points.items()}
+        empty = [name for name, found in chosen.items() if not found]
+        if empty:
+            raise ValueError(f"values.csv has no {', '.join(empty)} at {corner}")
+        levels = []
+        for params, _ in chosen["supply_current_off"]:
+            folder = one_run(run, "power_down", corner, **params)
+            levels += [read_figure(folder, f"{name}_off_mv") for name in ("vcm", "vod")]
+        wakes = {gain: [value for params, value in chosen["wake"]
+                        if same_value(params.get("gain_low", "0"), gain)] for gain in ("0", "1")}
+        if not all(wakes.values()):
+            raise ValueError(f"values.csv lacks a gain's wake at {corner}")
+        worst = {name: max(value for _, value in found) for name, found in chosen.items()}
+        lines.append(f"| {corner} | {number(worst['supply_current_off'])} uA | "
+                     f"{number(worst['supply_current_no_logic'])} uA | "
+                     f"{number(worst['safe_state_no_logic'])} us | "
+                     f"within {number(max(abs(level) for level in levels))} mV of vss | "
+                     f"{number(min(wakes['0']))} to {number(max(wakes['0']))} us | "
+                     f"{number(min(wakes['1']))} to {number(max(wakes['1']))} us |")
+    return lines
+
+
 def logic(root, run, offsets):
     rows, values = read_rows(root), read_values(run)
     lines = ["| Check | Result | Unit | Limit | From |", "|---|---|---|---|---|"]
@@ -422,7 +482,8 @@ def logic(root, run, offsets):
 TABLES = {"characteristics": characteristics, "characteristics_low": characteristics_low,
           "split": error_split, "split_low": error_split_low, "agreement": agreement,
           "load_range": load_range, "gain_drift": gain_drift, "mode_change": mode_change,
-          "level_shift": level_shift, "startup_peak": startup_peak, "logic": logic}
+          "level_shift": level_shift, "startup_peak": startup_peak, "logic": logic,
+          "power_down": power_down, "wake_ready": wake_ready}
 
 
 def fill(text, root, run, offsets):

@@ -401,7 +401,8 @@ def run_core_offset(folder, mode, ratio):
 # TRANSISTOR RUNS OF THE WHOLE CHANNEL
 
 SCHEMATICS = ("cells/sense_cmfb.spice", "cells/sense_bias.spice", "cells/sense_gain_select.spice",
-              "cells/sense_gain_load.spice", "cells/sense_level_shift.spice")
+              "cells/sense_gain_load.spice", "cells/sense_level_shift.spice",
+              "cells/sense_vddd_detect.spice")
 
 
 def channel_gain(folder, mode):

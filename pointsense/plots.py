@@ -27,6 +27,9 @@ NOISE_BAND_HZ = (1e3, 1e6)  # row noise
 OFFSET_SAMPLES = 300
 MODE_CHANGE_POINT = ("slow", {"temp": 105.0, "vdd": 3.6})  # the slowest change of the first run
 MODE_CHANGE_LEAD_S = 0.3e-6  # shown before the first switch moves, and after the last ready
+# The wake of design review FR2: slow, -40 C, 3.0 V, iref arriving 10 us after power_on
+WAKE_POINT = ("slow", {"iref_delay": "10u", "temp": -40.0, "vdd": 3.0})
+WAKE_LEAD_S = 1e-6  # shown before enable_req rises, and after ready rises
 FIGURE_SIZE = (5.0, 3.2)  # inches
 DPI = 100
 COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
@@ -368,15 +371,23 @@ def startup_figure(run):
     return figure, runs
 
 
+def mode_change_run(run, corner, point, text):
+    """The one mode_change run folder at a corner whose parameters are exactly the point's, a
+    number compared as a number and a text (such as 10u) as written; text names the point."""
+    runs = [one for one in bench_runs(run, "mode_change") if one.corner == corner
+            and set(one.params) == set(point)
+            and all(one.params[key] == value if isinstance(value, str)
+                    else float(one.params[key]) == value for key, value in point.items())]
+    if len(runs) != 1:
+        raise ValueError(f"{os.path.join(run, 'spec', 'mode_change')}: {len(runs)} run folders at "
+                         f"{text}, not 1")
+    return runs
+
+
 def mode_change_figure(run):
     """Differential output and ready through the change to the low gain and back."""
     corner, point = MODE_CHANGE_POINT
-    runs = [one for one in bench_runs(run, "mode_change") if one.corner == corner
-            and set(one.params) == set(point)
-            and all(float(one.params[key]) == value for key, value in point.items())]
-    if len(runs) != 1:
-        raise ValueError(f"{os.path.join(run, 'spec', 'mode_change')}: {len(runs)} run folders at "
-                         f"{corner}, {point['temp']:g} C, {point['vdd']:.1f} V, not 1")
+    runs = mode_change_run(run, corner, point, f"{corner}, {point['temp']:g} C, {point['vdd']:.1f} V")
     folder = runs[0].path
     path = os.path.join(folder, "mode_change.txt")
     data = read_columns(path, *mode_change.COLUMNS)
@@ -412,13 +423,56 @@ def mode_change_figure(run):
     return figure, runs
 
 
+def wake_figure(run):
+    """Differential output, power_on and ready through a wake with iref arriving late."""
+    corner, point = WAKE_POINT
+    runs = mode_change_run(run, corner, point, f"{corner}, iref {point['iref_delay']} late, "
+                                               f"{point['temp']:g} C, {point['vdd']:.1f} V")
+    folder = runs[0].path
+    data = read_columns(os.path.join(folder, "mode_change.txt"), *mode_change.COLUMNS)
+    params = read_columns(os.path.join(folder, "mode_change_params.txt"), "vddd_level", "iref_start_s")
+    threshold = float(params["vddd_level"][0]) / 2
+    iref_start = float(params["iref_start_s"][0])
+    found = mode_change.events(data, threshold)
+    time = data["time"]
+    settle = read_figure(folder, "settle_ns_start") * 1e-9
+    settled = found["power_on"] + settle
+    start, stop = found["enable"] - WAKE_LEAD_S, found["ready"][0] + WAKE_LEAD_S
+    window = (time >= start) & (time <= stop)
+    since = (time - found["enable"]) * 1e6
+
+    def after_enable(moment):
+        return (moment - found["enable"]) * 1e6
+
+    figure, (output, logic) = new_figure(2, sharex=True, height_ratios=(3, 1))
+    output.plot(since[window], data["vod"][window], color="C0", linewidth=1)
+    output.plot([after_enable(settled)], [np.interp(settled, time, data["vod"])], "o", color="C3",
+                markersize=4, label=f"settled {settle * 1e6:.2f} us after power_on")
+    output.axvline(after_enable(iref_start), color=LIGHT, linewidth=0.7, linestyle="--",
+                   label="iref starts")
+    output.axhline(10.0 * np.interp(settled, time, data["vshunt"]), color=LIGHT, linewidth=0.7,
+                   linestyle=":")
+    logic.plot(since[window], data["power_on"][window], color="C2", linewidth=1, label="power_on")
+    logic.plot(since[window], data["ready"][window], color="k", linewidth=1, linestyle="--",
+               label=f"ready, {after_enable(found['ready'][0]):.2f} us")
+    output.set_ylabel("differential output (V)")
+    logic.set_ylabel("logic (V)")
+    logic.set_xlabel("time from enable_req (us)")
+    logic.set_xlim(after_enable(start), after_enable(stop))
+    legend(output, title=f"{point_text(runs[0].corner, runs[0].params)}, iref 10 us late",
+           title_fontsize="small", loc="center left")
+    legend(logic, loc="center left")
+    return figure, runs
+
+
 PLOTS = (("gain_vs_temperature.png", gain_figure, "run"),
          ("loop_gain.png", loop_figure, "run"),
          ("step.png", step_figure, "run"),
          ("noise_density.png", noise_figure, "run"),
          ("offset_histogram.png", offset_figure, "offsets"),
          ("startup.png", startup_figure, "run"),
-         ("mode_change.png", mode_change_figure, "run"))
+         ("mode_change.png", mode_change_figure, "run"),
+         ("wake.png", wake_figure, "run"))
 
 
 def main(argv):

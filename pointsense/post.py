@@ -21,6 +21,8 @@ STARTUP_HOLD_S = 5e-6  # the checks must pass this long before the record ends
 FINAL_WINDOW_S = 0.5e-6  # end of each step that sets its final value
 EDGE_TOLERANCE_V = 1e-5
 IDLE_WINDOW_S = 5e-6  # end of each plateau that is averaged
+OFF_WINDOW_S = 1e-6  # end of a powered-down record that is averaged
+SAFE_LOW, SAFE_HIGH = 0.1, 0.9  # a control at its safe level, share of vdd
 
 
 def plateau_ends(time, stimulus, tolerance=EDGE_TOLERANCE_V):
@@ -183,13 +185,20 @@ def common_mode_peak(time, vocm, arrival):
     return measure.furthest_from(vocm[inside[0]:], 0.0)
 
 
+def startup_checks(data, idd_quiescent):
+    """The start-up bench's three checks at each sample (output common mode, differential output,
+    supply current above half its quiescent value), and that current threshold."""
+    threshold = 0.5 * idd_quiescent
+    ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V) & (np.abs(data["vod"]) < STARTUP_VOD_V)
+          & (data["idd"] > threshold))
+    return ok, threshold
+
+
 def startup(folder):
     data = read_wrdata(os.path.join(folder, "startup.txt"))
     params = read_wrdata(os.path.join(folder, "startup_params.txt"))
     ramp_end = float(params["ramp_end"][0])
-    threshold = 0.5 * float(params["idd_quiescent"][0])
-    ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V) & (np.abs(data["vod"]) < STARTUP_VOD_V)
-          & (data["idd"] > threshold))
+    ok, _ = startup_checks(data, float(params["idd_quiescent"][0]))
     start = measure.startup_time(data["time"], ok, ramp_end, hold=STARTUP_HOLD_S)
 
     # a late vcmref and the unpowered outputs both start at 0 V, so the search opens at its arrival
@@ -229,6 +238,51 @@ def quiescent(folder):
     print(f"change_pct = {np.max(change):.4g}")
 
 
+def off_currents(data):
+    """Print the vdd and iref pin currents, each the mean over the last OFF_WINDOW_S of the
+    record, and their sum."""
+    idd, iref = (plateau_mean(data["time"], data[name], len(data["time"]) - 1, OFF_WINDOW_S)
+                 for name in ("idd", "iref"))
+    print(f"idd_off_ua = {idd * 1e6:.4g}")
+    print(f"iref_off_ua = {iref * 1e6:.4g}")
+    print(f"supply_off_ua = {(idd + iref) * 1e6:.4g}")
+
+
+def power_down(folder):
+    data = read_wrdata(os.path.join(folder, "power_down.txt"))
+    params = read_wrdata(os.path.join(folder, "power_down_params.txt"))
+    time = data["time"]
+    if time[-1] - float(params["power_off_at"][0]) < 10 * OFF_WINDOW_S:
+        raise ValueError("the record ends too soon after power_on falls")
+    off_currents(data)
+    print(f"vod_off_mv = {data['vod'][-1] * 1000:.4g}")
+    print(f"vcm_off_mv = {data['vcm'][-1] * 1000:.4g}")
+
+
+def no_logic(folder):
+    data = read_wrdata(os.path.join(folder, "no_logic.txt"))
+    params = read_wrdata(os.path.join(folder, "no_logic_params.txt"))
+    time, supply = data["time"], data["supply"]
+    low = np.maximum(SAFE_LOW * supply, 0.05)
+    safe = ((data["power_on_hv"] < low) & (data["tap_high_hv"] > SAFE_HIGH * supply)
+            & (data["tap_low_hv"] < low) & (data["comp_low_hv"] < low))
+    ramp_end = float(params["ramp_end"][0])
+    settled = measure.startup_time(time, safe, ramp_end, hold=STARTUP_HOLD_S)
+    print(f"safe_state_us = {settled * 1e6:.4g}")
+    off_currents(data)
+
+
+def wake(folder):
+    data = read_wrdata(os.path.join(folder, "wake.txt"))
+    params = read_wrdata(os.path.join(folder, "wake_params.txt"))
+    ok, threshold = startup_checks(data, float(params["idd_quiescent"][0]))
+    power_on_at = float(params["power_on_at"][0])
+    before = np.flatnonzero(data["time"] < power_on_at)
+    if len(before) == 0 or data["idd"][before[-1]] > threshold:
+        raise ValueError("the channel is not powered down when power_on rises")
+    print(f"wake_us = {measure.startup_time(data['time'], ok, power_on_at, hold=STARTUP_HOLD_S) * 1e6:.4g}")
+
+
 def track(folder):
     data = read_wrdata(os.path.join(folder, "track.txt"))
     ends = plateau_ends(data["time"], data["vshunt"])
@@ -245,7 +299,7 @@ def track(folder):
 
 BENCHES = {"gain": gain, "loop": loop, "step": step, "offset": offset, "noise": noise,
            "headroom": headroom, "startup": startup, "track": track, "quiescent": quiescent,
-           "swing": swing}
+           "swing": swing, "power_down": power_down, "no_logic": no_logic, "wake": wake}
 
 
 def folder_main(argv, prog, function):

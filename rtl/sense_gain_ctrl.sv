@@ -1,17 +1,23 @@
-// Gain select of the sense channel, switching its input taps make-before-break.
+// Gain select and power-down of the sense channel, switching its input taps make-before-break.
 module sense_gain_ctrl #(
     // 1.6 x the channel's slowest mode change, 464 ns to the low gain (slow, 105 C, 3.6 V)
     parameter int SETTLE_CYCLES = 15,
-    // the 20 us start-up limit, 1.5 x the late_iref start-up of 13.3 us from the ramp's end
-    parameter int STARTUP_CYCLES = 400
+    // Counted from power_on. The wake with iref 10 us late (12.7 us) with 50% margin needs at
+    // least 382. ready follows a rising enable_req by at most STARTUP_CYCLES + 4 clocks, the
+    // last when the request returns after one low sample and cuts a shut-down short (two
+    // synchroniser flip-flops, ready and power_on falling, power_on rising), and by at most
+    // STARTUP_CYCLES + 3 from power-down. At most 396 therefore keeps the 20 us start-up limit.
+    parameter int STARTUP_CYCLES = 390
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic gain_low_req,
+    input  logic enable_req,
     output logic tap_high,
     output logic tap_low,
     output logic comp_low,
     output logic gain_low,
+    output logic power_on,
     output logic ready
 );
 
@@ -20,13 +26,18 @@ module sense_gain_ctrl #(
 
     logic [1:0] reset_sync;
     logic [1:0] request_sync;
+    logic [1:0] enable_sync;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_down;
+    logic [COUNT_BITS-1:0] count_load;
     logic [COUNT_BITS-1:0] count_next;
     logic run;
     logic request;
+    logic enable;
     logic overlap;
     logic make;
+    logic power_up;
+    logic stopping;  // ready has fallen for a power-down, power_on falls at the next clock
 
     // RESET SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n)
@@ -37,26 +48,40 @@ module sense_gain_ctrl #(
 
     // SEQUENCE
     assign request = request_sync[1];
+    assign enable = enable_sync[1];
     assign overlap = tap_high && tap_low;
     assign make = !overlap && (request != gain_low);
+    assign power_up = enable && !power_on;
     assign count_down = (count == '0) ? '0 : count - 1'b1;
 
-    // A break loads the settle count, but never shortens what is left of the start-up count.
-    assign count_next = (overlap && count_down < COUNT_BITS'(SETTLE_CYCLES))
-                        ? COUNT_BITS'(SETTLE_CYCLES) : count_down;
+    // A power-up loads the start-up count and a break the settle count, but neither shortens
+    // what is left of the other.
+    assign count_load = power_up ? COUNT_BITS'(STARTUP_CYCLES)
+                        : overlap ? COUNT_BITS'(SETTLE_CYCLES) : '0;
+    assign count_next = (count_down < count_load) ? count_load : count_down;
 
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             request_sync <= 2'b00;
+            enable_sync <= 2'b00;
             tap_high <= 1'b1;
-            count <= COUNT_BITS'(STARTUP_CYCLES);
+            count <= '0;
+            stopping <= 1'b0;
+            power_on <= 1'b0;
             ready <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], gain_low_req};
+            enable_sync <= {enable_sync[0], enable_req};
             if (overlap) tap_high <= !request;
             else if (make) tap_high <= 1'b1;
             count <= count_next;
-            ready <= !make && (count_next == '0);
+
+            // A shut-down once begun runs to power_on falling, so a request that returns
+            // meanwhile waits for the next power_on rise and its full start-up count.
+            stopping <= power_on && !enable && !stopping;
+            if (stopping) power_on <= 1'b0;
+            else if (enable) power_on <= 1'b1;
+            ready <= power_on && enable && !stopping && !make && (count_next == '0);
         end
 
     // The low tap and its Cf open on a clock while reset is held, after tap_high has closed

@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from pointsense import datasheet
+from test_mode_change import write_run
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -167,34 +168,73 @@ def test_startup_peak_needs_every_corner(tmp_path, monkeypatch):
 
 
 # MODE CHANGE
-MODE_CHANGE_CASE = os.path.join(os.path.dirname(__file__), "cases", "plots", "mode_change")
-
-
-def mode_change_run(tmp_path, slow_error="0.875"):
+def mode_change_run(tmp_path, slow_error=None):
+    """A run with the mode-change script's known-answer case at slow and typical, and its rows."""
     run = tmp_path / "run"
-    shutil.copytree(MODE_CHANGE_CASE, run)
-    write_values(run, [f"mode_change,slow temp=105 vdd=3.6,{slow_error},% of full scale,schematic",
-                       "mode_change_fast_sf,typical temp=105 vdd=3.6,0.875,% of full scale,schematic"])
-    return run
+    case = write_run(run, "slow_temp_105_vdd_3.6")
+    write_run(run, "typical_temp_105_vdd_3.6")
+    error = max(case.error(event) for event in range(3)) if slow_error is None else slow_error
+    write_values(run, [f"mode_change,slow temp=105 vdd=3.6,{error:.4g},% of full scale,schematic",
+                       f"mode_change_fast_sf,typical temp=105 vdd=3.6,{error:.4g},% of full scale,"
+                       "schematic"])
+    return run, case
 
 
 def test_mode_change_table_from_the_rows_folders(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
-    lines = datasheet.mode_change("root", mode_change_run(tmp_path), "offsets")
-    assert lines[2] == ("| slow | 105 C, 3.6 V | 299.6 / 399.0 / 199.5 ns | 1.12 us / 201.1 / 400.5 ns | "
-                        "0.875 / 0.500 / 0.750 % |")
+    run, case = mode_change_run(tmp_path)
+    lines = datasheet.mode_change("root", run, "offsets")
+    assert lines[2] == "| slow | 105 C, 3.6 V | 299.6 / 399.0 / 199.5 ns | 0.90 us / 201.1 / 400.5 ns | " \
+                       "0.875 / 0.500 / 0.750 % |"
+    # the known answers of the case
+    assert [case.settle(event) * 1e9 for event in range(3)] == pytest.approx([299.6, 399.0, 199.5], abs=0.05)
+    assert [case.margin(event) * 1e9 for event in range(3)] == pytest.approx([900, 201.05, 400.5], abs=0.5)
 
 
 def test_mode_change_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
     with pytest.raises(ValueError, match="not the row's"):
-        datasheet.mode_change("root", mode_change_run(tmp_path, slow_error="1.5"), "offsets")
+        datasheet.mode_change("root", mode_change_run(tmp_path, slow_error=1.5)[0], "offsets")
 
 
 def test_mode_change_table_needs_a_point_at_every_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "fast"])
     with pytest.raises(ValueError, match="0 mode-change points at fast"):
-        datasheet.mode_change("root", mode_change_run(tmp_path), "offsets")
+        datasheet.mode_change("root", mode_change_run(tmp_path)[0], "offsets")
+
+
+# WAKE READY
+def wake_ready_run(tmp_path, typical_value=None):
+    run = tmp_path / "run"
+    write_run(run, "typical_iref_delay_10u_temp_-40_vdd_3.0", iref_delay=0.4e-6)
+    write_run(run, "slow_iref_delay_10u_temp_-40_vdd_3.6", iref_delay=0.4e-6)
+    write_run(run, "slow_iref_delay_10u_temp_-40_vdd_3.0", iref_delay=0.4e-6)
+    value = 1.6215 if typical_value is None else typical_value
+    write_values(run, [f"wake_ready,typical iref_delay=10u temp=-40 vdd=3.0,{value},us,schematic",
+                       "wake_ready_slow,slow iref_delay=10u temp=-40 vdd=3.6,1.6215,us,schematic",
+                       "wake_ready_slow,slow iref_delay=10u temp=-40 vdd=3.0,1.6215,us,schematic"])
+    return run
+
+
+def test_wake_ready_table_lists_every_point_by_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
+    lines = datasheet.wake_ready("root", wake_ready_run(tmp_path), "offsets")
+    assert [line.split(" | ")[:2] for line in lines[2:]] == [["| typical", "-40 C, 3.0 V"],
+                                                              ["| slow", "-40 C, 3.0 V"],
+                                                              ["| slow", "-40 C, 3.6 V"]]
+    assert lines[2] == "| typical | -40 C, 3.0 V | 0.30 us | 1.62 us | 0.90 us | 4.00 |"
+
+
+def test_wake_ready_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
+    with pytest.raises(ValueError, match="not the row's"):
+        datasheet.wake_ready("root", wake_ready_run(tmp_path, typical_value=1.7), "offsets")
+
+
+def test_wake_ready_table_needs_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow", "fast"])
+    with pytest.raises(ValueError, match="no wake_ready point at fast"):
+        datasheet.wake_ready("root", wake_ready_run(tmp_path), "offsets")
 
 
 # LOW GAIN'S SPLIT
@@ -264,3 +304,44 @@ def test_logic_table_needs_one_value_of_each_check(tmp_path):
                  + ["hold_slack_fast,typical,0.1,ns,configured"])
     with pytest.raises(ValueError, match="2 values of hold_slack_fast"):
         datasheet.logic(root, tmp_path, "offsets")
+
+
+# POWER-DOWN
+def power_down_run(tmp_path, skip_low_wake=False):
+    lines = []
+    for temp, current, level in (("-40", "0.2", "0.13"), ("105", "0.15", "-0.4")):
+        folder = tmp_path / "spec" / "power_down" / f"slow_temp_{temp}_vdd_3.6"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"supply_off_ua = {current}\nvod_off_mv = 0.01\n"
+                                         f"vcm_off_mv = {level}\n")
+        lines.append(f"supply_current_off,slow temp={temp} vdd=3.6,{current},uA,schematic")
+        for ramp in ("1u", "1m"):
+            where = f"slow supply_ramp={ramp} temp={temp} vdd=3.6"
+            lines.append(f"supply_current_no_logic,{where},0.001,uA,schematic")
+            lines.append(f"safe_state_no_logic,{where},{0.12 if ramp == '1u' else 0},us,schematic")
+        for gain, wake in (("0", 2.9), ("1", 3.5)):
+            if gain == "1" and skip_low_wake:
+                continue
+            lines.append(f"wake,slow gain_low={gain} temp={temp} vdd=3.0,{wake},us,schematic")
+            lines.append(f"wake,slow gain_low={gain} temp={temp} vdd=3.6,{wake - 0.1:.1f},us,schematic")
+    write_values(tmp_path, lines)
+    return tmp_path
+
+
+def test_power_down_table_takes_each_corners_worst(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    table = datasheet.power_down("root", power_down_run(tmp_path), "offsets")
+    assert table[2] == ("| slow | 0.2 uA | 0.001 uA | 0.12 us | within 0.4 mV of vss | 2.8 to 2.9 us | "
+                        "3.4 to 3.5 us |")
+
+
+def test_power_down_table_needs_both_gains_wake(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    with pytest.raises(ValueError, match="wake at slow"):
+        datasheet.power_down("root", power_down_run(tmp_path, skip_low_wake=True), "offsets")
+
+
+def test_power_down_table_needs_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "fast"])
+    with pytest.raises(ValueError, match="at fast"):
+        datasheet.power_down("root", power_down_run(tmp_path), "offsets")

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import shutil
 import subprocess
@@ -15,13 +17,15 @@ VSHUNT = 0.07
 PERIOD = 0.2e-6
 EDGE = 2e-9
 BAND = 1e-3
-COLUMNS = ("vshunt", "vod", "clk", "rst_n", "request", "ready", "tap_high", "tap_low", "comp_low")
+COLUMNS = ("vshunt", "vod", "clk", "rst_n", "request", "enable", "ready", "tap_high", "tap_low",
+           "comp_low", "power_on")
 
-# The case's RTL counts 6 clocks after a two-stage reset synchroniser and settles for 3.
-# Clock edge 5 is the first after the reset release at 1 us.
-RELEASE_EDGE = 5
-LOW_EDGES = (17, 18)  # the new tap closes, then the old one opens
-HIGH_EDGES = (27, 28)
+# The case's RTL counts 6 clocks from power_on and settles for 3, with a two-stage enable
+# synchroniser. enable_req rises at 1.6 us, and clock edge 8 is the first after it.
+ENABLE = 1.6e-6
+POWER_ON_EDGE = 10
+LOW_EDGES = (20, 21)  # the new tap closes, then the old one opens
+HIGH_EDGES = (30, 31)
 
 
 def clock_edge(index):
@@ -47,14 +51,16 @@ def crossing(time):
 class Case:
     """A mode-change record made of piecewise-linear waveforms, with its known answers."""
 
-    def __init__(self, startup=8, settle_low=3, settle_high=3, request_low=3.0e-6,
-                 request_high=5.0e-6, finals=(0.693, 0.311, 0.694), ramps=(0.3e-6, 0.4e-6, 0.2e-6),
-                 end=7.5e-6, sign=1.0):
-        self.ready_edges = (RELEASE_EDGE + startup - 1, LOW_EDGES[1] + settle_low,
+    def __init__(self, startup=6, settle_low=3, settle_high=3, request_low=3.6e-6,
+                 request_high=5.6e-6, finals=(0.693, 0.311, 0.694), ramps=(0.3e-6, 0.4e-6, 0.2e-6),
+                 end=7.5e-6, sign=1.0, power_on_edge=POWER_ON_EDGE, iref_delay=0.0, iref_error=0.0):
+        self.ready_edges = (power_on_edge + startup, LOW_EDGES[1] + settle_low,
                             HIGH_EDGES[1] + settle_high)
-        self.release = crossing(1.0e-6)
+        self.power_on = crossing(logic_change(power_on_edge))
         self.switches = (crossing(logic_change(LOW_EDGES[1])), crossing(logic_change(HIGH_EDGES[1])))
-        self.starts = (self.release,) + self.switches
+        self.starts = (self.power_on,) + self.switches
+        self.iref_delay = iref_delay
+        self.iref_start = self.power_on + iref_delay + iref_error if iref_delay else 0.0
         self.finals = tuple(sign * value for value in finals)
         self.ramps = ramps
         self.end = end
@@ -62,6 +68,8 @@ class Case:
             "vshunt": [(0.0, VSHUNT)],
             "rst_n": levels(0.0, [(1.0e-6, VDDD)]),
             "request": levels(0.0, [(request_low, VDDD), (request_high, 0.0)]),
+            "enable": levels(0.0, [(ENABLE, VDDD)]),
+            "power_on": levels(0.0, [(logic_change(power_on_edge), VDDD)]),
             "ready": levels(0.0, [(logic_change(self.ready_edges[0]), VDDD),
                                   (logic_change(LOW_EDGES[0]), 0.0),
                                   (logic_change(self.ready_edges[1]), VDDD),
@@ -94,7 +102,12 @@ class Case:
         rows = "".join(" " + " ".join(f"{value:.12e}" for value in row) + "\n"
                        for row in zip(times, *columns))
         (folder / "mode_change.txt").write_text(" time " + " ".join(COLUMNS) + "\n" + rows)
-        shutil.copy(os.path.join(CASES, "mode_change_params.txt"), folder)
+        if self.iref_delay:
+            (folder / "mode_change_params.txt").write_text(
+                " index vddd_level iref_delay_s iref_start_s\n"
+                f" 0 {VDDD} {self.iref_delay:.12e} {self.iref_start:.12e}\n")
+        else:
+            shutil.copy(os.path.join(CASES, "mode_change_params.txt"), folder)
         shutil.copy(os.path.join(CASES, "sense_gain_ctrl.sv"), folder)
         return str(folder)
 
@@ -113,6 +126,20 @@ class Case:
         return abs(self.finals[event] - gain * VSHUNT) / 0.8 * 100
 
 
+def write_run(root, name, **case):
+    """A mode_change run folder from the mode-change script's known-answer case, with the figures
+    that the script prints for it as its post.log."""
+    folder = root / "spec" / "mode_change" / name
+    folder.mkdir(parents=True)
+    made = Case(**case)
+    made.write(folder)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        mode_change.figures(str(folder))
+    (folder / "post.log").write_text(printed.getvalue())
+    return made
+
+
 EVENTS = ("start", "low", "high")
 
 
@@ -128,8 +155,36 @@ def test_settling_error_and_margin_of_each_event(tmp_path, capsys):
                                                                   rel=1e-3)
     assert result["error_pct_low"] == pytest.approx(0.5, rel=1e-3)
     assert result["settle_ns_low"] == pytest.approx(400 * (1 - 1 / 382), rel=1e-3)
-    assert result["clocks_startup"] == result["clocks_startup_expected"] == 8
+    assert result["clocks_power_on"] == result["clocks_power_on_expected"] == 3
+    assert result["clocks_startup"] == result["clocks_startup_expected"] == 6
     assert result["clocks_low"] == result["clocks_high"] == result["clocks_low_expected"] == 3
+
+
+def test_wake_is_timed_from_enable_req_to_ready(tmp_path, capsys):
+    case = Case()
+    mode_change.figures(case.write(tmp_path))
+    result = figures(capsys)
+    assert result["wake_ready_us"] == pytest.approx((case.ready(0) - crossing(ENABLE)) * 1e6, rel=1e-6)
+    assert result["wake_ready_us"] == pytest.approx(1.6215, rel=1e-4)
+    assert "iref_after_power_on_us" not in result
+
+
+def test_startup_cover_is_the_count_over_the_wake(tmp_path, capsys):
+    case = Case()
+    mode_change.figures(case.write(tmp_path))
+    result = figures(capsys)
+    assert result["startup_cover"] == pytest.approx((case.ready(0) - case.power_on) / case.settle(0),
+                                                    rel=1e-3)
+
+
+def test_wake_settling_runs_from_power_on(tmp_path, capsys):
+    case = Case(ramps=(1.15e-6, 0.4e-6, 0.2e-6))
+    mode_change.figures(case.write(tmp_path))
+    result = figures(capsys)
+    assert result["settle_ns_start"] == pytest.approx(case.settle(0) * 1e9, rel=1e-3)
+    assert result["ready_margin_ns_start"] == pytest.approx(case.margin(0) * 1e9, rel=1e-3)
+    assert result["ready_margin_ns"] == pytest.approx(case.margin(0) * 1e9, rel=1e-3)
+    assert result["ready_margin_ns"] < 60
 
 
 def test_error_is_against_the_gain_in_force_and_keeps_its_sign(tmp_path, capsys):
@@ -168,10 +223,18 @@ def test_ready_before_settling_gives_a_negative_margin(tmp_path, capsys):
 # CLOCK COUNTS
 def test_a_start_up_one_clock_long_fails(tmp_path, capsys):
     with pytest.raises(mode_change.CountError):
-        mode_change.figures(Case(startup=9).write(tmp_path))
+        mode_change.figures(Case(startup=7).write(tmp_path))
     out = figures(capsys)
-    assert out["clocks_startup"] == 9 and out["clocks_startup_expected"] == 8
+    assert out["clocks_startup"] == 7 and out["clocks_startup_expected"] == 6
     assert "error_pct" not in out
+
+
+def test_power_on_one_clock_late_fails(tmp_path, capsys):
+    with pytest.raises(mode_change.CountError):
+        mode_change.figures(Case(power_on_edge=POWER_ON_EDGE + 1).write(tmp_path))
+    out = figures(capsys)
+    assert out["clocks_power_on"] == 4 and out["clocks_power_on_expected"] == 3
+    assert out["clocks_startup"] == out["clocks_startup_expected"]
 
 
 def test_a_settle_count_one_clock_short_fails(tmp_path):
@@ -183,7 +246,50 @@ def test_main_exits_non_zero_on_a_wrong_count(tmp_path):
     assert mode_change.main(["mode_change", Case(settle_low=4).write(tmp_path)]) == 1
 
 
+# LATE IREF
+def test_late_iref_is_placed_after_power_on(tmp_path, capsys):
+    mode_change.figures(Case(iref_delay=1.0e-6).write(tmp_path))
+    result = figures(capsys)
+    assert result["iref_after_power_on_us"] == pytest.approx(1.0, rel=1e-6)
+    assert "ready_margin_ns" in result
+
+
+def test_late_iref_placed_a_clock_off_fails(tmp_path, capsys):
+    for error in (-0.2e-6, 0.2e-6):
+        with pytest.raises(ValueError):
+            mode_change.figures(Case(iref_delay=1.0e-6, iref_error=error).write(tmp_path))
+        assert "error_pct" not in figures(capsys)
+
+
+def test_params_without_iref_fail(tmp_path):
+    folder = Case().write(tmp_path)
+    (tmp_path / "mode_change_params.txt").write_text(" index vddd_level\n 0 1.2\n")
+    with pytest.raises(ValueError):
+        mode_change.figures(folder)
+
+
 # RECORDS THAT MUST FAIL
+def test_power_on_falling_again_fails(tmp_path):
+    case = Case()
+    case.waves["power_on"] = levels(0.0, [(logic_change(POWER_ON_EDGE), VDDD), (6.5e-6, 0.0)])
+    with pytest.raises(ValueError):
+        mode_change.figures(case.write(tmp_path))
+
+
+def test_ready_before_power_on_fails(tmp_path):
+    case = Case()
+    case.waves["power_on"] = levels(0.0, [(logic_change(POWER_ON_EDGE + 8), VDDD)])
+    with pytest.raises(ValueError):
+        mode_change.figures(case.write(tmp_path))
+
+
+def test_power_on_never_rising_fails(tmp_path):
+    case = Case()
+    case.waves["power_on"] = [(0.0, 0.0)]
+    with pytest.raises(ValueError):
+        mode_change.figures(case.write(tmp_path))
+
+
 def test_request_before_ready_fails(tmp_path):
     with pytest.raises(ValueError):
         mode_change.figures(Case(request_low=2.0e-6).write(tmp_path))

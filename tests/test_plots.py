@@ -1,10 +1,10 @@
 from pathlib import Path
-import shutil
 
 import numpy as np
 import pytest
 
 from pointsense import plots
+from test_mode_change import EDGE, ENABLE, write_run
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
 
@@ -80,30 +80,55 @@ def mode_change_marker(figure, gain):
     return line.get_xdata()[0], line.get_label()
 
 
-def test_mode_change_figure_at_slow_marks_each_settling():
-    figure, runs = plots.mode_change_figure(CASES / "mode_change")
+def test_mode_change_figure_at_slow_marks_each_settling(tmp_path):
+    write_run(tmp_path, "typical_temp_105_vdd_3.6")
+    case = write_run(tmp_path, "slow_temp_105_vdd_3.6")
+    figure, runs = plots.mode_change_figure(tmp_path)
     assert [run.corner for run in runs] == ["slow"]
-    # the case's switches last move at 3.6225 and 5.6225 us, settling 399.0 and 199.5 ns later
     low, label = mode_change_marker(figure, "4.5")
     high, _ = mode_change_marker(figure, "10")
-    assert low == pytest.approx(3.6225 + 0.399, abs=1e-4)
-    assert high == pytest.approx(5.6225 + 0.1995, abs=1e-4)
-    assert "399 ns" in label and "201 ns later" in label
+    assert low == pytest.approx((case.switches[0] + case.settle(1)) * 1e6, abs=1e-4)
+    assert high == pytest.approx((case.switches[1] + case.settle(2)) * 1e6, abs=1e-4)
+    assert f"{case.settle(1) * 1e9:.0f} ns" in label
+    assert f"{case.margin(1) * 1e9:.0f} ns later" in label
     plots.pyplot.close(figure)
 
 
 def test_mode_change_figure_needs_the_slow_run(tmp_path):
-    folder = tmp_path / "spec" / "mode_change"
-    shutil.copytree(CASES / "mode_change" / "spec" / "mode_change" / "typical_temp_105_vdd_3.6",
-                    folder / "typical_temp_105_vdd_3.6")
+    write_run(tmp_path, "typical_temp_105_vdd_3.6")
     with pytest.raises(ValueError, match="0 run folders at slow"):
         plots.mode_change_figure(tmp_path)
 
 
 def test_mode_change_figure_needs_the_settling_figure(tmp_path):
-    shutil.copytree(CASES / "mode_change", tmp_path / "run")
-    log = tmp_path / "run" / "spec" / "mode_change" / "slow_temp_105_vdd_3.6" / "post.log"
+    write_run(tmp_path, "slow_temp_105_vdd_3.6")
+    log = tmp_path / "spec" / "mode_change" / "slow_temp_105_vdd_3.6" / "post.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
                            if not line.startswith("settle_ns_low")))
     with pytest.raises(ValueError, match="settle_ns_low"):
-        plots.mode_change_figure(tmp_path / "run")
+        plots.mode_change_figure(tmp_path)
+
+
+# WAKE
+WAKE_FOLDER = "slow_iref_delay_10u_temp_-40.0_vdd_3.0"
+
+
+def test_wake_figure_marks_the_settling_and_ready(tmp_path):
+    write_run(tmp_path, "slow_temp_105_vdd_3.6")
+    case = write_run(tmp_path, WAKE_FOLDER, iref_delay=0.4e-6)
+    figure, runs = plots.wake_figure(tmp_path)
+    assert [run.corner for run in runs] == ["slow"]
+    output, logic = figure.axes
+    marker = next(line for line in output.get_lines() if line.get_label().startswith("settled"))
+    enable = ENABLE + EDGE / 2
+    assert marker.get_xdata()[0] == pytest.approx((case.power_on + case.settle(0) - enable) * 1e6,
+                                                  abs=1e-4)
+    ready = next(line for line in logic.get_lines() if line.get_label().startswith("ready"))
+    assert f"{(case.ready(0) - enable) * 1e6:.2f} us" in ready.get_label()
+    plots.pyplot.close(figure)
+
+
+def test_wake_figure_needs_the_late_iref_run(tmp_path):
+    write_run(tmp_path, "slow_temp_-40.0_vdd_3.0")
+    with pytest.raises(ValueError, match="0 run folders at slow, iref 10u late"):
+        plots.wake_figure(tmp_path)

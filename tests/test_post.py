@@ -578,3 +578,73 @@ def test_quiescent_bad_records_fail(tmp_path):
     (tmp_path / "quiescent.txt").write_text(" time vcm vocm idd\n 0 0 0 1e-3\n 1e-6 0 0 x\n")
     with pytest.raises(ValueError):
         post.quiescent(str(tmp_path))
+
+
+# POWER-DOWN
+def write_power_down(folder, time, idd, iref, power_off_at=2e-6):
+    rows = "".join(f" {t} 1e-6 2e-4 {i} {r}\n" for t, i, r in zip(time, idd, iref))
+    (folder / "power_down.txt").write_text(" time vod vcm idd iref\n" + rows)
+    (folder / "power_down_params.txt").write_text(f" index power_off_at\n 0 {power_off_at}\n")
+
+
+def test_power_down_current_from_the_last_microsecond(tmp_path, capsys):
+    time = np.linspace(0, 32e-6, 321)
+    idd = np.where(time < 30.95e-6, 1e-3, 0.3e-6)
+    write_power_down(tmp_path, time, idd, np.full_like(time, 0.1e-6))
+    post.power_down(str(tmp_path))
+    result = figures(capsys)
+    assert result["idd_off_ua"] == pytest.approx(0.3)
+    assert result["supply_off_ua"] == pytest.approx(0.4)
+    assert result["vcm_off_mv"] == pytest.approx(0.2)
+
+
+def test_power_down_record_too_short_fails(tmp_path):
+    time = np.linspace(0, 8e-6, 81)
+    write_power_down(tmp_path, time, np.zeros_like(time), np.zeros_like(time))
+    with pytest.raises(ValueError, match="too soon"):
+        post.power_down(str(tmp_path))
+
+
+def write_no_logic(folder, time, power_on_hv, idd=1e-9, ramp_end=1e-6):
+    supply = np.minimum(time / ramp_end, 1.0) * 3.6
+    rows = "".join(f" {t} {s} {idd} 0 {p} {s} 0 0\n" for t, s, p in zip(time, supply, power_on_hv))
+    (folder / "no_logic.txt").write_text(" time supply idd iref power_on_hv tap_high_hv tap_low_hv "
+                                         "comp_low_hv\n" + rows)
+    (folder / "no_logic_params.txt").write_text(f" index ramp_end\n 0 {ramp_end}\n")
+
+
+def test_no_logic_safe_state_after_the_ramp(tmp_path, capsys):
+    time = np.linspace(0, 26e-6, 261)
+    write_no_logic(tmp_path, time, np.where(time < 4e-6, 3.6, 0.0))
+    post.no_logic(str(tmp_path))
+    result = figures(capsys)
+    assert result["safe_state_us"] == pytest.approx(3.0, abs=0.11)
+    assert result["supply_off_ua"] == pytest.approx(0.001)
+
+
+def test_no_logic_never_safe_fails(tmp_path):
+    time = np.linspace(0, 26e-6, 261)
+    write_no_logic(tmp_path, time, np.full_like(time, 3.6))
+    with pytest.raises(ValueError, match="never settles"):
+        post.no_logic(str(tmp_path))
+
+
+def write_wake(folder, time, idd, vod, power_on_at=31e-6):
+    rows = "".join(f" {t} 0 {v} {i}\n" for t, i, v in zip(time, idd, vod))
+    (folder / "wake.txt").write_text(" time vocm vod idd\n" + rows)
+    (folder / "wake_params.txt").write_text(f" index power_on_at idd_quiescent\n 0 {power_on_at} 0.00094\n")
+
+
+def test_wake_from_power_on(tmp_path, capsys):
+    time = np.linspace(0, 56e-6, 561)
+    idd = np.where((time < 1e-6) | (time > 31.5e-6), 0.9e-3, 1e-9)
+    write_wake(tmp_path, time, idd, np.where(time < 33e-6, 0.5, 0.0))
+    post.wake(str(tmp_path))
+    assert figures(capsys)["wake_us"] == pytest.approx(2.0, abs=0.11)
+
+
+def test_wake_needs_the_channel_powered_down_first(tmp_path):
+    time = np.linspace(0, 56e-6, 561)
+    write_wake(tmp_path, time, np.full_like(time, 0.9e-3), np.zeros_like(time))
+    with pytest.raises(ValueError, match="not powered down"):
+        post.wake(str(tmp_path))

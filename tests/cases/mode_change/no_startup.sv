@@ -7,6 +7,7 @@ module sense_gain_ctrl #(
 );
 
     logic [1:0] reset_sync;
+    logic [1:0] enable_sync;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;

@@ -1,0 +1,189 @@
+"""Figures of the vddd detector's bench, from the files that its deck writes in its run folder."""
+
+import os
+import sys
+
+import numpy as np
+
+from pointsense import measure
+from pointsense.post import folder_main
+from pointsense.wrdata import read_wrdata
+
+COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", "tap_low_out",
+           "comp_low_out", "idetect")
+PARAMETERS = ("vdd_level", "vddd_level", "ramp_end", "release_at", "word_at", "loss_at",
+              "logic_low", "logic_high")
+SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
+
+# safe state of each output, 1 for vdd, with vddd absent
+SAFE = {"power_on_out": 0, "tap_high_out": 1, "tap_low_out": 0, "comp_low_out": 0}
+# the word that the logic drives before vddd collapses, the opposite of the safe one
+UNSAFE_WORD = {name: 1 - level for name, level in SAFE.items()}
+# the pins sit at 0 V after the release
+RELEASED_WORD = {name: 0 for name in SAFE}
+
+RAIL_FRACTION = 0.1  # a settled output lies within this share of vdd from its rail
+CURRENT_WINDOW_S = 5e-6  # supply current is averaged over this long before each event
+HOLD_S = 2e-6  # every word must last at least this long before the next event
+GATE_FLOOR_V = 1.0  # the outputs are judged for glitches once the supply exceeds this
+
+
+def read_records(folder):
+    data = read_wrdata(os.path.join(folder, "vddd_detect.txt"))
+    params = read_wrdata(os.path.join(folder, "vddd_detect_params.txt"))
+    sweep = read_wrdata(os.path.join(folder, "vddd_detect_sweep.txt"))
+    missing = [name for name in COLUMNS if name not in data]
+    missing += [name for name in PARAMETERS if name not in params]
+    missing += [name for name in SWEEP_COLUMNS if name not in sweep]
+    if missing:
+        raise ValueError(f"the bench's files lack {', '.join(missing)}")
+    values = {name: float(params[name][0]) for name in PARAMETERS}
+    return data, values, sweep
+
+
+def check_events(values, end):
+    if not (0 < values["vddd_level"] < values["vdd_level"]):
+        raise ValueError(f"vddd {values['vddd_level']:g} V and vdd {values['vdd_level']:g} V are "
+                         "not a logic and a high supply")
+    order = [values["ramp_end"], values["release_at"], values["word_at"], values["loss_at"], end]
+    if not (order[0] > 0 and all(later - earlier > HOLD_S
+                                 for earlier, later in zip(order, order[1:]))):
+        raise ValueError("the ramp end, the release, the word, the loss of vddd and the record end "
+                         f"must follow each other at least {HOLD_S * 1e6:g} us apart")
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop, interpolated at both ends."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"the record from {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us does not "
+                         f"hold {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(span, time, values), span) / (stop - start))
+
+
+def at_word(data, word, vdd):
+    """Samples at which every output lies within RAIL_FRACTION of vdd from its level in word."""
+    ok = np.ones(len(data["time"]), dtype=bool)
+    for name, level in word.items():
+        if level:
+            ok &= data[name] > (1 - RAIL_FRACTION) * vdd
+        else:
+            ok &= data[name] < RAIL_FRACTION * vdd
+    return ok
+
+
+def settle_time(data, word, vdd, start, stop):
+    """Time after start at which every output reaches word and stays there until stop."""
+    span = data["time"] < stop
+    ok = at_word(data, word, vdd)[span]
+    if not ok[-1]:
+        names = [name for name in word if not at_word(data, {name: word[name]}, vdd)[span][-1]]
+        raise ValueError(f"{', '.join(names)} short of the word at {stop * 1e6:.4g} us")
+    return measure.startup_time(data["time"][span], ok, start, hold=HOLD_S)
+
+
+def check_crossings(data, vdd, start, stop, expected):
+    """Every output crosses vdd/2 between start and stop as expected, +1 a rise and -1 a fall."""
+    time = data["time"]
+    for name in SAFE:
+        moments, directions = measure.level_crossings(time, data[name], vdd / 2)
+        inside = [int(sign) for moment, sign in zip(moments, directions) if start <= moment < stop]
+        wanted = expected.get(name, [])
+        if inside != wanted:
+            raise ValueError(f"{name} crosses vdd/2 {len(inside)} times from {start * 1e6:.4g} to "
+                             f"{stop * 1e6:.4g} us, where it must cross {len(wanted)} times")
+
+
+def longest_unsafe(data, stop):
+    """Longest stretch before stop in which an output lies on its unsafe side of half the
+    instantaneous supply, while the supply exceeds GATE_FLOOR_V."""
+    time, supply = data["time"], data["supply"]
+    unsafe = np.zeros(len(time), dtype=bool)
+    for name, level in SAFE.items():
+        unsafe |= (data[name] < supply / 2) if level else (data[name] > supply / 2)
+    unsafe &= (supply > GATE_FLOOR_V) & (time < stop)
+    longest, begin = 0.0, None
+    for index in range(len(time)):
+        if unsafe[index] and begin is None:
+            begin = time[index]
+        elif not unsafe[index] and begin is not None:
+            longest = max(longest, time[index] - begin)
+            begin = None
+    if begin is not None:
+        longest = max(longest, stop - begin)
+    return float(longest)
+
+
+def sweep_scale(sweep):
+    scale = sweep["v-sweep"]
+    if len(scale) < 2 or np.any(np.diff(scale) <= 0):
+        raise ValueError("the vddd sweep is not increasing")
+    return scale
+
+
+def threshold(sweep, vdd):
+    """vddd at which force falls through vdd/2 in the sweep."""
+    moments, directions = measure.level_crossings(sweep_scale(sweep), sweep["sweep_force"], vdd / 2)
+    if list(directions) != [-1]:
+        raise ValueError(f"force crosses vdd/2 {len(moments)} times in the vddd sweep, where it "
+                         "must fall once")
+    return float(moments[0])
+
+
+def logic_range_current(sweep, low, high):
+    """Largest detector current in the sweep with vddd from low to high."""
+    scale = sweep_scale(sweep)
+    inside = (scale >= low) & (scale <= high)
+    if not (low < high and scale[0] <= low and scale[-1] >= high and np.any(inside)):
+        raise ValueError(f"the vddd sweep from {scale[0]:g} to {scale[-1]:g} V does not span the "
+                         f"logic's range of {low:g} to {high:g} V")
+    return float(np.max(sweep["sweep_idetect"][inside]))
+
+
+def vddd_detect(folder):
+    data, values, sweep = read_records(folder)
+    time = data["time"]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    end = float(time[-1])
+    check_events(values, end)
+    vdd = values["vdd_level"]
+    ramp_end, release_at = values["ramp_end"], values["release_at"]
+    word_at, loss_at = values["word_at"], values["loss_at"]
+
+    # supply absent and present
+    absent = max(window_mean(time, data["idetect"], release_at - CURRENT_WINDOW_S, release_at),
+                 window_mean(time, data["idetect"], end - CURRENT_WINDOW_S, end))
+    present = window_mean(time, data["idetect"], loss_at - CURRENT_WINDOW_S, loss_at)
+    logic_range = logic_range_current(sweep, values["logic_low"], values["logic_high"])
+
+    # forced, released, driven, forced again
+    safe = settle_time(data, SAFE, vdd, ramp_end, release_at)
+    unsafe = longest_unsafe(data, release_at)
+    check_crossings(data, vdd, release_at, word_at, {"tap_high_out": [-1]})
+    released = settle_time(data, RELEASED_WORD, vdd, release_at, word_at)
+    check_crossings(data, vdd, word_at, loss_at,
+                    {"power_on_out": [1], "tap_low_out": [1], "comp_low_out": [1]})
+    settle_time(data, UNSAFE_WORD, vdd, word_at, loss_at)
+    check_crossings(data, vdd, loss_at, end, {"power_on_out": [-1], "tap_high_out": [1],
+                                              "tap_low_out": [-1], "comp_low_out": [-1]})
+    lost = settle_time(data, SAFE, vdd, loss_at, end)
+
+    print(f"detect_absent_ua = {absent * 1e6:.4g}")
+    print(f"detect_present_ua = {present * 1e6:.4g}")
+    print(f"detect_logic_ua = {logic_range * 1e6:.4g}")
+    print(f"detect_ua = {max(absent, present, logic_range) * 1e6:.4g}")
+    print(f"safe_us = {safe * 1e6:.4g}")
+    print(f"unsafe_us = {unsafe * 1e6:.4g}")
+    print(f"release_us = {released * 1e6:.4g}")
+    print(f"loss_safe_us = {lost * 1e6:.4g}")
+    print(f"threshold_v = {threshold(sweep, vdd):.4g}")
+
+
+def main(argv):
+    return folder_main(argv, "vddd_detect", vddd_detect)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -8,13 +8,15 @@ It is a fully differential inverting amplifier. Each side has a string of eleven
 
 The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so it switches a further 14.7 pF onto each output (two 70 um x 70 um cmim plates with an NMOS switch to vss). In the high gain a transmission gate ties each of these plates to its own output, so that they hold no charge. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
-The gain is selected by three logic inputs in a 1.2 V domain (tap_high, tap_low and comp_low). A level shifter per input turns each into vdd levels and their complements for the switches. The logic that drives them, sense_gain_ctrl, is delivered as synthesisable SystemVerilog for the radio's own digital flow. It switches the taps make-before-break and raises ready once the output has settled in the new gain.
+The gain is selected by three logic inputs in a 1.2 V domain (tap_high, tap_low and comp_low), and a fourth, power_on, powers the channel up. A level shifter per input turns each into vdd levels and their complements for the switches. The logic that drives them, sense_gain_ctrl, is delivered as synthesisable SystemVerilog for the radio's own digital flow. It switches the taps make-before-break, powers the channel up and down on the radio's request, and raises ready once the output has settled in the gain in force.
+
+Powered down, the channel draws at most 1 uA from vdd and the iref pin together. The bias stops every mirror output and opens the iref pin, the core's self-biased loop is held at zero current by switches on its own nodes, and the CMFB's tail stops. A small detector of the logic supply in the vdd domain forces every level shifter to its safe state (powered down, high tap closed, low tap and comp_low open) while vddd is absent.
 
 The gain error is mostly the finite loop gain, about 1% of the 10 V/V and about half that in the low gain, while the ratio of the units contributes about 0.02%. Untrimmed offset at 3 sigma is the largest term, even at full scale. The tables below split the error at every corner.
 
 ![Layout of the amplifier core](img/sense_amp_core_layout.png)
 
-The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half. The gain network, the switches, the switched load, the level shifters, the CMFB and the bias are not drawn yet.
+The core is 148.6 um x 218.4 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half. The core's power-down switches are drawn with it. The gain network, the switches, the switched load, the level shifters, the vddd detector, the CMFB and the bias are not drawn yet.
 
 ## Pins
 
@@ -28,13 +30,14 @@ The core is 148.6 um x 216.6 um, drawn by one gdstk script with the quad NMOS as
 | tap_high | logic input, vddd domain | 1 connects each core input to its high-gain tap |
 | tap_low | logic input, vddd domain | 1 connects each core input to its low-gain tap |
 | comp_low | logic input, vddd domain | 1 connects the low gain's Cf and switches in its output load, 0 connects the high gain's Cf |
-| vddd | supply | logic supply of the three level shifters, 1.08 to 1.32 V |
+| power_on | logic input, vddd domain | 1 powers the channel up, 0 powers it down |
+| vddd | supply | logic supply of the four level shifters, sensed by the vddd detector, 1.08 to 1.32 V |
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground and substrate |
 
 The gain is positive from (sensep - sensen) to (outp - outn) in both gains.
 
-The three logic inputs must be driven by sense_gain_ctrl, or by logic that keeps its sequence, and only the states below are allowed. Both taps open leaves the core's inputs floating.
+The four logic inputs must be driven by sense_gain_ctrl, or by logic that keeps its sequence, and only the gain states below are allowed, powered up or down. Both taps open leaves the core's inputs floating. power_on is independent of the gain state: powered down, the tap and Cf switches keep the state that the logic drives.
 
 | tap_high | tap_low | comp_low | State |
 |---|---|---|---|
@@ -65,7 +68,7 @@ The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and th
 
 ## Electrical characteristics
 
-Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml` on a clean clone of commit 56b12e3, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample run of `make crossings` on the circuits of 56b12e3 (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 3`).
+Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml`, in `.ci/run` on a clean clone of commit d847aff, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample offset step of `make crossings`, run alone on the circuits of d847aff (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 6 --out build/crossings/offset_schematic`); the other steps of `make crossings` (doc/crossings.md) were not run again on these circuits.
 
 The first table is the high gain (10 V/V), which every row of the specification holds.
 
@@ -74,32 +77,32 @@ The first table is the high gain (10 V/V), which every row of the specification 
 |---|---|---|---|---|---|---|
 | Closed-loop gain, end points of the +-80 mV input | 9.866 | 9.899 | 9.922 | V/V | at least 9.8 and at most 10.2 | extracted core |
 | Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.893 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Differential loop phase margin with the gain network and 5 pF loads | 67.49 | 71.28 | 74.63 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the gain network and 5 pF loads | 65.85 | 74 | 79.34 | deg | at least 55 | extracted core |
-| Differential loop phase margin with the ADC's loads removed | 61.3 | 63.16 | 64.39 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the ADC's loads removed | 68.22 | 73.14 | 76.31 | deg | at least 55 | extracted core |
-| 1 V differential output step to 0.1% | 186.6 | 253.1 | 329.6 | ns | at most 1000 | extracted core |
-| 1 V differential output step to 0.1% with 10 pF on each output | 207 | 279.5 | 350.2 | ns | at most 1000 | extracted core |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.139 | -0.08592 | 1.968 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
-| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -2.619 | 0.05789 | 2.734 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.209 | -0.08592 | 2.032 | mV | at least -6 and at most 6 | extracted core |
-| Input offset from the model, mean and 3 sigma of 30 samples | -3.34 | 0.05629 | 3.459 | mV | at least -6 and at most 6 | model |
+| Differential loop phase margin with the gain network and 5 pF loads | 67.4 | 71.19 | 74.54 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the gain network and 5 pF loads | 65.9 | 74.03 | 79.36 | deg | at least 55 | extracted core |
+| Differential loop phase margin with the ADC's loads removed | 61.19 | 63.06 | 64.29 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the ADC's loads removed | 68.28 | 73.19 | 76.35 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% | 186.6 | 253 | 329.5 | ns | at most 1000 | extracted core |
+| 1 V differential output step to 0.1% with 10 pF on each output | 206.9 | 279.5 | 350.1 | ns | at most 1000 | extracted core |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.283 | 0.254 | 2.791 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
+| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -2.619 | 0.05801 | 2.735 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.308 | 0.254 | 2.834 | mV | at least -6 and at most 6 | extracted core |
+| Input offset from the model, mean and 3 sigma of 30 samples | -2.615 | 0.2022 | 3.02 | mV | at least -6 and at most 6 | model |
 | Input-referred noise, 1 kHz to 1 MHz, at 105 C | 23.89 | 24.99 | 26.06 | uVrms | at most 60 | extracted core (the specification holds it on the schematic) |
-| Supply current at 3.3 V and 27 C | 0.9339 | 0.9464 | 0.9591 | mA | at most 1.2 | extracted core (the specification holds it on the schematic) |
-| Change of the idle supply current at -50 and +100 mV input common mode against 0 mV, the larger one | 0.2755 | 0.5764 | 0.9551 | % | at most 10 | extracted core |
+| Supply current at 3.3 V and 27 C | 0.9338 | 0.9464 | 0.959 | mA | at most 1.2 | extracted core (the specification holds it on the schematic) |
+| Change of the idle supply current at -50 and +100 mV input common mode against 0 mV, the larger one | 0.2756 | 0.5765 | 0.955 | % | at most 10 | extracted core |
 | Input common-mode margin beyond -50 and +100 mV before the end-point gain falls 0.5%, outputs at both extremes, 3.0 V | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.7765 | 2.361 | us | at most 20 | extracted core |
-| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.288 | 1.645 | 2.3 | us | at most 20 | extracted core |
-| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.6173 | 0.9803 | 1.621 | us | at most 20 | extracted core |
-| Whole channel on transistors, worst settled error of a full-scale staircase | 0.7771 | 1.029 | 1.335 | % of full scale | at most 2 | extracted core |
-| Worst settled output common-mode error against vcmref | 0.4571 | 9.122 | 26.66 | mV | at most 50 | extracted core |
-| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 73.22 | 78.6 | 83.99 | dB | at least 50 | extracted core |
+| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.78 | 2.295 | us | at most 20 | extracted core |
+| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.305 | 1.667 | 2.303 | us | at most 20 | extracted core |
+| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.6144 | 0.9811 | 1.623 | us | at most 20 | extracted core |
+| Whole channel on transistors, worst settled error of a full-scale staircase | 0.7772 | 1.029 | 1.335 | % of full scale | at most 2 | extracted core |
+| Worst settled output common-mode error against vcmref | 0.4594 | 9.128 | 26.67 | mV | at most 50 | extracted core |
+| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 72.66 | 77.83 | 83.01 | dB | at least 50 | extracted core |
 | THD at 1.6 Vpp differential and 10 kHz, on the model | -108.2 | -106.3 | -101.4 | dB | at most -60 | model |
-| Model gain error against the transistors | 1.487e-06 | 4.318e-05 | 6.624e-05 | percentage points | at most 0.2 | model |
-| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.487e-06 | 2.494e-05 | 0.0002146 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors | 1.523e-06 | 4.32e-05 | 6.623e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.523e-06 | 2.504e-05 | 0.0002145 | percentage points | at most 0.2 | model |
 <!-- end of generated table -->
 
-The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset --schematic --corner typical`, with the circuits of 56b12e3). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (`signoff sim signoff/sense_channel.toml noise supply --schematic`, every corner, with the circuits of 56b12e3).
+The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 6`, with the circuits of d847aff; the same figures as on the circuits before the power-down switches). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (the same run, every corner).
 
 ### Low gain
 
@@ -109,20 +112,20 @@ The low gain (4.5 V/V) has the project's own rows, with the specification's limi
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Closed-loop gain in the low gain, end points of the +-177.8 mV input | 4.466 | 4.474 | 4.48 | V/V | at least 4.41 and at most 4.59 | extracted core |
-| Differential loop phase margin in the low gain with the gain network and 5 pF loads | 62.76 | 63.99 | 64.82 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin in the low gain with the gain network and 5 pF loads | 62.13 | 66.55 | 70.17 | deg | at least 55 | extracted core |
-| Differential loop phase margin in the low gain with the ADC's loads removed | 59.52 | 60.81 | 61.76 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin in the low gain with the ADC's loads removed | 63.52 | 68.12 | 71.67 | deg | at least 55 | extracted core |
+| Differential loop phase margin in the low gain with the gain network and 5 pF loads | 62.67 | 63.91 | 64.74 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the gain network and 5 pF loads | 62.17 | 66.58 | 70.18 | deg | at least 55 | extracted core |
+| Differential loop phase margin in the low gain with the ADC's loads removed | 59.42 | 60.72 | 61.67 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the ADC's loads removed | 63.56 | 68.15 | 71.69 | deg | at least 55 | extracted core |
 | 1 V differential output step to 0.1% in the low gain | 309.9 | 397 | 491.2 | ns | at most 1000 | extracted core |
-| 1 V differential output step to 0.1% in the low gain with 10 pF on each output | 311.2 | 401.6 | 497.9 | ns | at most 1000 | extracted core |
-| Input offset in the low gain, untrimmed, mean and 3 sigma of 30 samples | -2.713 | -0.1424 | 2.428 | mV | at least -6 and at most 6 | extracted core |
+| 1 V differential output step to 0.1% in the low gain with 10 pF on each output | 311.2 | 401.5 | 497.9 | ns | at most 1000 | extracted core |
+| Input offset in the low gain, untrimmed, mean and 3 sigma of 30 samples | -2.769 | 0.2355 | 3.24 | mV | at least -6 and at most 6 | extracted core |
 | Input-referred noise in the low gain, 1 kHz to 1 MHz | 33.51 | 35.16 | 36.76 | uVrms | at most 60 | extracted core |
-| Idle supply current in the low gain | 0.9249 | 0.9379 | 0.951 | mA | at most 1.2 | extracted core |
+| Idle supply current in the low gain | 0.9248 | 0.9378 | 0.9509 | mA | at most 1.2 | extracted core |
 | Input common-mode margin beyond -50 to +100 mV in the low gain | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Model gain error against the transistors in the low gain, every corner at its own supply and temperature | 5.219e-07 | 1.931e-05 | 2.17e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors in the low gain, every corner at its own supply and temperature | 5.278e-07 | 1.93e-05 | 2.17e-05 | percentage points | at most 0.2 | model |
 | On-resistance of the tap switches, summing node at 0.1 and 0.4 V, both gains | 67.9 | 100.9 | 150.7 | ohm | at most 250 | sense_gain_select schematic |
 | Leakage of an off tap switch with 0.1 V across it, both gains | 0.0122 | 0.05264 | 0.2336 | nA | at most 1 | sense_gain_select schematic |
-| Level shifter delay, input at vddd/2 to each output at vdd/2, both edges, 0.3 pF per output | 3.059 | 4.448 | 6.721 | ns | at most 50 | sense_level_shift schematic |
+| Level shifter delay, input at vddd/2 to each output at vdd/2, both edges, 0.3 pF per output | 3.072 | 4.468 | 6.753 | ns | at most 50 | sense_level_shift schematic |
 <!-- end of generated table -->
 
 The start-up, staircase, output common-mode, supply rejection, THD, quiescent common-mode and gain-mismatch rows run in the high gain only. The channel starts in the high gain, since reset selects it. Outside the sign-off run, the benches of those rows were run once in the low gain at their rows' points and converge there, with supply rejection of 68.7 dB (mean - 3 sigma of 30 samples at typical) and an idle-current change of at most 0.97% (design note "Low gain's worst points"). The staircase bench judges its output against 10 V/V and gives no figure for the low gain.
@@ -134,11 +137,11 @@ The ADC connects its sampling capacitor to the outputs only while it tracks, so 
 <!-- generated by make datasheet: load_range -->
 | Gain | Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
 |---|---|---|---|---|
-| 10 V/V | none | 61.3 deg (fast, -40 C, 3.6 V) | 68.22 deg (sf, 105 C, 3.0 V) |  |
-| 10 V/V | 5 pF | 67.49 deg (fast, -40 C, 3.6 V) | 65.85 deg (sf, 105 C, 3.0 V) | 329.6 ns (slow, 105 C, 3.0 V) |
-| 10 V/V | 10 pF |  |  | 350.2 ns (slow, 105 C, 3.0 V) |
-| 4.5 V/V | none | 59.52 deg (fast, -40 C, 3.6 V) | 63.52 deg (sf, 105 C, 3.0 V) |  |
-| 4.5 V/V | 5 pF | 62.76 deg (fast, -40 C, 3.6 V) | 62.13 deg (sf, 105 C, 3.0 V) | 491.2 ns (slow, 105 C, 3.0 V) |
+| 10 V/V | none | 61.19 deg (fast, -40 C, 3.6 V) | 68.28 deg (sf, 105 C, 3.0 V) |  |
+| 10 V/V | 5 pF | 67.4 deg (fast, -40 C, 3.6 V) | 65.9 deg (sf, 105 C, 3.0 V) | 329.5 ns (slow, 105 C, 3.0 V) |
+| 10 V/V | 10 pF |  |  | 350.1 ns (slow, 105 C, 3.0 V) |
+| 4.5 V/V | none | 59.42 deg (fast, -40 C, 3.6 V) | 63.56 deg (sf, 105 C, 3.0 V) |  |
+| 4.5 V/V | 5 pF | 62.67 deg (fast, -40 C, 3.6 V) | 62.17 deg (sf, 105 C, 3.0 V) | 491.2 ns (slow, 105 C, 3.0 V) |
 | 4.5 V/V | 10 pF |  |  | 497.9 ns (slow, 105 C, 3.0 V) |
 <!-- end of generated table -->
 
@@ -167,16 +170,16 @@ The model takes the core's open-loop curve, the network's resistances and the co
 <!-- generated by make datasheet: split -->
 | Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, model | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, model |
 |---|---|---|---|---|---|---|---|
-| typical | 1.011% | 1.011% | 4.258% | 2.674% | 0.027% | 0.027% | 5.350% |
-| slow | 0.854% | 0.854% | 4.247% | 2.640% | 0.024% | 0.025% | 5.174% |
-| fast | 1.271% | 1.271% | 4.324% | 2.761% | 0.030% | 0.030% | 5.684% |
-| sf | 1.117% | 1.117% | 4.223% | 2.650% | 0.026% | 0.026% | 5.417% |
-| fs | 0.928% | 0.928% | 4.298% | 2.703% | 0.028% | 0.028% | 5.310% |
+| typical | 1.011% | 1.011% | 3.717% | 3.489% | 0.027% | 0.027% | 4.808% |
+| slow | 0.854% | 0.854% | 3.751% | 3.473% | 0.024% | 0.025% | 4.678% |
+| fast | 1.271% | 1.272% | 3.661% | 3.543% | 0.030% | 0.030% | 5.021% |
+| sf | 1.117% | 1.117% | 3.655% | 3.460% | 0.026% | 0.026% | 4.850% |
+| fs | 0.928% | 0.928% | 3.775% | 3.522% | 0.028% | 0.028% | 4.788% |
 <!-- end of generated table -->
 
 The gain error is systematic and always low, so a one-point gain calibration removes most of it, and a reading at zero current removes the offset. Noise is negligible at full scale.
 
-The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Every corner uses the same 30 seeds, so the corners are not independent checks of the spread. In the sign-off run sigma at typical is 1.12 mV from the model and 0.68 mV on the transistors, which is why the model's offset column is the larger one. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`, with the circuits of 56b12e3), mean - 3 sigma and mean + 3 sigma are -2.24 and 2.25 mV on the transistors and -2.71 and 2.72 mV from the model, a sigma of 0.75 and 0.91 mV. The model's spread is about 20% above the transistors' there too, against a standard error of about 7% for each. The same run gives -2.62 and 2.65 mV on the transistors in the low gain. On the circuits of f5855ac, before the second gain, the same command gave a sigma of 0.91 mV on the transistors and 0.92 mV from the model. The spread moves with the order of the netlist alone, because ngspice hands out each instance's mismatch from one fixed-seed sequence in netlist order: the 300-sample schematic run gives a sigma of 0.89 mV with the switch cell ahead of the core in the channel and 0.97 mV with it behind, on otherwise identical netlists (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`), so differences of 10 to 20% between these sets are sampling, not design.
+The model's and the transistors' offset samples are separate draws of the kit's mismatch, so they agree in distribution only, and 30 samples give sigma with a standard error of about 13%. Every corner uses the same 30 seeds, so the corners are not independent checks of the spread. In the sign-off run sigma at typical is 0.92 mV from the model and 0.85 mV on the transistors, which is why the model's offset column is the larger one. Over 100 samples at typical (`signoff sim signoff/sense_channel.toml model_offset offset --corner typical --samples 100`, with the circuits of 56b12e3), mean - 3 sigma and mean + 3 sigma are -2.24 and 2.25 mV on the transistors and -2.71 and 2.72 mV from the model, a sigma of 0.75 and 0.91 mV. The model's spread is about 20% above the transistors' there too, against a standard error of about 7% for each. The same run gives -2.62 and 2.65 mV on the transistors in the low gain. On the circuits of f5855ac, before the second gain, the same command gave a sigma of 0.91 mV on the transistors and 0.92 mV from the model. The spread moves with the order of the netlist alone, because ngspice hands out each instance's mismatch from one fixed-seed sequence in netlist order: the 300-sample schematic run gives a sigma of 0.89 mV with the switch cell ahead of the core in the channel and 0.97 mV with it behind, on otherwise identical netlists (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300`), so differences of 10 to 20% between these sets are sampling, not design.
 
 The model's gain error agrees with the transistors' to within a small fraction of the specification's 0.2 percentage points. The last column shows what a single small-signal loop gain at 0 V common mode would miss against the end-point solution.
 
@@ -197,7 +200,7 @@ The low gain's split is a share of its +-177.8 mV full scale, and it holds less 
 <!-- generated by make datasheet: split_low -->
 | Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, transistors |
 |---|---|---|---|---|---|---|
-| typical | 0.565% | 0.565% | 1.526% | 0.017% | 0.017% | 2.143% |
+| typical | 0.565% | 0.565% | 1.822% | 0.017% | 0.017% | 2.440% |
 | slow | 0.485% | 0.485% | not sampled | 0.016% | 0.016% | not sampled |
 | fast | 0.707% | 0.707% | not sampled | 0.019% | 0.019% | not sampled |
 | sf | 0.624% | 0.624% | not sampled | 0.016% | 0.017% | not sampled |
@@ -239,28 +242,32 @@ The untrimmed offset is taken at -40 and 105 C on the same 30 mismatch samples a
 
 ## Gain-select logic
 
-sense_gain_ctrl is one synthesisable SystemVerilog module in the vddd domain, clocked by the housekeeping clock. It takes the radio's request for a gain and drives the channel's three logic inputs, and it tells the radio when the output may be sampled.
+sense_gain_ctrl is one synthesisable SystemVerilog module in the vddd domain, clocked by the housekeeping clock. It takes the radio's requests for a gain and for power, drives the channel's four logic inputs, and tells the radio when the output may be sampled.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | housekeeping clock, 20 MHz |
 | rst_n | input | asynchronous reset, active low |
 | gain_low_req | input | request, 1 for 4.5 V/V, need not be synchronous to clk |
+| enable_req | input | request, 1 to power the channel up, need not be synchronous to clk |
 | tap_high, tap_low | output | to the channel's pins of the same names, registered |
 | comp_low | output | to the channel's pin comp_low, registered |
+| power_on | output | to the channel's pin power_on, registered, 0 during and after reset |
 | gain_low | output | the gain in force, 1 for 4.5 V/V |
 | ready | output | high once the output has settled in the gain in force |
 
 The request is synchronised by two flip-flops. When it differs from the gain in force, the new tap closes and ready falls on the same clock. On the next clock the old tap opens, and comp_low and gain_low change with it, so that the core's inputs are never left open and only one Cf is connected. ready rises SETTLE_CYCLES clocks after that. A request that reverses during the overlap clock opens the tap that has just closed, and one that reverses while the output settles starts a new change from the gain in force.
 
-Reset is synchronised so that it asserts at once and releases on the clock. On reset tap_high sets and ready clears at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. The clock must therefore run during reset. After the release, ready stays low for STARTUP_CYCLES clocks after the two synchroniser clocks. A change requested during that count goes ahead, and ready rises when the later of the two counts ends.
+enable_req is synchronised by two flip-flops as well. When it rises, power_on rises on the next clock, and ready rises STARTUP_CYCLES clocks after power_on, or later if a gain change is still settling. When it falls, ready falls on the next clock and power_on one clock after that, so the ADC never samples a channel that is already shutting down while ready is high. A shut-down once begun runs to power_on falling, and a request that returns meanwhile waits for the next power_on rise and its full start-up count. A gain request while powered down switches the taps make-before-break as usual and runs its settle count, but ready waits for power-up.
+
+Reset is synchronised so that it asserts at once and releases on the clock. On reset tap_high sets and ready and power_on clear at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. The clock must therefore run during reset. After reset the channel is powered down until enable_req is seen high.
 
 | Parameter | Value | At 20 MHz | Source |
 |---|---|---|---|
 | SETTLE_CYCLES | 15 | 750 ns | 1.62 times the slowest change of a first run over every corner and point, 464.2 ns to the low gain at slow, 105 C, 3.6 V (design note "Mode-change timing") |
-| STARTUP_CYCLES | 400 | 20 us | the specification's 20 us start-up limit. The slowest start-up with a late iref settles 13.3 us after the reset release (slow, -40 C), and 1.5 times that is 19.9 us (design note "Mode-change timing") |
+| STARTUP_CYCLES | 390 | 19.5 us | counted from power_on, inside a window of 382 to 396 clocks. From below it covers the wake with iref arriving 10 us after power_on with 50% margin (11.44 us at slow, -40 C, 3.6 V, and 12.7 us as planned). From above, ready follows enable_req within 20 us, at most 394 clocks (19.70 us) when a request cuts a shut-down short and 19.62 us in the mode-change bench (design note "Start-up count after power-down") |
 
-The module's own benches check it once, since no analog corner bears on it. A self-checking testbench compares every output cycle by cycle with a reference model of the sequence, over every request order, reversals at every clock of a change, requests during the start-up count and reset in every state. A reset test in Icarus counts the outputs that are unknown after reset. The kit's stock OpenROAD flow routes the module with its slow and fast corners, a 5% derate and a 50 ns clock. The results are from the sign-off run.
+The module's own benches check it once, since no analog corner bears on it. A self-checking testbench compares every output cycle by cycle with a reference model of the sequence, over every request order, reversals at every clock of a change, requests during the start-up count, enable_req rising and falling in every state (during a gain change, during the start-up count and the shut-down clock, with both requests moving in one clock in each order, and pulses shorter than a clock), and reset in every state. It prints how often it reached each case and fails where one was never reached. A reset test in Icarus counts the outputs, power_on among them, that are unknown after reset, from power-up and from every state of the gain change and the power sequence. The kit's stock OpenROAD flow routes the module with its slow and fast corners, a 5% derate and a 50 ns clock. The results are from the sign-off run.
 
 <!-- generated by make datasheet: logic -->
 | Check | Result | Unit | Limit | From |
@@ -270,24 +277,24 @@ The module's own benches check it once, since no analog corner bears on it. A se
 | Gain-select logic through the kit's OpenROAD flow, routed, violations | 0 | violations | at most 0 | routed design, OpenROAD |
 | Setup slack of the routed logic at the slow corner with a 5% derate | 38.71 | ns | at least 0 | routed design, OpenROAD |
 | Setup slack of the routed logic at the fast corner with a 5% derate | 39.32 | ns | at least 0 | routed design, OpenROAD |
-| Hold slack of the routed logic at the slow corner with a 5% derate | 0.6046 | ns | at least 0 | routed design, OpenROAD |
-| Hold slack of the routed logic at the fast corner with a 5% derate | 0.1035 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the slow corner with a 5% derate | 0.5763 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the fast corner with a 5% derate | 0.0945 | ns | at least 0 | routed design, OpenROAD |
 <!-- end of generated table -->
 
 ## Mode change
 
-The mode-change bench runs sense_gain_ctrl in Icarus inside the channel's own transient, with the level shifters, switches and channel as transistors. vdd ramps over 1 us, reset is released at the end of the ramp with the clock already running, and the shunt holds 70 mV, inside both full scales. The low gain is requested at 22 us and the high gain at 24 us. For the first ready and for each change the bench gives the settling time into the step bench's 0.1% band (1 mV of the differential output), the error at the first clock edge after ready against the nominal gain in force as a share of its full scale, and ready minus the settling time. Settling is timed from the reset release for the first ready and from the last switch change for a gain change, where the logic's count starts.
+The mode-change bench runs sense_gain_ctrl in Icarus inside the channel's own transient, with the level shifters, switches and channel as transistors. vdd ramps over 1 us, reset is released at the end of the ramp with the clock already running, and the shunt holds 70 mV, inside both full scales. The channel stays powered down until enable_req rises at 3 us, so the first ready is a wake. The low gain is requested at 24 us and the high gain at 26 us. For the wake and for each change the bench gives the settling time into the step bench's 0.1% band (1 mV of the differential output), the error at the first clock edge after ready against the nominal gain in force as a share of its full scale, and ready minus the settling time. Settling is timed from power_on rising for the wake and from the last switch change for a gain change, where the logic's counts start. The bench also counts the clock edges that it fed the logic from enable_req to power_on, from power_on to ready and from each last switch change to ready, against the counts that the RTL declares, and fails where they differ.
 
-Each corner runs at its slowest point, which a first run over every point found at 105 C with 3.6 V for typical, slow and fs and with 3.0 V for fast and sf (design note "Mode-change timing"). The figures are from the sign-off run, with the limits of the rows mode_change and ready_margin (at most 2% of full scale, and a margin of at least 0).
+Each corner runs at its slowest gain change, which a first run over every point found at 105 C with 3.6 V for typical, slow and fs and with 3.0 V for fast and sf (design note "Mode-change timing"). iref is present before the request at these points. The figures are from the sign-off run, with the limits of the rows mode_change and ready_margin (at most 2% of full scale, and a margin of at least 0).
 
 <!-- generated by make datasheet: mode_change -->
-| Corner | Point | Settling: reset, to 4.5 V/V, to 10 V/V | Ready margin: reset, to 4.5 V/V, to 10 V/V | Error at the first sample after ready: reset, 4.5 V/V, 10 V/V |
+| Corner | Point | Settling: wake, to 4.5 V/V, to 10 V/V | Ready margin: wake, to 4.5 V/V, to 10 V/V | Error at the first sample after ready: wake, 4.5 V/V, 10 V/V |
 |---|---|---|---|---|
-| typical | 105 C, 3.6 V | 248.0 / 369.1 / 200.2 ns | 19.82 us / 380.9 / 549.3 ns | 1.017 / 0.205 / 1.018 % |
-| slow | 105 C, 3.6 V | 313.3 / 464.2 / 257.0 ns | 19.76 us / 286.0 / 492.6 ns | 0.947 / 0.183 / 0.947 % |
-| fast | 105 C, 3.0 V | 233.5 / 280.6 / 150.2 ns | 19.84 us / 469.4 / 600.0 ns | 1.147 / 0.247 / 1.148 % |
-| sf | 105 C, 3.0 V | 277.8 / 281.9 / 152.6 ns | 19.79 us / 468.1 / 597.4 ns | 1.166 / 0.254 / 1.167 % |
-| fs | 105 C, 3.6 V | 284.2 / 463.8 / 253.9 ns | 19.79 us / 286.6 / 495.6 ns | 0.932 / 0.177 / 0.932 % |
+| typical | 105 C, 3.6 V | 804.1 / 369.8 / 200.2 ns | 18.70 us / 380.2 / 549.8 ns | 1.017 / 0.205 / 1.018 % |
+| slow | 105 C, 3.6 V | 871.7 / 465.1 / 256.9 ns | 18.63 us / 284.9 / 493.1 ns | 0.947 / 0.182 / 0.948 % |
+| fast | 105 C, 3.0 V | 760.8 / 280.9 / 150.0 ns | 18.74 us / 469.1 / 600.0 ns | 1.147 / 0.246 / 1.148 % |
+| sf | 105 C, 3.0 V | 795.2 / 282.1 / 152.4 ns | 18.70 us / 467.9 / 597.5 ns | 1.167 / 0.253 / 1.167 % |
+| fs | 105 C, 3.6 V | 845.0 / 464.7 / 254.0 ns | 18.66 us / 285.2 / 496.1 ns | 0.932 / 0.177 / 0.933 % |
 <!-- end of generated table -->
 
 The change to the low gain is the slowest event, because the switched cmim must charge to the output's 1.5 V and pulls the output common mode down for a few hundred nanoseconds. The error after ready is the static gain error of the gain in force, at 70 mV on the shunt.
@@ -296,18 +303,63 @@ The change to the low gain is the slowest event, because the switched cmim must 
 
 The change to 4.5 V/V and back to 10 V/V at slow, 105 C, 3.6 V, with ready and comp_low below. The dots mark where the output enters the 0.1% band for good, and the dotted lines are the nominal gains times the shunt voltage.
 
+## Power-down
+
+The channel is needed only while the power amplifier transmits, and the radio powers it down in between through sense_gain_ctrl's enable_req. After reset it is powered down.
+
+**Enable sequence.** enable_req rises; after the two synchroniser clocks power_on rises on the next clock; the channel wakes from its zero-current state by its normal start-up path; ready rises STARTUP_CYCLES (390) clocks after power_on, 19.62 us after enable_req in the mode-change bench and at most 19.70 us for any request at 20 MHz. enable_req falls; ready falls on the next clock; power_on falls one clock later. A gain change may be requested in either state.
+
+**Powered down**, with power_on low at the pin:
+- sense_bias stops every mirror output and opens the iref pin, so the radio's reference source sits in compliance and delivers nothing; the pin never rises above vdd.
+- The core's self-biased loop is held at zero current by switches on its own nodes (lift and shift current sources, push mirror gates, cascode bias diodes), not only by the loss of its bias, and the CMFB's tail stops with cmc held where the pull is off.
+- The level shifters draw leakage alone, and the tap and Cf switches keep the state that the logic drives.
+- Each output settles through the gain network to the sense pin on its own side (outp to sensen, outn to sensep), with a time constant of about 1.3 us in the high gain and 2.5 us in the low gain (by hand calculation, design review FR5). The outputs therefore sit at the sense pins' common mode (-50 to +100 mV), and the differential output is minus the shunt voltage (about -70 mV with 70 mV on the shunt, the level before the wake in the plot below). At -50 mV the outputs' junctions to the substrate are forward biased by 50 mV, far below a junction's turn-on (by hand calculation, not simulated apart from the rows below), and the output cmim plates need no discharge path of their own.
+
+**iref at power-up.** The radio's references (iref and vcmref) should be present when enable_req rises. The start-up count still holds ready low for an iref that arrives up to 10 us after power_on, with 50% margin on the wake, so the 20 us from enable_req to ready holds in that case too. With iref later still, ready may rise before the output has settled.
+
+**Logic supply absent.** The radio's 3.3 V rail often rises before its 1.2 V rail. While vddd is below the threshold of the vddd detector (0.33 to 0.63 V over the corners, 3.0 to 3.6 V and -40 to 105 C), the detector forces every level shifter into the safe state by driving its latch nodes: powered down, high tap closed, low tap and comp_low open. The channel then draws what it draws powered down, whatever the logic pins do. The detector draws at most 0.2 uA from vdd (row vddd_detect_current, vddd absent or present from 1.08 to 1.32 V); while vddd passes through its threshold, its buffer draws a crossing current of up to about 90 uA (fast, 105 C, 3.0 V, in a DC sweep of the detector alone) for as long as vddd takes to pass (design note "vddd detector").
+
+The rows supply_current_off (vdd and iref pin currents, mean of the last microsecond of 30 us powered down), supply_current_no_logic and safe_state_no_logic (vddd at 0 V, 25 us after vdd ramps of 1 us and 1 ms, every level shifter output in its safe state within 20 us of the ramp's end) and wake (from power_on rising at the pin, after 30 us powered down, to the last violation of the start-up bench's three checks, both gains, 3.0 and 3.6 V) run at every corner at -40 and 105 C, the current rows at 3.6 V. Every current is the mean over a transient's last microsecond, never an operating point. The table gives the largest figure of each corner's points, the outputs' largest distance from vss powered down with no shunt current, and each gain's range of wake times. The figures are from the sign-off run.
+
+<!-- generated by make datasheet: power_down -->
+| Corner | Supply current, powered down | Supply current, vddd absent | Safe state after the vdd ramp, vddd absent | Output level, powered down | Wake, 10 V/V | Wake, 4.5 V/V |
+|---|---|---|---|---|---|---|
+| typical | 0.08775 uA | 0.003265 uA | 0 us | within 0.1308 mV of vss | 2.095 to 2.401 us | 2.75 to 2.981 us |
+| slow | 0.09045 uA | 0.001458 uA | 0 us | within 0.1675 mV of vss | 2.443 to 2.954 us | 3.206 to 3.533 us |
+| fast | 0.08464 uA | 0.009621 uA | 0 us | within 0.1081 mV of vss | 1.841 to 1.988 us | 2.411 to 2.556 us |
+| sf | 0.0919 uA | 0.00455 uA | 0 us | within 0.04528 mV of vss | 1.894 to 2.015 us | 2.481 to 2.583 us |
+| fs | 0.0835 uA | 0.002981 uA | 0 us | within 0.1481 mV of vss | 2.39 to 2.938 us | 3.053 to 3.494 us |
+<!-- end of generated table -->
+
+The rows wake_ready and wake_ready_slow hold enable_req to ready in the mode-change bench with iref arriving 10 us after power_on, at each corner's slowest wake in the high gain (-40 C, 3.0 V, and at slow 3.0 and 3.6 V). At the same points ready_margin_late_iref holds ready after the settled output, and startup_cover holds the time from power_on to ready at 1.5 times the wake or more. The figures are from the sign-off run.
+
+<!-- generated by make datasheet: wake_ready -->
+| Corner | Point | Wake from power_on | ready from enable_req | Ready margin of the wake | Count over wake |
+|---|---|---|---|---|---|
+| typical | -40 C, 3.0 V | 11.37 us | 19.62 us | 8.13 us | 1.72 |
+| slow | -40 C, 3.0 V | 11.43 us | 19.62 us | 8.07 us | 1.71 |
+| slow | -40 C, 3.6 V | 11.44 us | 19.62 us | 8.06 us | 1.70 |
+| fast | -40 C, 3.0 V | 11.29 us | 19.62 us | 8.21 us | 1.73 |
+| sf | -40 C, 3.0 V | 11.30 us | 19.62 us | 8.20 us | 1.73 |
+| fs | -40 C, 3.0 V | 11.44 us | 19.62 us | 8.06 us | 1.71 |
+<!-- end of generated table -->
+
+![Wake with iref 10 us late](img/wake.png)
+
+A wake at slow, -40 C, 3.0 V with iref arriving 10 us after power_on, the case that sets STARTUP_CYCLES from below. power_on and ready are below, and the dot marks where the output enters the 0.1% band for good.
+
 ## Level shifters
 
-Each logic input passes through its own level shifter, a cross-coupled latch in vdd driven by hv NMOS pull-downs from the input and its complement, which gives the switches vdd levels and their complements. Once it has switched, its current from either supply is leakage alone. The table comes from the level shifter's own bench in the sign-off run, on its schematic, with the input driven through 1 kohm and 0.3 pF on each output. The delay is from the input at vddd/2 to each output at vdd/2, the slower of both outputs and both edges, over 3.0 and 3.6 V and -40 and 105 C, and the row level_shift_delay holds it at 50 ns. The static currents are averaged over each held input state, and the largest of all points and both states is given.
+Each of the four logic inputs passes through its own level shifter, a cross-coupled latch in vdd driven by hv NMOS pull-downs from the input and its complement, which gives the switches vdd levels and their complements. Once it has switched, its current from either supply is leakage alone. A fifth NMOS on one latch node of each shifter, driven by the vddd detector, forces the shifter's safe state while vddd is absent; with vddd present its gate sits at vss. The table comes from the level shifter's own bench in the sign-off run, on its schematic, with the input driven through 1 kohm and 0.3 pF on each output. The delay is from the input at vddd/2 to each output at vdd/2, the slower of both outputs and both edges, over 3.0 and 3.6 V and -40 and 105 C, and the row level_shift_delay holds it at 50 ns. The static currents are averaged over each held input state, and the largest of all points and both states is given.
 
 <!-- generated by make datasheet: level_shift -->
 | Corner | vddd | Delay, slowest edge | Static current from vdd, largest | Static current from vddd, largest |
 |---|---|---|---|---|
-| typical | 1.2 V | 3.692 to 5.475 ns | 0.1711 nA | 0.02625 nA |
-| slow | 1.08 V | 5.065 to 6.721 ns | 0.04629 nA | 0.00813 nA |
-| fast | 1.32 V | 3.059 to 4.714 ns | 0.6942 nA | 0.09431 nA |
-| sf | 1.2 V | 3.636 to 5.387 ns | 0.1942 nA | 0.04895 nA |
-| fs | 1.2 V | 3.783 to 5.588 ns | 0.2346 nA | 0.01456 nA |
+| typical | 1.2 V | 3.706 to 5.501 ns | 0.1821 nA | 0.02625 nA |
+| slow | 1.08 V | 5.084 to 6.753 ns | 0.04822 nA | 0.00813 nA |
+| fast | 1.32 V | 3.072 to 4.737 ns | 0.7592 nA | 0.09431 nA |
+| sf | 1.2 V | 3.651 to 5.414 ns | 0.1988 nA | 0.04895 nA |
+| fs | 1.2 V | 3.797 to 5.615 ns | 0.2614 nA | 0.01456 nA |
 <!-- end of generated table -->
 
 ## Typical performance
@@ -346,7 +398,7 @@ After a fast supply ramp the output common mode rises through vcmref and oversho
 | 1 us supply ramp | +545 mV | fs, -40 C |
 | iref 10 us after a 1 us ramp | +561 mV | fs, -40 C |
 | vcmref 10 us after a 1 us ramp | +573 mV | slow, -40 C |
-| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | fast, 105 C |
+| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | sf, 105 C |
 <!-- end of generated table -->
 
 The figure's window opens when the common mode first enters the 50 mV band, so it misses an overshoot that comes before that. With vcmref arriving late, the common mode follows vcmref's 1.5 V/us ramp with the CMFB's pull cut off, and when the ramp ends it overshoots vcmref by about 0.55 V for about 1 us while the pull returns (slow, -40 C). The channel before the second gain did the same (0.553 V above vcmref 0.5 us after the ramp), but its common mode first entered the band after the overshoot, so its figure read +48 mV (design note "Common-mode overshoot after a late vcmref").
@@ -356,9 +408,10 @@ The figure's window opens when the common mode first enters the 50 mV band, so i
 - Inputs beyond full scale are characterised in the high gain only, by the output swing above. The input common-mode range holds at least 250 mV beyond -50 and +100 mV in both gains before the end-point gain falls by 0.5% (the reach of the headroom sweep).
 - The loop was run with 0 and 5 pF per output and the step with 5 and 10 pF. Loads above 10 pF were not simulated.
 - The figures hold for vcmref at 1.5 V and iref at 10 uA. Other values were not simulated.
-- Start-up was simulated in the high gain with 1 us and 1 ms supply ramps, and with iref or vcmref arriving 10 us after the supply. The mode-change bench starts with a 1 us ramp and reset released at its end.
+- Start-up was simulated in the high gain with 1 us and 1 ms supply ramps, and with iref or vcmref arriving 10 us after the supply. The mode-change bench starts with a 1 us ramp, reset released at its end and the channel powered down until enable_req rises 2 us later. The wake was simulated in both gains from a steady power-down with vdd, vddd and the references present, and in the high gain with iref arriving 10 us after power_on; a wake with vcmref arriving late was not simulated.
 - The mode change was simulated with the shunt at 70 mV, at each corner's slowest point. Reversed requests and reset during a change are covered by the logic's own testbench, not in the channel's transient.
 - THD is from the model only, in the high gain, with the input common mode held while the differential input swings, as in the gain bench. A transient THD on the transistors was not run.
 - The kit's extraction holds no n-well capacitance. Loop runs on a copy of the core schematic with the drawn wells show 0.33 degrees less phase margin than the schematic alone with 5 pF per output and 0.44 degrees less with no load, in the high gain, which the extracted phase margin does not include.
-- vddd must be up whenever vdd is. The channel has no detector that sets the switches to a safe state without vddd, and operation with vddd absent was not simulated.
-- The offset is untrimmed, and the channel has no power-down.
+- With vddd absent the channel was simulated after vdd ramps of 1 us and 1 ms with vddd at 0 V, and the detector with its four level shifters alone also with vddd rising after vdd and collapsing under a driven word. vddd rising during the vdd ramp was not simulated on the whole channel, and a vddd held between 0.3 and 1.08 V is outside the operating conditions.
+- Power-down and wake were simulated with the shunt at 0 mV (powered-down current, wake) and at 70 mV (mode-change bench), not at full scale.
+- The offset is untrimmed.

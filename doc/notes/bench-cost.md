@@ -182,6 +182,55 @@ The cause is the solver's tolerance, not the cut. With reltol=1e-4 a sweep point
 
 Runs: the gain decks of `signoff sim signoff/sense_channel.toml gain --corner typical` in both forms, run again by ngspice with `.option reltol=1e-7 vntol=1e-10 abstol=1e-15`, and the model_offset bench run again in its sample folders with the same option.
 
+## Power-down benches
+
+### Mode-change clock
+
+With the power-down, every mode-change run holds the 19.5 us start-up count from power_on, and the rows that hold the wake add six runs with a late iref. The first CI run with them (5d50d28 with the core's bench fixed, 28d24c5) took 35.4 minutes and 204 CPU minutes, against the budget of 30 minutes and 200 CPU minutes, and 40.6 of its run-folder minutes were the eleven mode-change runs, with three more in the SETTLE_CYCLES fault.
+
+The bench's clock was an analog pulse with 2 ns edges into the logic's input bridge. Each edge's two corners are breakpoints, and after each the step restarts from a tenth of the edge and doubles back up to the 5 ns cap, so a 50 ns period took about 26 time points (15,814 in the 28 us record at slow, 105 C, 3.6 V). The clock is now a sine through vddd/2 that crosses it where the 2 ns edge did, and a repeated PWL with one corner a period, 10 ps after each rising crossing, makes the step land on every rising edge that the logic acts on. A clock read by the logic from a digital source file stopped the co-simulation on a time reversal (design note "Bench failures met while building the power-down"). A sine alone (no grid) took half the time, but the bridge then saw each edge at the first time step past it, up to 5 ns late, and ready_margin moved by up to 4.6 ns; that version was not kept. Falling edges, on which the logic does nothing, may still reach the bridge up to one step late.
+
+Runs: `signoff sim signoff/sense_channel.toml mode_change --corner typical --at vdd=3.6 --at temp=105 -j 1` and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u -j 1`, before and after. The two pulse runs went side by side (with the logic's flow for part of the time), and each sine-and-grid run went alone, on an 8-core machine, so the CPU times compare within about 10%.
+
+| Point | Clock | ready_margin_ns (low / high) | settle_ns (wake / low / high) | error_pct | wake_ready_us | CPU of the command |
+|---|---|---|---|---|---|---|
+| typical, 105 C, 3.6 V | pulse | 379.93 / 549.4 | 804.1 / 370.1 / 200.0 | 1.018 | 19.621 | 227 s |
+| typical, 105 C, 3.6 V | sine and grid | 380.16 / 549.84 | 804.1 / 369.8 / 200.2 | 1.018 | 19.621 | 153 s |
+| slow, -40 C, 3.0 V, iref 10 us late | pulse | 305.67 / 509.46 | 11430 / 443.8 / 240.2 | 0.7396 | 19.621 | 251 s |
+| slow, -40 C, 3.0 V, iref 10 us late | sine and grid | 306.34 / 509.78 | 11430 / 443.7 / 240.2 | 0.7396 | 19.621 | 163 s |
+
+The margins move by up to 0.7 ns. With the pulse, the bridge saw each edge at the first time step past its crossing, 0.2 to 0.8 ns into the edge, and the logic's outputs carried that delay; now it sees it 10 ps after the crossing. The clock counts are unchanged at every run (3, 390, 15 and 15).
+
+The planted SETTLE_CYCLES fault now names the row ready_margin_fast_sf (fast and sf at 105 C, 3.0 V), whose two runs go side by side, in place of ready_margin with three runs, of which the third waited for the first two. With SETTLE_CYCLES = 2 both rows read a margin below zero (design note "Mode-change timing").
+
+### No-logic bench
+
+The no_logic bench runs 25 us past the vdd ramp. With a 1 ms ramp and a 0.2 us step cap the ramp alone was 5000 time points, with the channel's switches all settled in their safe state within the first microseconds. Slow ramps now run with a 5 us cap, and a breakpoint grid (a 1 us pulse from the ramp's end) keeps the 25 us after the ramp at the old step. Run: `signoff sim signoff/sense_channel.toml no_logic --corner typical --at vdd=3.6 --at temp=-40,105 --at supply_ramp=1m -j 2`, on a copy with the 0.2 us cap and on the tree, back to back.
+
+| Point (typical, 3.6 V, 1 ms ramp) | 0.2 us cap: safe_state_us, supply_off_ua | 5 us cap and grid |
+|---|---|---|
+| -40 C | 0, 1.919e-05 | 0, 1.918e-05 |
+| 105 C | 0, 0.003265 | 0, 0.003265 |
+| CPU of the command | 117.5 s (60 s wall) | 31.9 s (18 s wall) |
+
+## CI time of the run of d847aff
+
+The power-down added the rows supply_current_off (10 runs), supply_current_no_logic and safe_state_no_logic (20 no_logic runs), wake (40 runs), vddd_detect_current (10 runs on the detector and four level shifters), six mode-change runs with a late iref for wake_ready, ready_margin_late_iref and startup_cover, and the planted fault core_source_on_in_power_down (make layout and two power_down runs). Every mode-change run also holds the 19.5 us start-up count from power_on. The run below is `.ci/run` on a clean clone of d847aff with an empty HOME, on an 8-core machine, with the mode-change clock and the SETTLE_CYCLES fault as above.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (427 tests) | 30 s | 0.5 min |
+| make layout | 4 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml | 28 s | 2.5 min |
+| signoff run signoff/sense_channel.toml (60 rows in 1388 s, six faults in 259 s) | 1648 s | 188.6 min |
+| whole .ci/run, with the apt step | 1713 s (28.6 min) | 191.7 min |
+
+The run before the clock change (28d24c5) took 35.4 minutes and 204.0 CPU minutes, with the model bench failing early on a missing include, so a full run of it would have cost more.
+
+A second `.ci/run` on a clean clone of 8b9fe8a, which changes only documents after d847aff, took 33.2 minutes and 226.7 CPU minutes (make test 22 s, make layout 3 s, the core's configuration 24 s and 2.0 CPU minutes, the channel's 1943 s and 224.3 CPU minutes, of which its 60 rows took 1678 s and its six faults 265 s). Its values.csv gives the datasheet's tables byte for byte. Nothing else of the project ran beside it, so the 18% between the two runs is the machine's own spread, and the budget's margin in the first run is smaller than that spread.
+
+A cut of the start-up bench in the manner of the no-logic bench (a 5 us step cap on 1 ms ramps, with a breakpoint grid from the ramp's end) was tried and not kept. At typical with a 1 ms ramp, start_us stayed 0 at -40 and 105 C and the command's CPU fell from 422.9 to 108.5 s (six runs, the late-reference rows included), but vocm_peak_mv, which the datasheet's start-up table gives, moved from -49.95 to -46.21 mV at -40 C and from -49.96 to -49.39 mV at 105 C, and the late-reference start-ups on a 1 ms ramp moved by up to 24 ns. Run: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 -j 2`, on a copy with the old deck and on the tree with the cut, side by side.
+
 ## CI time of the run of de00eea
 
 The second gain added 19 project rows: the low gain's rows on the existing benches (30 gain, 20 loop, 10 step, 10 headroom, 30 offset, 5 noise, 5 supply and 5 model runs), the switch and level-shifter block benches (20 runs each, on one cell), the mode_change bench (5 runs at about 2.4 CPU minutes each, most of it the 20 us start-up count at a 20 MHz clock) and the planted SETTLE_CYCLES fault, which reruns ready_margin at its three corners one after another. The run below is `.ci/run` on a clean clone of de00eea with an empty HOME and no shared/ beside it, on an 8-core machine, with nothing else running. Its values.csv is identical to that of the sign-off run of 56b12e3.

@@ -1,0 +1,36 @@
+# vddd detector
+
+The detector senses vddd with an hv NMOS (4u/0.45u) against a long PMOS pull-up (0.3u/200u) and squares the sense node up with two inverters, so force sits at vdd while vddd is absent and at vss once it is present. Force drives one NMOS on a latch node of each level shifter, on the side that gives that bit its safe state. The first cut of the cell failed twice, once on its current and once on a fast vdd ramp.
+
+## Current with the logic supply present
+
+In the first cut the pull-up's gate sat on vss. Its current is then set by vdd alone and does not fall when vddd rises, and it is highest at -40 C and 3.6 V, where the mobility is highest. A DC sweep of vddd on the detector alone gave, with vddd present:
+
+| Corner, -40 C, 3.6 V | Gate on vss | Gate on vddd, vddd 1.08 V |
+|---|---|---|
+| typical | 0.227 uA | 0.099 uA |
+| slow | 0.212 uA | 0.090 uA |
+| fast | 0.242 uA | 0.108 uA |
+| sf | 0.235 uA | 0.104 uA |
+| fs | 0.219 uA | 0.095 uA |
+
+The limit is 0.2 uA. We moved the pull-up's gate to vddd. With vddd absent the pull-up is as strong as before, and once vddd is present its overdrive drops by vddd. The largest current over the logic's range of 1.08 to 1.32 V is now 0.108 uA, at the fast corner, -40 C and 3.6 V. The threshold moved down by about 15 mV and lies between 0.33 V (fast, 105 C, 3.0 V) and 0.63 V (slow, -40 C, 3.6 V).
+
+## Fast vdd ramp
+
+The pull-up charges the sense node and its own channel with a fraction of a microampere, so the sense node followed a 1 us vdd ramp about 1 us late. Force stayed low for the whole ramp, and the latches kept the state that they woke in. In the vddd_detect bench some output lay on its unsafe side of half the supply for 0.74 to 0.84 us of the ramp at every corner (power_on_hv near 0.9 V with vdd at 1.4 V, tap_high_hv near 0.5 V at the ramp end). The safe state still came within 0.16 us of the ramp end.
+
+We added a 96 fF cmim capacitor from vdd to the sense node, so that the node rises with a fast ramp and force follows vdd from the start. No output now lies on its unsafe side once vdd exceeds 1 V, and the safe state holds at the end of the ramp, at every corner, at 3.0 and 3.6 V, -40 and 105 C, with ramps of 1 us and 1 ms, and also with 10 us and 100 us ramps at the slow, fast and sf corners. The pull-up now charges the capacitor as well when vddd collapses, so the latches reach their safe state 2.0 to 3.3 us after vddd starts to fall (2 us fall), in place of 1.0 to 1.9 us.
+
+## Notes
+
+- The force NMOS (0.3u/0.45u, gate at vdd) sinks at least 5.3 times the current of a latch load (0.5u/2u, gate at vss) with both drains at mid-rail, at sf, -40 C and 3.6 V. In the bench, every latch is turned over from the opposite of its safe state at full vdd when vddd collapses, at every corner.
+- While vddd passes through the threshold the buffer carries a crossing current of up to about 90 uA (fast, 105 C, 3.0 V in the DC sweep). It lasts only as long as vddd takes to pass the threshold.
+- With the force NMOS added, the level shifter's slowest delay (slow, 105 C, 3.0 V) went from 6.721 to 6.753 ns, and its largest static current (fast, 105 C, 3.6 V) from 0.694 to 0.759 nA.
+
+## Runs
+
+The figures of the cell as it stands were run again with `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 6` on the circuits of d847aff, every corner: threshold 0.328 to 0.634 V, largest detector current 0.1085 uA (fast, -40 C, 3.6 V, vddd at 1.08 V in the bench's DC sweep), no output on its unsafe side once vdd exceeds 1 V and the safe state held at the ramp's end at every point, the latches turned over 1.97 to 3.31 us after vddd starts to fall, and a largest vdd current in the DC sweep of vddd of 91 uA (fast, 105 C, 3.0 V), the buffer's crossing current. The figures of the earlier cuts (the pull-up's gate on vss, and the cell without the capacitor) and of the force NMOS against a latch load come from runs of those cuts and of the cells alone, which were not kept. The level shifter's figures are from its bench, `benches/level_shift.sp`, in the CI run of d847aff.
+
+The row vddd_detect_current takes the largest of three currents: vddd absent and vddd present at the corner's level, both the mean over 5 us of the transient, and vddd from 1.08 to 1.32 V in the DC sweep. The last is an operating point, not a transient. In the run above, the transient figures alone reach 0.092 uA (sf, -40 C, 3.6 V, vddd at 1.2 V), and the sweep's 0.1085 uA is the fast corner at 1.08 V, below its own 1.32 V. A hold of the transient at 1.08 V in place of the sweep's current would take that figure from a transient as well; it is not made yet.
+
