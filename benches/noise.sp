@@ -14,6 +14,10 @@ xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd
 + sense_channel
 xload outp outn 0 bench_load
 
+* the model bench reads the noise alone and sets transfer=0
+.param transfer=1
+.csparam transfer_run = {transfer}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,8 +27,10 @@ wrdata noise.txt inoise_spectrum
 
 * closed-loop transfer from the sense pins for the -3 dB bandwidth, whose crossing is
 * interpolated between points: 100 a decade put it within 0.01% of a 2000-a-decade run
-ac dec 100 1k 100meg
-let vod = v(outp) - v(outn)
-wrdata transfer.txt vod
+if transfer_run > 0
+  ac dec 100 1k 100meg
+  let vod = v(outp) - v(outn)
+  wrdata transfer.txt vod
+end
 .endc
 .end

@@ -416,7 +416,8 @@ def channel_gain(folder, mode):
 
 
 def channel_noise(folder, mode):
-    run_deck(folder, "noise.sp", "channel_noise", {"gain_low": mode.gain_low}, SCHEMATICS)
+    run_deck(folder, "noise.sp", "channel_noise", {"gain_low": mode.gain_low, "transfer": 0},
+             SCHEMATICS)
     data = read_wrdata(os.path.join(folder, "noise.txt"))
     return model.noise_rms(data["frequency"], data["inoise_spectrum"])
 
