@@ -5,7 +5,9 @@ vddd_detect: the vddd detector and four level shifters, vdd ramping with the log
 .param release_at={supply_ramp + 30u}
 .param word_at={release_at + 10u}
 .param loss_at={word_at + 5u}
-.param record_end={loss_at + 30u}
+.param hold_at={loss_at + 30u}
+.param hold_step={hold_at + 15u}
+.param record_end={hold_step + 15u}
 .param edge=2u
 .param logic_low=1.08
 .param logic_high=1.32
@@ -13,11 +15,13 @@ vddd_detect: the vddd detector and four level shifters, vdd ramping with the log
 * vdd ramps with vddd and every logic pin at 0 V, and the detector must force the safe word.
 * vddd then rises and the shifters follow their pins, which sit at 0 V. The logic then drives
 * the opposite of the safe word, and vddd collapses with the pins, so that the detector has to
-* turn every latch over from its unsafe state at full vdd.
+* turn every latch over from its unsafe state at full vdd. vddd comes back last, held at the
+* low and then at the high end of the logic's range for the detector's current.
 vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
 vmeter vdd vdddetect 0
 vlogic vddd 0 pwl(0 0 {release_at} 0 {release_at + edge} {vddd} {loss_at} {vddd}
-+ {loss_at + edge} 0)
++ {loss_at + edge} 0 {hold_at} 0 {hold_at + edge} {logic_low} {hold_step} {logic_low}
++ {hold_step + edge} {logic_high})
 vword word 0 pwl(0 0 {word_at} 0 {word_at + 1n} {vddd} {loss_at} {vddd} {loss_at + edge} 0)
 rpower_on word power_on 1k
 rtap_high 0 tap_high 1k
@@ -41,8 +45,8 @@ ccomp_low comp_low_hv 0 0.3p
 ccomp_high comp_high_hv 0 0.3p
 
 * THRESHOLD
-* A second detector on a steady vdd is swept in vddd after the transient, for its threshold
-* and for its current over the logic's whole supply range.
+* A second detector on a steady vdd is swept in vddd after the transient, for its threshold.
+* Its current over the logic's range is an operating point, printed beside the transient's.
 vdd_sweep vdd_sweep 0 {vdd}
 vmeter_sweep vdd_sweep vdddetect_sweep 0
 vsweep vddd_sweep 0 0
@@ -54,6 +58,8 @@ xdetect_sweep vddd_sweep force_sweep vdddetect_sweep 0 sense_vddd_detect
 .csparam release_at = {release_at}
 .csparam word_at = {word_at}
 .csparam loss_at = {loss_at}
+.csparam hold_at = {hold_at}
+.csparam hold_step = {hold_step}
 .csparam record_end = {record_end}
 .csparam logic_low = {logic_low}
 .csparam logic_high = {logic_high}
@@ -83,6 +89,6 @@ setplot const
 let index = vector(1)
 setscale index
 wrdata vddd_detect_params.txt vdd_level vddd_level ramp_end release_at word_at loss_at
-+ logic_low logic_high
++ hold_at hold_step logic_low logic_high
 .endc
 .end

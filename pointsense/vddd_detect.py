@@ -12,7 +12,7 @@ from pointsense.wrdata import read_wrdata
 COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", "tap_low_out",
            "comp_low_out", "idetect")
 PARAMETERS = ("vdd_level", "vddd_level", "ramp_end", "release_at", "word_at", "loss_at",
-              "logic_low", "logic_high")
+              "hold_at", "hold_step", "logic_low", "logic_high")
 SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
 
 # safe state of each output, 1 for vdd, with vddd absent
@@ -45,11 +45,16 @@ def check_events(values, end):
     if not (0 < values["vddd_level"] < values["vdd_level"]):
         raise ValueError(f"vddd {values['vddd_level']:g} V and vdd {values['vdd_level']:g} V are "
                          "not a logic and a high supply")
-    order = [values["ramp_end"], values["release_at"], values["word_at"], values["loss_at"], end]
+    order = [values[name] for name in ("ramp_end", "release_at", "word_at", "loss_at", "hold_at",
+                                       "hold_step")] + [end]
     if not (order[0] > 0 and all(later - earlier > HOLD_S
                                  for earlier, later in zip(order, order[1:]))):
-        raise ValueError("the ramp end, the release, the word, the loss of vddd and the record end "
-                         f"must follow each other at least {HOLD_S * 1e6:g} us apart")
+        raise ValueError("the ramp end, the release, the word, the loss of vddd, its return, its "
+                         f"step and the record end must follow each other at least "
+                         f"{HOLD_S * 1e6:g} us apart")
+    if not values["logic_low"] <= values["vddd_level"] <= values["logic_high"]:
+        raise ValueError(f"vddd {values['vddd_level']:g} V lies outside the logic's range of "
+                         f"{values['logic_low']:g} to {values['logic_high']:g} V")
 
 
 def window_mean(time, values, start, stop):
@@ -151,12 +156,16 @@ def vddd_detect(folder):
     vdd = values["vdd_level"]
     ramp_end, release_at = values["ramp_end"], values["release_at"]
     word_at, loss_at = values["word_at"], values["loss_at"]
+    hold_at, hold_step = values["hold_at"], values["hold_step"]
 
-    # supply absent and present
-    absent = max(window_mean(time, data["idetect"], release_at - CURRENT_WINDOW_S, release_at),
-                 window_mean(time, data["idetect"], end - CURRENT_WINDOW_S, end))
-    present = window_mean(time, data["idetect"], loss_at - CURRENT_WINDOW_S, loss_at)
-    logic_range = logic_range_current(sweep, values["logic_low"], values["logic_high"])
+    # supply absent, at its level and at both ends of its range
+    current = data["idetect"]
+    absent = max(window_mean(time, current, release_at - CURRENT_WINDOW_S, release_at),
+                 window_mean(time, current, hold_at - CURRENT_WINDOW_S, hold_at))
+    present = window_mean(time, current, loss_at - CURRENT_WINDOW_S, loss_at)
+    low = window_mean(time, current, hold_step - CURRENT_WINDOW_S, hold_step)
+    high = window_mean(time, current, end - CURRENT_WINDOW_S, end)
+    swept = logic_range_current(sweep, values["logic_low"], values["logic_high"])
 
     # forced, released, driven, forced again
     safe = settle_time(data, SAFE, vdd, ramp_end, release_at)
@@ -166,14 +175,18 @@ def vddd_detect(folder):
     check_crossings(data, vdd, word_at, loss_at,
                     {"power_on_out": [1], "tap_low_out": [1], "comp_low_out": [1]})
     settle_time(data, UNSAFE_WORD, vdd, word_at, loss_at)
-    check_crossings(data, vdd, loss_at, end, {"power_on_out": [-1], "tap_high_out": [1],
-                                              "tap_low_out": [-1], "comp_low_out": [-1]})
-    lost = settle_time(data, SAFE, vdd, loss_at, end)
+    check_crossings(data, vdd, loss_at, hold_at, {"power_on_out": [-1], "tap_high_out": [1],
+                                                  "tap_low_out": [-1], "comp_low_out": [-1]})
+    lost = settle_time(data, SAFE, vdd, loss_at, hold_at)
+    check_crossings(data, vdd, hold_at, end, {"tap_high_out": [-1]})
+    settle_time(data, RELEASED_WORD, vdd, hold_at, end)
 
     print(f"detect_absent_ua = {absent * 1e6:.4g}")
     print(f"detect_present_ua = {present * 1e6:.4g}")
-    print(f"detect_logic_ua = {logic_range * 1e6:.4g}")
-    print(f"detect_ua = {max(absent, present, logic_range) * 1e6:.4g}")
+    print(f"detect_low_ua = {low * 1e6:.4g}")
+    print(f"detect_high_ua = {high * 1e6:.4g}")
+    print(f"detect_sweep_ua = {swept * 1e6:.4g}")
+    print(f"detect_ua = {max(absent, present, low, high) * 1e6:.4g}")
     print(f"safe_us = {safe * 1e6:.4g}")
     print(f"unsafe_us = {unsafe * 1e6:.4g}")
     print(f"release_us = {released * 1e6:.4g}")

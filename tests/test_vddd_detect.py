@@ -13,12 +13,15 @@ COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", 
            "comp_low_out", "idetect")
 SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
 
-# good/: vdd 3.0 V, ramp end 1 us, release at 31 us, word at 41 us, loss of vddd at 46 us
+# good/: vdd 3.0 V, ramp end 1 us, release at 31 us, word at 41 us, loss of vddd at 46 us,
+# vddd back at 1.08 V from 76 us and at 1.32 V from 91 us
 GOOD = {
     "detect_absent_ua": 3e-4,
     "detect_present_ua": 0.05,
-    "detect_logic_ua": 0.08,
-    "detect_ua": 0.08,
+    "detect_low_ua": 0.06,
+    "detect_high_ua": 0.04,
+    "detect_sweep_ua": 0.08,
+    "detect_ua": 0.06,
     "safe_us": 0.5,
     "unsafe_us": 1.0,
     "release_us": 1.5,
@@ -87,12 +90,26 @@ def test_detector_current_is_the_largest_of_its_windows(tmp_path, capsys):
     assert result["detect_ua"] == pytest.approx(0.4, rel=1e-6)
 
 
-def test_logic_range_current_is_its_largest_sample(tmp_path, capsys):
+@pytest.mark.parametrize("start_us, stop_us, name", [(80, 91, "detect_low_ua"),
+                                                     (95, 106, "detect_high_ua")])
+def test_current_at_either_end_of_the_logic_range_counts(tmp_path, capsys, start_us, stop_us,
+                                                         name):
+    data = good_record(tmp_path)
+    data["idetect"][between(data, start_us, stop_us)] = 3e-7
+    write_record(tmp_path, data)
+    result = run(tmp_path, capsys)
+    assert result[name] == pytest.approx(0.3, rel=1e-6)
+    assert result["detect_ua"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_sweep_current_is_printed_and_not_judged(tmp_path, capsys):
     copy_case(tmp_path)
     sweep = read_wrdata(tmp_path / "vddd_detect_sweep.txt")
     sweep["sweep_idetect"][np.isclose(sweep["v-sweep"], 1.3)] = 3e-7
     write_sweep(tmp_path, sweep)
-    assert run(tmp_path, capsys)["detect_logic_ua"] == pytest.approx(0.3, rel=1e-6)
+    result = run(tmp_path, capsys)
+    assert result["detect_sweep_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert result["detect_ua"] == pytest.approx(0.06, rel=1e-6)
 
 
 # FAILURES
@@ -154,6 +171,23 @@ def test_latch_turned_over_late_fails(tmp_path):
     data["tap_high_out"][between(data, 47.5, 71)] = 1.6
     write_record(tmp_path, data)
     with pytest.raises(ValueError, match="tap_high_out short of the word"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_shifter_that_ignores_the_return_of_vddd_fails(tmp_path):
+    # tap_high stays forced high after vddd comes back
+    data = good_record(tmp_path)
+    data["tap_high_out"][between(data, 77.5, 106)] = 3.0
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="tap_high_out crosses vdd/2 0 times"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_logic_level_outside_its_range_fails(tmp_path):
+    copy_case(tmp_path)
+    path = tmp_path / "vddd_detect_params.txt"
+    path.write_text(path.read_text().replace(" 1.2 1.0e-06", " 1.4 1.0e-06"))
+    with pytest.raises(ValueError, match="outside the logic's range"):
         vddd_detect.vddd_detect(str(tmp_path))
 
 
