@@ -317,7 +317,7 @@ The channel is needed only while the power amplifier transmits, and the radio po
 
 **iref at power-up.** The radio's references (iref and vcmref) should be present when enable_req rises. The start-up count still holds ready low for an iref that arrives up to 10 us after power_on, with 50% margin on the wake, so the 20 us from enable_req to ready holds in that case too. With iref later still, ready may rise before the output has settled.
 
-**Logic supply absent.** The radio's 3.3 V rail often rises before its 1.2 V rail. While vddd is below the threshold of the vddd detector (0.33 to 0.63 V over the corners, 3.0 to 3.6 V and -40 to 105 C), the detector forces every level shifter into the safe state by driving its latch nodes: powered down, high tap closed, low tap and comp_low open. The channel then draws what it draws powered down, whatever the logic pins do. The detector draws at most 0.2 uA from vdd (row vddd_detect_current, vddd absent or present from 1.08 to 1.32 V); while vddd passes through its threshold, its buffer draws a crossing current of up to about 90 uA (fast, 105 C, 3.0 V, in a DC sweep of the detector alone) for as long as vddd takes to pass (design note "vddd detector").
+**Logic supply absent.** The radio's 3.3 V rail often rises before its 1.2 V rail. While vddd is below the threshold of the vddd detector (0.33 to 0.63 V over the corners, 3.0 to 3.6 V and -40 to 105 C), the detector forces every level shifter into the safe state by driving its latch nodes: powered down, high tap closed, low tap and comp_low open. The channel then draws what it draws powered down, whatever the logic pins do. The detector draws at most 0.2 uA from vdd (row vddd_detect_current, vddd absent, or held at 1.08 V, at its level or at 1.32 V, each in a transient); while vddd passes through its threshold, its buffer draws a crossing current of up to about 90 uA (fast, 105 C, 3.0 V, in a DC sweep of the detector alone) for as long as vddd takes to pass (design note "vddd detector").
 
 The rows supply_current_off (vdd and iref pin currents, mean of the last microsecond of 30 us powered down), supply_current_no_logic and safe_state_no_logic (vddd at 0 V, 25 us after vdd ramps of 1 us and 1 ms, every level shifter output in its safe state within 20 us of the ramp's end) and wake (from power_on rising at the pin, after 30 us powered down, to the last violation of the start-up bench's three checks, both gains, 3.0 and 3.6 V) run at every corner at -40 and 105 C, the current rows at 3.6 V. Every current is the mean over a transient's last microsecond, never an operating point. The table gives the largest figure of each corner's points, the outputs' largest distance from vss powered down with no shunt current, and each gain's range of wake times. The figures are from the sign-off run.
 

@@ -30,7 +30,6 @@ We added a 96 fF cmim capacitor from vdd to the sense node, so that the node ris
 
 ## Runs
 
-The figures of the cell as it stands were run again with `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 6` on the circuits of d847aff, every corner: threshold 0.328 to 0.634 V, largest detector current 0.1085 uA (fast, -40 C, 3.6 V, vddd at 1.08 V in the bench's DC sweep), no output on its unsafe side once vdd exceeds 1 V and the safe state held at the ramp's end at every point, the latches turned over 1.97 to 3.31 us after vddd starts to fall, and a largest vdd current in the DC sweep of vddd of 91 uA (fast, 105 C, 3.0 V), the buffer's crossing current. The figures of the earlier cuts (the pull-up's gate on vss, and the cell without the capacitor) and of the force NMOS against a latch load come from runs of those cuts and of the cells alone, which were not kept. The level shifter's figures are from its bench, `benches/level_shift.sp`, in the CI run of d847aff.
+The figures of the cell as it stands were run again with `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 8` on b60582f, every corner: threshold 0.328 to 0.634 V, largest detector current 0.1085 uA (fast, -40 C, 3.6 V, vddd held at 1.08 V in the transient), no output on its unsafe side once vdd exceeds 1 V and the safe state held at the ramp's end at every point, the latches turned over 1.97 to 3.31 us after vddd starts to fall, and a largest vdd current in the DC sweep of vddd of 91 uA (fast, 105 C, 3.0 V), the buffer's crossing current. The figures of the earlier cuts (the pull-up's gate on vss, and the cell without the capacitor) and of the force NMOS against a latch load come from runs of those cuts and of the cells alone, which were not kept. The level shifter's figures are from its bench, `benches/level_shift.sp`.
 
-The row vddd_detect_current takes the largest of three currents: vddd absent and vddd present at the corner's level, both the mean over 5 us of the transient, and vddd from 1.08 to 1.32 V in the DC sweep. The last is an operating point, not a transient. In the run above, the transient figures alone reach 0.092 uA (sf, -40 C, 3.6 V, vddd at 1.2 V), and the sweep's 0.1085 uA is the fast corner at 1.08 V, below its own 1.32 V. A hold of the transient at 1.08 V in place of the sweep's current would take that figure from a transient as well; it is not made yet.
-
+The row vddd_detect_current takes the largest of four means over 5 us of the transient: vddd absent after the ramp and after its loss, vddd at the corner's level, and vddd held at 1.08 V and then at 1.32 V after it returns. An earlier cut took the last two from the bench's DC sweep, which is an operating point. In the run above the hold at 1.08 V gives the sweep's figure at every point to the four digits printed, and the current falls from 1.08 to 1.32 V at every point. The sweep's largest current over the range is still printed (detect_sweep_ua), and the row no longer reads it.
