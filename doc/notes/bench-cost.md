@@ -213,6 +213,19 @@ The no_logic bench runs 25 us past the vdd ramp. With a 1 ms ramp and a 0.2 us s
 | 105 C | 0, 0.003265 | 0, 0.003265 |
 | CPU of the command | 117.5 s (60 s wall) | 31.9 s (18 s wall) |
 
+## Script start and the model bench's noise run
+
+Each post script and each command bench starts a Python process that imports NumPy, and OpenBLAS then starts one thread per core, which spin for a while. On the 8-core machine one post script (`python3 -m pointsense.post offset` on one offset run folder) took 0.17 s of wall time and 0.63 to 0.76 s of CPU time, and 0.12 to 0.14 s with one OpenBLAS thread. The package now sets OPENBLAS_NUM_THREADS to 1 where the environment leaves it unset. A CI run starts about a thousand such scripts.
+
+The model bench ran the noise bench's deck for the channel's noise, with the AC run that gives the noise bench its bandwidth. The model bench reads only the noise, so it sets transfer=0, which leaves out the AC run and its cold operating point. The noise bench keeps it.
+
+| Check | Before | After |
+|---|---|---|
+| the 167 post scripts of `signoff sim signoff/sense_channel.toml` with every analog bench at typical, run again in their folders with one thread | | the same output in every folder |
+| `signoff sim signoff/sense_channel.toml model noise model_offset thd --corner typical -j 8`, on 2fce261 and then on 0853a39, back to back | 80.3 s wall, 439.2 s CPU | 73.7 s wall, 398.2 s CPU, and the same 323 printed figures |
+
+Two solver options were tried at typical and not kept. With KLU as the linear solver and without the direct Newton attempt (`.option klu noopiter`), every analog bench at typical took 2773.6 s of CPU time against 2800.6 s, but ngspice refuses a noise analysis under KLU, so the noise and model benches failed, and some leakage figures moved in their fourth digit (the level shifter's static_low_na from 5.84e-05 to 5.834e-05 nA, the no-logic supply current from 3.399e-05 to 3.414e-05 uA). On one offset run, KLU alone saved about 8%. Without the direct Newton attempt, which never converges on the channel, the offset run gave the same output to the last digit, because dynamic gmin stepping starts afresh, but it saved only about 3%, within the spread of back-to-back runs.
+
 ## CI time of the run of d847aff
 
 The power-down added the rows supply_current_off (10 runs), supply_current_no_logic and safe_state_no_logic (20 no_logic runs), wake (40 runs), vddd_detect_current (10 runs on the detector and four level shifters), six mode-change runs with a late iref for wake_ready, ready_margin_late_iref and startup_cover, and the planted fault core_source_on_in_power_down (make layout and two power_down runs). Every mode-change run also holds the 19.5 us start-up count from power_on. The run below is `.ci/run` on a clean clone of d847aff with an empty HOME, on an 8-core machine, with the mode-change clock and the SETTLE_CYCLES fault as above.
