@@ -42,7 +42,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 ## Results
 
-The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit d847aff, which ended `SIGNOFF PASS` and whose circuits, benches and channel configuration this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 6` on the circuits of d847aff, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
+The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit 6a5fbed, which ended `SIGNOFF PASS` and whose circuits, benches and channel configuration this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 8` on the circuits of 6a5fbed, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
 
 | Row | Limit | Netlist | Typical corner | Worst corner |
 |---|---|---|---|---|
@@ -201,7 +201,7 @@ make drift     # outside CI: the untrimmed offset's drift from -40 to 105 C, 30 
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
-CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores. A `.ci/run` on a clean clone of commit d847aff, with an empty HOME on an 8-core machine, took 28.6 minutes and 191.7 CPU minutes, against the plan's budget of 30 minutes and 200 CPU minutes with the power-down's rows. A second `.ci/run` on a clean clone of 8b9fe8a, whose benches are those of d847aff and whose figures and datasheet tables came out identical, took 33.2 minutes and 226.7 CPU minutes on the same machine kind with nothing else of the project running, over that budget. The two runs differ by 18% in CPU time, so the first run's margin of 8 CPU minutes is smaller than this machine's spread from run to run. The design note "Bench cost" gives the time of each step and of each bench.
+CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores. A `.ci/run` on a clean clone of commit 6a5fbed, with an empty HOME on an 8-core machine, took 24.1 minutes and 164.5 CPU minutes, against the plan's budget of 30 minutes and 200 CPU minutes with the power-down's rows. Two earlier runs of the same benches, before the project's scripts were held to one OpenBLAS thread and the model bench's noise run lost its unused AC run, took 191.7 and 226.7 CPU minutes (28.6 and 33.2 minutes). That cut saved about 9% of the CPU time of the benches that it touches at typical, and the rest of the difference is the machine's spread from run to run, which was 18% between those two runs. The design note "Bench cost" gives the time of each step and of each bench.
 
 ## Layout of the repository
 

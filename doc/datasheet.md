@@ -68,7 +68,7 @@ The benches feed vcmref through 10 kohm, iref from a PMOS mirror off vdd, and th
 
 ## Electrical characteristics
 
-Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml`, in `.ci/run` on a clean clone of commit d847aff, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample offset step of `make crossings`, run alone on the circuits of d847aff (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 6 --out build/crossings/offset_schematic`); the other steps of `make crossings` (doc/crossings.md) were not run again on these circuits.
+Unless a section names another run, every figure below is from one run of `signoff run signoff/sense_channel.toml`, in `.ci/run` on a clean clone of commit 6a5fbed, which ended `SIGNOFF PASS` and is called the sign-off run from here on. It covers the corners typical (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 105 C), sf (bcs passives) and fs (wcs passives), at the supplies and temperatures that each row names. In that run the core is extracted from its layout (capacitance only), and the other cells are their schematics with estimated wire loads. Rows marked model come from the channel model, built from block runs of that corner. Min and Max are the extremes over every corner and point. Typ is the median over the typical corner's points. Sampled rows are given as mean - 3 sigma and mean + 3 sigma. The offset on the core's schematic comes from the 300-sample offset step of `make crossings`, run alone on the circuits of 6a5fbed (`signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 8 --out build/crossings/offset_schematic`); the other steps of `make crossings` (doc/crossings.md) were not run again on these circuits.
 
 The first table is the high gain (10 V/V), which every row of the specification holds.
 
@@ -102,7 +102,7 @@ The first table is the high gain (10 V/V), which every row of the specification 
 | Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.523e-06 | 2.504e-05 | 0.0002145 | percentage points | at most 0.2 | model |
 <!-- end of generated table -->
 
-The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 6`, with the circuits of d847aff; the same figures as on the circuits before the power-down switches). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (the same run, every corner).
+The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 8`, with the circuits of 6a5fbed; the same figures as on the circuits before the power-down switches). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (the same run, every corner).
 
 ### Low gain
 

@@ -186,7 +186,7 @@ Runs: the gain decks of `signoff sim signoff/sense_channel.toml gain --corner ty
 
 ### Mode-change clock
 
-With the power-down, every mode-change run holds the 19.5 us start-up count from power_on, and the rows that hold the wake add six runs with a late iref. The first CI run with them (5d50d28 with the core's bench fixed, 28d24c5) took 35.4 minutes and 204 CPU minutes, against the budget of 30 minutes and 200 CPU minutes, and 40.6 of its run-folder minutes were the eleven mode-change runs, with three more in the SETTLE_CYCLES fault.
+With the power-down, every mode-change run holds the 19.5 us start-up count from power_on, and the rows that hold the wake add six runs with a late iref. The first CI run with them, of an earlier cut of the power-down that is not kept in the history, took 35.4 minutes and 204 CPU minutes, against the budget of 30 minutes and 200 CPU minutes, and 40.6 of its run-folder minutes were the eleven mode-change runs, with three more in the SETTLE_CYCLES fault.
 
 The bench's clock was an analog pulse with 2 ns edges into the logic's input bridge. Each edge's two corners are breakpoints, and after each the step restarts from a tenth of the edge and doubles back up to the 5 ns cap, so a 50 ns period took about 26 time points (15,814 in the 28 us record at slow, 105 C, 3.6 V). The clock is now a sine through vddd/2 that crosses it where the 2 ns edge did, and a repeated PWL with one corner a period, 10 ps after each rising crossing, makes the step land on every rising edge that the logic acts on. A clock read by the logic from a digital source file stopped the co-simulation on a time reversal (design note "Bench failures met while building the power-down"). A sine alone (no grid) took half the time, but the bridge then saw each edge at the first time step past it, up to 5 ns late, and ready_margin moved by up to 4.6 ns; that version was not kept. Falling edges, on which the logic does nothing, may still reach the bridge up to one step late.
 
@@ -226,9 +226,23 @@ The model bench ran the noise bench's deck for the channel's noise, with the AC 
 
 Two solver options were tried at typical and not kept. With KLU as the linear solver and without the direct Newton attempt (`.option klu noopiter`), every analog bench at typical took 2773.6 s of CPU time against 2800.6 s, but ngspice refuses a noise analysis under KLU, so the noise and model benches failed, and some leakage figures moved in their fourth digit (the level shifter's static_low_na from 5.84e-05 to 5.834e-05 nA, the no-logic supply current from 3.399e-05 to 3.414e-05 uA). On one offset run, KLU alone saved about 8%. Without the direct Newton attempt, which never converges on the channel, the offset run gave the same output to the last digit, because dynamic gmin stepping starts afresh, but it saved only about 3%, within the spread of back-to-back runs.
 
-## CI time of the run of d847aff
+## CI time of the run of 6a5fbed
 
-The power-down added the rows supply_current_off (10 runs), supply_current_no_logic and safe_state_no_logic (20 no_logic runs), wake (40 runs), vddd_detect_current (10 runs on the detector and four level shifters), six mode-change runs with a late iref for wake_ready, ready_margin_late_iref and startup_cover, and the planted fault core_source_on_in_power_down (make layout and two power_down runs). Every mode-change run also holds the 19.5 us start-up count from power_on. The run below is `.ci/run` on a clean clone of d847aff with an empty HOME, on an 8-core machine, with the mode-change clock and the SETTLE_CYCLES fault as above.
+The run below is `.ci/run` on a clean clone of 6a5fbed with an empty HOME, on an 8-core machine with nothing else of the project running. Its benches are those of the power-down's first runs below, with the scripts held to one OpenBLAS thread, the model bench's noise run without its AC run, and the vddd detector's bench 30 us longer for its two holds. Its datasheet tables and plots came out byte for byte as those of the earlier runs.
+
+| Step of .ci/run | Wall | CPU (user + sys) |
+|---|---|---|
+| make test (431 tests) | 22 s | 0.4 min |
+| make layout | 3 s | 0.1 min |
+| signoff run signoff/sense_amp_core.toml | 20 s | 1.8 min |
+| signoff run signoff/sense_channel.toml (60 rows in 1198 s, six faults in 198 s) | 1397 s | 162.3 min |
+| whole .ci/run, with the apt step | 1445 s (24.1 min) | 164.5 min |
+
+Against the two earlier runs (191.7 and 226.7 CPU minutes), the cut accounts for about 9% of the benches that it touches at typical and about 0.6 s of CPU time for each of the roughly thousand scripts, and the rest is the machine's spread from run to run.
+
+## CI time of the power-down's first runs
+
+The power-down added the rows supply_current_off (10 runs), supply_current_no_logic and safe_state_no_logic (20 no_logic runs), wake (40 runs), vddd_detect_current (10 runs on the detector and four level shifters), six mode-change runs with a late iref for wake_ready, ready_margin_late_iref and startup_cover, and the planted fault core_source_on_in_power_down (make layout and two power_down runs). Every mode-change run also holds the 19.5 us start-up count from power_on. The run below is `.ci/run` on a clean clone of a commit of an earlier cut of the power-down, not kept in the history, whose circuits, bench decks and configuration 2fce261 carries unchanged. It ran with an empty HOME, on an 8-core machine, with the mode-change clock and the SETTLE_CYCLES fault as above.
 
 | Step of .ci/run | Wall | CPU (user + sys) |
 |---|---|---|
@@ -238,9 +252,9 @@ The power-down added the rows supply_current_off (10 runs), supply_current_no_lo
 | signoff run signoff/sense_channel.toml (60 rows in 1388 s, six faults in 259 s) | 1648 s | 188.6 min |
 | whole .ci/run, with the apt step | 1713 s (28.6 min) | 191.7 min |
 
-The run before the clock change (28d24c5) took 35.4 minutes and 204.0 CPU minutes, with the model bench failing early on a missing include, so a full run of it would have cost more.
+The run before the clock change took 35.4 minutes and 204.0 CPU minutes, with the model bench failing early on a missing include, so a full run of it would have cost more.
 
-A second `.ci/run` on a clean clone of 8b9fe8a, which changes only documents after d847aff, took 33.2 minutes and 226.7 CPU minutes (make test 22 s, make layout 3 s, the core's configuration 24 s and 2.0 CPU minutes, the channel's 1943 s and 224.3 CPU minutes, of which its 60 rows took 1678 s and its six faults 265 s). Its values.csv gives the datasheet's tables byte for byte. Nothing else of the project ran beside it, so the 18% between the two runs is the machine's own spread, and the budget's margin in the first run is smaller than that spread.
+A second `.ci/run` on a clean clone of a later commit of that cut, which changed only documents, took 33.2 minutes and 226.7 CPU minutes (make test 22 s, make layout 3 s, the core's configuration 24 s and 2.0 CPU minutes, the channel's 1943 s and 224.3 CPU minutes, of which its 60 rows took 1678 s and its six faults 265 s). Its values.csv gives the datasheet's tables byte for byte. Nothing else of the project ran beside it, so the 18% between the two runs is the machine's own spread, and the budget's margin in the first run is smaller than that spread.
 
 A cut of the start-up bench in the manner of the no-logic bench (a 5 us step cap on 1 ms ramps, with a breakpoint grid from the ramp's end) was tried and not kept. At typical with a 1 ms ramp, start_us stayed 0 at -40 and 105 C and the command's CPU fell from 422.9 to 108.5 s (six runs, the late-reference rows included), but vocm_peak_mv, which the datasheet's start-up table gives, moved from -49.95 to -46.21 mV at -40 C and from -49.96 to -49.39 mV at 105 C, and the late-reference start-ups on a 1 ms ramp moved by up to 24 ns. Run: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 -j 2`, on a copy with the old deck and on the tree with the cut, side by side.
 

@@ -2,7 +2,7 @@
 
 ## Decks that list the leaf cells by hand
 
-The channel now instantiates sense_vddd_detect. Most benches take every leaf from signoff's library list, which gained the cell, but two decks name their leaf cells themselves: the core configuration's open-loop gain bench (`benches/core_gain.sp`) and the model bench's whole-channel runs (the list SCHEMATICS in `pointsense/model_bench.py`). Both stopped with `unknown subckt: ... sense_vddd_detect`, the first in the CI run of 5d50d28 (core configuration, 16 of 16 runs), the second in the CI run of 28d24c5 (model_agreement, model_agreement_ends and model_agreement_low, 30 runs). Both now include the cell. The core's open-loop gain is unchanged (831 V/V at sf, 105 C, 3.0 V), and `signoff sim signoff/sense_channel.toml model --corner typical -j 3` meets the three model rows at typical (4.32e-05, 2.145e-04 and 1.93e-05 percentage points).
+The channel now instantiates sense_vddd_detect. Most benches take every leaf from signoff's library list, which gained the cell, but two decks name their leaf cells themselves: the core configuration's open-loop gain bench (`benches/core_gain.sp`) and the model bench's whole-channel runs (the list SCHEMATICS in `pointsense/model_bench.py`). Both stopped with `unknown subckt: ... sense_vddd_detect`, the first in a CI run of an early cut of the power-down (core configuration, 16 of 16 runs), the second in the CI run that followed its fix (model_agreement, model_agreement_ends and model_agreement_low, 30 runs). Neither cut is kept in the history. Both now include the cell. The core's open-loop gain is unchanged (831 V/V at sf, 105 C, 3.0 V), and `signoff sim signoff/sense_channel.toml model --corner typical -j 3` meets the three model rows at typical (4.32e-05, 2.145e-04 and 1.93e-05 percentage points).
 
 ## A digital clock for the mode-change bench
 
