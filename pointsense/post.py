@@ -23,6 +23,9 @@ EDGE_TOLERANCE_V = 1e-5
 IDLE_WINDOW_S = 5e-6  # end of each plateau that is averaged
 OFF_WINDOW_S = 1e-6  # end of a powered-down record that is averaged
 SAFE_LOW, SAFE_HIGH = 0.1, 0.9  # a control at its safe level, share of vdd
+# level of each level shifter's output in the safe state, 1 for vdd: powered down, high tap
+# closed, low tap and comp_low open
+SAFE_WORD = {"power_on": 0, "tap_high": 1, "tap_low": 0, "comp_low": 0}
 
 
 def plateau_ends(time, stimulus, tolerance=EDGE_TOLERANCE_V):
@@ -264,8 +267,10 @@ def no_logic(folder):
     params = read_wrdata(os.path.join(folder, "no_logic_params.txt"))
     time, supply = data["time"], data["supply"]
     low = np.maximum(SAFE_LOW * supply, 0.05)
-    safe = ((data["power_on_hv"] < low) & (data["tap_high_hv"] > SAFE_HIGH * supply)
-            & (data["tap_low_hv"] < low) & (data["comp_low_hv"] < low))
+    safe = np.ones(len(time), dtype=bool)
+    for name, level in SAFE_WORD.items():
+        output = data[f"{name}_hv"]
+        safe &= (output > SAFE_HIGH * supply) if level else (output < low)
     ramp_end = float(params["ramp_end"][0])
     settled = measure.startup_time(time, safe, ramp_end, hold=STARTUP_HOLD_S)
     print(f"safe_state_us = {settled * 1e6:.4g}")

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from pointsense import measure
-from pointsense.post import folder_main
+from pointsense.post import SAFE_WORD, folder_main
 from pointsense.wrdata import read_wrdata
 
 COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", "tap_low_out",
@@ -16,7 +16,7 @@ PARAMETERS = ("vdd_level", "vddd_level", "ramp_end", "release_at", "word_at", "l
 SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
 
 # safe state of each output, 1 for vdd, with vddd absent
-SAFE = {"power_on_out": 0, "tap_high_out": 1, "tap_low_out": 0, "comp_low_out": 0}
+SAFE = {f"{name}_out": level for name, level in SAFE_WORD.items()}
 # the word that the logic drives before vddd collapses, the opposite of the safe one
 UNSAFE_WORD = {name: 1 - level for name, level in SAFE.items()}
 # the pins sit at 0 V after the release
