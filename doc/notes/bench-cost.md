@@ -224,7 +224,7 @@ The model bench ran the noise bench's deck for the channel's noise, with the AC 
 | the 167 post scripts of `signoff sim signoff/sense_channel.toml` with every analog bench at typical, run again in their folders with one thread | | the same output in every folder |
 | `signoff sim signoff/sense_channel.toml model noise model_offset thd --corner typical -j 8`, on 2fce261 and then on 0853a39, back to back | 80.3 s wall, 439.2 s CPU | 73.7 s wall, 398.2 s CPU, and the same 323 printed figures |
 
-Two solver options were tried at typical and not kept. With KLU as the linear solver and without the direct Newton attempt (`.option klu noopiter`), every analog bench at typical took 2773.6 s of CPU time against 2800.6 s, but ngspice refuses a noise analysis under KLU, so the noise and model benches failed, and some leakage figures moved in their fourth digit (the level shifter's static_low_na from 5.84e-05 to 5.834e-05 nA, the no-logic supply current from 3.399e-05 to 3.414e-05 uA). On one offset run, KLU alone saved about 8%. Without the direct Newton attempt, which never converges on the channel, the offset run gave the same output to the last digit, because dynamic gmin stepping starts afresh, but it saved only about 3%, within the spread of back-to-back runs.
+Two solver options were tried at typical and not kept. With KLU as the linear solver and without the direct Newton attempt (`.option klu noopiter` in the configuration's spice options), every analog bench at typical took 2773.6 s of CPU time against 2800.6 s (`signoff sim signoff/sense_channel.toml` with the 22 analog benches, `--corner typical -j 8`, on 2fce261 and then on a copy with the option and the model bench's change above), but ngspice refuses a noise analysis under KLU, so the noise and model benches failed, and some leakage figures moved in their fourth digit (the level shifter's static_low_na from 5.84e-05 to 5.834e-05 nA, the no-logic supply current from 3.399e-05 to 3.414e-05 uA). On one offset run, KLU alone saved about 8%. Without the direct Newton attempt, which never converges on the channel, the offset run gave the same output to the last digit, because dynamic gmin stepping starts afresh, but it saved only about 3%, within the spread of back-to-back runs.
 
 ## CI time of the run of 6a5fbed
 
