@@ -25,6 +25,7 @@ module logic_tb;
         .rst_n(rst_n),
         .gain_low_req(gain_low_req),
         .enable_req(enable_req),
+        .supply_good(1'b1),
         .tap_high(tap_high),
         .tap_low(tap_low),
         .comp_low(comp_low),

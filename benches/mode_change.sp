@@ -59,12 +59,15 @@ vreset rst_n 0 pwl(0 0 {supply_ramp} 0 {supply_ramp + clock_edge} {vddd})
 vrequest request 0 pwl(0 0 {request_low} 0 {request_low + clock_edge} {vddd}
 + {request_high} {vddd} {request_high + clock_edge} 0)
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_at + clock_edge} {vddd})
-ainputs [clk rst_n request enable] [clk_d rst_n_d request_d enable_d] logic_in
+.param supply_good_at={supply_ramp * 3.0 / vdd}
+vsupply_good supply_good 0 pwl(0 0 {supply_good_at} 0 {supply_good_at + clock_edge} {vddd})
+ainputs [clk rst_n request enable supply_good] [clk_d rst_n_d request_d enable_d supply_good_d]
++ logic_in
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p
 
 * GAIN-SELECT LOGIC
 * Icarus takes the module's ports in their declared order, inputs first
-actrl [clk_d rst_n_d request_d enable_d]
+actrl [clk_d rst_n_d request_d enable_d supply_good_d]
 + [tap_high_d tap_low_d comp_low_d gain_low_d power_on_d ready_d] gain_ctrl
 .model gain_ctrl d_cosim simulation="ivlng" sim_args=["sense_gain_ctrl.vvp"] delay={logic_delay}
 aoutputs [tap_high_d tap_low_d comp_low_d power_on_d ready_d]

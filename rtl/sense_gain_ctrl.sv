@@ -13,6 +13,7 @@ module sense_gain_ctrl #(
     input  logic rst_n,
     input  logic gain_low_req,
     input  logic enable_req,
+    input  logic supply_good,  // the radio's power-good of vdd
     output logic tap_high,
     output logic tap_low,
     output logic comp_low,
@@ -27,6 +28,7 @@ module sense_gain_ctrl #(
     logic [1:0] reset_sync;
     logic [1:0] request_sync;
     logic [1:0] enable_sync;
+    logic [1:0] supply_sync;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_down;
     logic [COUNT_BITS-1:0] count_load;
@@ -48,7 +50,9 @@ module sense_gain_ctrl #(
 
     // SEQUENCE
     assign request = request_sync[1];
-    assign enable = enable_sync[1];
+    // A loss of vdd is a power-down request, so each return of supply_good restarts the
+    // power-up with its full start-up count.
+    assign enable = enable_sync[1] && supply_sync[1];
     assign overlap = tap_high && tap_low;
     assign make = !overlap && (request != gain_low);
     assign power_up = enable && !power_on;
@@ -64,6 +68,7 @@ module sense_gain_ctrl #(
         if (!run) begin
             request_sync <= 2'b00;
             enable_sync <= 2'b00;
+            supply_sync <= 2'b00;
             tap_high <= 1'b1;
             count <= '0;
             stopping <= 1'b0;
@@ -72,6 +77,7 @@ module sense_gain_ctrl #(
         end else begin
             request_sync <= {request_sync[0], gain_low_req};
             enable_sync <= {enable_sync[0], enable_req};
+            supply_sync <= {supply_sync[0], supply_good};
             if (overlap) tap_high <= !request;
             else if (make) tap_high <= 1'b1;
             count <= count_next;
