@@ -11,7 +11,7 @@ xnet sensep sensen sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo outp outn vss
 xselect sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo inp inn tap_high_hv tap_low_hv
 + comp_low_hv comp_high_hv vss sense_gain_select
 xcore inp inn coreoutp coreoutn cmc ibcore power_on_hv power_off_hv vdd vss sense_amp_core_wells
-xload outp outn comp_low_hv comp_high_hv vdd vss sense_gain_load
+xload outp outn vss sense_gain_load
 xdetect vddd force vdd vss sense_vddd_detect
 xshift_power_on power_on power_on_hv power_off_hv force vss vddd vdd vss sense_level_shift
 xshift_tap_high tap_high tap_high_hv tap_high_hv_b vss force vddd vdd vss sense_level_shift

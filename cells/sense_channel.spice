@@ -14,7 +14,7 @@ xnet sensep sensen sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo outp outn vss
 xselect sump sumn sump_lo sumn_lo cfp cfn cfp_lo cfn_lo inp inn tap_high_hv tap_low_hv
 + comp_low_hv comp_high_hv vss sense_gain_select
 xcore inp inn coreoutp coreoutn cmc ibcore power_on_hv power_off_hv vdd vss sense_amp_core
-xload outp outn comp_low_hv comp_high_hv vdd vss sense_gain_load
+xload outp outn vss sense_gain_load
 xcmfb outp outn vcmref cmc ibcmfb power_on_hv power_off_hv vdd vss sense_cmfb
 xbias iref ibcore ibcmfb power_on_hv power_off_hv vdd vss sense_bias
 
