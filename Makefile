@@ -9,8 +9,8 @@ setup:
 
 # channel at the typical corner, figures printed
 main: setup layout
-	$(SIGNOFF) sim $(CONFIG) track --corner typical
-	$(SIGNOFF) sim $(CONFIG) gain --corner typical --at vdd=3.3 --at temp=27
+	$(SIGNOFF) sim $(CONFIG) track --corner typical --samples 0
+	$(SIGNOFF) sim $(CONFIG) gain --corner typical --samples 0 --at vdd=3.3 --at temp=27
 
 test: setup
 	$(PYTHON) -m pytest -q tests

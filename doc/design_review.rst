@@ -11,6 +11,10 @@ The landed channel was reviewed a fourth time as a radio team would read it, wit
 sign-off's extracted decks changed only in load or stimulus; that finding is FR1. The power-down
 section of the plan was then broken against the rest of the plan by reading, hand calculation and
 the waveforms of the last sign-off run; those findings are FR2 to FR8.
+The landed second gain and power-down were reviewed a fifth time, with copies of the sign-off's
+decks changed only in stimulus (the mode change with its output common mode written out, vdd
+rising after vddd, the wake with shunt current, a sagging vddd), and the plan's repairs were then
+broken by reading and hand calculation; those findings are GR1 to GR9.
 Each finding below is stated in our own words, with the fix that the design carries and the bench,
 row or run that covers it. Where coverage is still missing, the entry says so and the item is on
 ``signoff/pending``.
@@ -339,3 +343,85 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        core's escape from its zero-current state is shown at both supply ends, though not under a
        supply ramp.
      - Project row ``wake`` (every corner, 3.0 and 3.6 V, -40 and 105 C, both gains).
+   * - GR1
+     - serious
+     - Change to the low gain at slow, 105 C, 3.6 V, 70 mV at the shunt. comp_low pulled the low
+       gain's switched plates, which had followed their outputs, to vss, and the output common mode
+       fell from 1.49 to 0.81 V within 4 ns. It was still 115 mV low at ready, overshot by 136 mV
+       and stayed outside 50 mV for 1.5 us. The mode_change bench timed the differential output
+       alone.
+     - The low gain's output cmim stays connected in both gains, so comp_low switches only the
+       feedback capacitors and a change moves no output charge. mode_change times the later of
+       the differential output's entry into the 0.1% band and the common mode's entry into 50 mV
+       of vcmref, and reads the error and the common mode at every clock edge while ready is high.
+       SETTLE_CYCLES follows from the slower settling (design note "Output common mode in the
+       gain change").
+     - Project rows ``mode_change``, ``ready_margin`` and ``mode_change_common_mode`` (and their
+       fast and sf rows), each corner at its slowest change.
+   * - GR2
+     - serious
+     - vddd and the logic up first, enable_req high, vdd on a 1 ms ramp (slow, -40 C, 3.0 V). The
+       start-up count ran out while vdd was at 0.06 V, ready rose and the ADC read -67 mV for
+       700 mV. A vdd dip while powered up had the same cause.
+     - sense_gain_ctrl takes supply_good, the radio's power-good of vdd, through two flip-flops.
+       While it is low, power_on and ready are low, ready falls within three clocks of its fall,
+       and each rise restarts the power-up with the full STARTUP_CYCLES.
+     - ``logic.failures`` (row ``logic_bench``) with supply_good in every state, the planted fault
+       ``supply_good_ignored``, and the project row ``ready_margin_supply`` (mode_change with vdd
+       arriving 25 us after enable_req and with a 5 us dip to 2.0 V in the low gain, also held to
+       the error and the common mode at every clock edge with ready high).
+   * - GR3
+     - minor
+     - vddd sagging to 0.75 V at slow, -40 C, 3.6 V, above the vddd detector's threshold. A level
+       shifter there keeps its last word whatever its input, so the channel stayed powered at
+       0.95 mA in its last gain.
+     - The radio's power-on reset of the 1.2 V rail holds the logic in reset whenever vddd is below
+       0.9 V, and the reset word is the safe word, which the shifters take while they still follow
+       (datasheet, section Power sequencing).
+     - Project rows ``shift_follow_vddd`` (the lowest vddd at which every shifter follows both
+       edges within 1 us, at most 0.9 V, every corner) and the vddd_detect bench's sag to 0.75 V
+       with the reset word.
+   * - GR4
+     - minor
+     - The wake bench had no shunt current, so its differential check held before power_on rose
+       and could not fail, and the low gain's differential wake was timed nowhere.
+     - The wake runs with shunt current near full scale in each gain and compares the output with
+       the gain in force times the shunt voltage, and fails where the output is already in its band
+       before power_on rises.
+     - Project row ``wake`` (every corner, 3.0 and 3.6 V, -40 and 105 C, both gains).
+   * - GR5
+     - serious
+     - CI cost. The same ``.ci/run`` took 164.5 CPU minutes on one machine and 372 on another of
+       the same kind, which on two cores would pass CI's 120 minute limit.
+     - The budget is a ratio against the run of 82e3ba9 on one machine. The mode-change runs that
+       judge only the gain changes start with a short start-up count compiled for that bench, and
+       the start-up bench's 1 ms ramps take a longer step cap with a breakpoint grid, with their
+       figures shown unchanged (design note "Bench cost").
+     - ``.ci/run``'s time lines and the README's CI run.
+   * - GR6
+     - serious
+     - A vdd detector read through an inverter on vddd. With vdd at 0.06 V every vdd-domain node
+       sits near vss, so the inverter reports a good supply.
+     - Not built. supply_good comes from the radio (GR2).
+     - Not applicable.
+   * - GR7
+     - serious
+     - A threshold-voltage vdd detector inside 0.2 uA. The gain reads 9.599 at 2.5 V and 9.836 at
+       2.6 V (slow, -40 C), so the threshold must sit between about 2.75 and 2.95 V at every
+       corner, which a threshold-voltage detector with its 1.9 to 1 spread cannot.
+     - Not built. The radio's power-good has the reference (GR2).
+     - Not applicable.
+   * - GR8
+     - serious
+     - A higher vddd detector threshold, or shifters that follow lower. The detector's NMOS carries
+       about 0.1 uA at its threshold, and a latch weak enough to lose to that misses the 50 ns
+       delay tenfold. A forced power-down with the logic unaware would also leave ready high.
+     - Not built. The logic is held in reset below 0.9 V instead (GR3).
+     - Not applicable.
+   * - GR9
+     - minor
+     - The CMFB's recovery was put at 40 uA into 32 pF (1.25 V/us), where 0.73 V/us (about 24 uA)
+       was measured.
+     - The plan's figure is corrected. With the load kept connected no gain change has to move
+       that charge.
+     - mode_change's common-mode settling (GR1).

@@ -5,16 +5,19 @@ A fully differential current-sense channel on IHP SG13G2 (sg13_hv devices). It s
 The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID. The output is the core's only high-impedance node, so the loop is compensated by its load: 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. It does not lean on the ADC, whose sampling capacitor is connected only while it tracks, so the loop holds its margin with anywhere from 0 to 5 pF on each output. The crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none. There is no Miller capacitor and no cascode bias line.
 
 ```
-            Rin             Rf, Cf
- sensep ──/\/\──● sump ───/\/\──────────────── outn
-                │      ┌──────────────────────┐
-                └─────►│ sense_amp_core       ├──► outp ──┤├ 5 pF
-                ┌─────►│ lift, shift, quad,   ├──► outn ──┤├ 5 pF
-                │      │ mirrors, cascodes    │
-                │      └─────▲────────▲───────┘
- sensen ──/\/\──● sumn ───/\/\│────────│──────── outp
-                              cmc      ibcore
-   outp, outn ──► sense_cmfb ◄── vcmref     iref ──► sense_bias ──► ibcore, ibcmfb
+              sense_gain_network           sense_gain_select         sense_amp_core
+ sensep ──► Rin ─● sump, sump_lo ──────► tap switches ──► inp ──► lift, shift, quad, ─┬─► outp ──┬── 5 pF ADC
+ sensen ──► Rin ─● sumn, sumn_lo ──────► Cf switches  ──► inn ──► mirrors, cascodes ─┼─► outn ──┼── 5 pF ADC
+              Rf strings and Cf  ◄─────────────────────────────────── outp, outn ◄──┘          │
+                                         ▲ tap_high_hv      ▲ cmc   ▲ ibcore                  ├── sense_gain_load
+                                         │ tap_low_hv       │       │                          │   14.7 pF a side
+                                         │ comp_low_hv      │       │                          │
+ vcmref ─────────────────────────────────┼──────────► sense_cmfb ◄──┼──────── outp, outn ◄─────┘
+ iref ───────────────────────────────────┼──────────► sense_bias ───┴─► ibcore, ibcmfb
+                                         │                  ▲ power_on_hv, power_off_hv (core, CMFB, bias)
+ tap_high, tap_low, comp_low ──► 3 x sense_level_shift      │
+ power_on ─────────────────────► sense_level_shift ─────────┘
+ vddd ──► sense_vddd_detect ──► force ──► every sense_level_shift (safe word while vddd is absent)
 ```
 
 | Cell | Contents |
@@ -23,7 +26,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 | `sense_gain_select` | hv NMOS switches next to the core's inputs: two tap switches per side (16/0.45 um, at most 151 ohm), two Cf switches per side, and a ground switch for each Cf plate of the gain not in force |
 | `sense_amp_core` | power-down switches that hold the self-biased loop at zero current, lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs, two 6.3 pF cmim plates from each output to vss that compensate the loop; drawn by `layout/sense_amp_core.py` |
 | `sense_cmfb` | two 2 Mohm rhigh sense resistors with cmim bypass, one PMOS pair with current subtraction into cmc, tail switched off and cmc held when powered down |
-| `sense_gain_load` | the low gain's output load: two 70 x 70 um cmim plates (14.7 pF) per output, switched to vss by an 80 um hv NMOS, and a transmission gate that ties each plate to its output in the high gain |
+| `sense_gain_load` | the low gain's output load: two 70 x 70 um cmim plates (14.7 pF) from each output to vss, connected in both gains |
 | `sense_bias` | stacked NMOS cascode mirror from iref to ibcore and ibcmfb; powered down, every mirror gate at vss and the iref pin opened |
 | `sense_level_shift` | one 1.2 V to vdd level shifter, true and complement out, no static current (cross-coupled PMOS latch, hv NMOS pull-downs, an input inverter on vddd), with a force input that sets its safe state |
 | `sense_vddd_detect` | vdd-domain detector of the logic supply, at most 0.2 uA: an hv NMOS gated by vddd against a 200 um long PMOS pull-up, a 96 fF cmim for fast vdd ramps, two inverters to the force line |

@@ -6,7 +6,7 @@ The channel measures the current in a power amplifier's ground return from the v
 
 It is a fully differential inverting amplifier. Each side has a string of eleven identical 10 kohm rppd units, and a switch connects each core input to one of two taps on it. In the high gain the tap leaves one unit as Rin and ten as Rf. In the low gain the tap sits one unit further along, so Rin is two units and Rf nine. The gain is set by a ratio of identical units in both cases. The core's inputs are gates, so the tap switches carry no DC current and their on-resistance costs no gain accuracy. Each tap has its own MIM feedback capacitor to the opposite output (15 um square in the high gain, 20 um square in the low gain), and a switch at the tap end connects the one of the gain in force.
 
-The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so it switches a further 14.7 pF onto each output (two 70 um x 70 um cmim plates with an NMOS switch to vss). In the high gain a transmission gate ties each of these plates to its own output, so that they hold no charge. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so each output carries a further 14.7 pF (two 70 um x 70 um cmim plates to vss). These plates stay connected in both gains, so a gain change moves no charge on the outputs and leaves their common mode where it was. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
 The gain is selected by three logic inputs in a 1.2 V domain (tap_high, tap_low and comp_low), and a fourth, power_on, powers the channel up. A level shifter per input turns each into vdd levels and their complements for the switches. The logic that drives them, sense_gain_ctrl, is delivered as synthesisable SystemVerilog for the radio's own digital flow. It switches the taps make-before-break, powers the channel up and down on the radio's request, and raises ready once the output has settled in the gain in force.
 
@@ -29,7 +29,7 @@ The core is 148.6 um x 218.4 um, drawn by one gdstk script with the quad NMOS as
 | iref | input | 10 uA bias reference, sunk by the channel |
 | tap_high | logic input, vddd domain | 1 connects each core input to its high-gain tap |
 | tap_low | logic input, vddd domain | 1 connects each core input to its low-gain tap |
-| comp_low | logic input, vddd domain | 1 connects the low gain's Cf and switches in its output load, 0 connects the high gain's Cf |
+| comp_low | logic input, vddd domain | 1 connects the low gain's Cf, 0 connects the high gain's Cf |
 | power_on | logic input, vddd domain | 1 powers the channel up, 0 powers it down |
 | vddd | supply | logic supply of the four level shifters, sensed by the vddd detector, 1.08 to 1.32 V |
 | vdd | supply | 3.0 to 3.6 V |
@@ -250,6 +250,7 @@ sense_gain_ctrl is one synthesisable SystemVerilog module in the vddd domain, cl
 | rst_n | input | asynchronous reset, active low |
 | gain_low_req | input | request, 1 for 4.5 V/V, need not be synchronous to clk |
 | enable_req | input | request, 1 to power the channel up, need not be synchronous to clk |
+| supply_good | input | the radio's power-good of vdd, 1 while vdd is within 3.0 to 3.6 V, need not be synchronous to clk |
 | tap_high, tap_low | output | to the channel's pins of the same names, registered |
 | comp_low | output | to the channel's pin comp_low, registered |
 | power_on | output | to the channel's pin power_on, registered, 0 during and after reset |
@@ -259,6 +260,8 @@ sense_gain_ctrl is one synthesisable SystemVerilog module in the vddd domain, cl
 The request is synchronised by two flip-flops. When it differs from the gain in force, the new tap closes and ready falls on the same clock. On the next clock the old tap opens, and comp_low and gain_low change with it, so that the core's inputs are never left open and only one Cf is connected. ready rises SETTLE_CYCLES clocks after that. A request that reverses during the overlap clock opens the tap that has just closed, and one that reverses while the output settles starts a new change from the gain in force.
 
 enable_req is synchronised by two flip-flops as well. When it rises, power_on rises on the next clock, and ready rises STARTUP_CYCLES clocks after power_on, or later if a gain change is still settling. When it falls, ready falls on the next clock and power_on one clock after that, so the ADC never samples a channel that is already shutting down while ready is high. A shut-down once begun runs to power_on falling, and a request that returns meanwhile waits for the next power_on rise and its full start-up count. A gain request while powered down switches the taps make-before-break as usual and runs its settle count, but ready waits for power-up.
+
+supply_good is synchronised by two flip-flops and acts as a second enable. While it is low, power_on and ready are low, and ready falls within three clocks of its fall, with power_on one clock later. Each rise of supply_good with enable_req high starts the power-up afresh with the full STARTUP_CYCLES, so the 20 us to ready counts from the later of enable_req and supply_good.
 
 Reset is synchronised so that it asserts at once and releases on the clock. On reset tap_high sets and ready and power_on clear at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. The clock must therefore run during reset. After reset the channel is powered down until enable_req is seen high.
 
@@ -313,7 +316,7 @@ The channel is needed only while the power amplifier transmits, and the radio po
 - sense_bias stops every mirror output and opens the iref pin, so the radio's reference source sits in compliance and delivers nothing; the pin never rises above vdd.
 - The core's self-biased loop is held at zero current by switches on its own nodes (lift and shift current sources, push mirror gates, cascode bias diodes), not only by the loss of its bias, and the CMFB's tail stops with cmc held where the pull is off.
 - The level shifters draw leakage alone, and the tap and Cf switches keep the state that the logic drives.
-- Each output settles through the gain network to the sense pin on its own side (outp to sensen, outn to sensep), with a time constant of about 1.3 us in the high gain and 2.5 us in the low gain (by hand calculation, design review FR5). The outputs therefore sit at the sense pins' common mode (-50 to +100 mV), and the differential output is minus the shunt voltage (about -70 mV with 70 mV on the shunt, the level before the wake in the plot below). At -50 mV the outputs' junctions to the substrate are forward biased by 50 mV, far below a junction's turn-on (by hand calculation, not simulated apart from the rows below), and the output cmim plates need no discharge path of their own.
+- Each output settles through the eleven units of its gain network to the opposite sense pin (outp to sensen, outn to sensep), with a time constant of about 3.6 us in either gain (110 kohm and 32 pF with the ADC's 5 pF, by hand calculation). Each output therefore sits at the level of one sense pin, and the differential output is minus the shunt voltage (about -70 mV with 70 mV on the shunt, the level before the wake in the plot below). At -50 mV input common mode and the low gain's full scale, outp sits at sensen, about -139 mV. The outputs' junctions to the substrate are then forward biased by up to 139 mV, far below a junction's turn-on (by hand calculation, not simulated apart from the rows below), and the output cmim plates need no discharge path of their own.
 
 **iref at power-up.** The radio's references (iref and vcmref) should be present when enable_req rises. The start-up count still holds ready low for an iref that arrives up to 10 us after power_on, with 50% margin on the wake, so the 20 us from enable_req to ready holds in that case too. With iref later still, ready may rise before the output has settled.
 
@@ -347,6 +350,21 @@ The rows wake_ready and wake_ready_slow hold enable_req to ready in the mode-cha
 ![Wake with iref 10 us late](img/wake.png)
 
 A wake at slow, -40 C, 3.0 V with iref arriving 10 us after power_on, the case that sets STARTUP_CYCLES from below. power_on and ready are below, and the dot marks where the output enters the 0.1% band for good.
+
+## Power sequencing
+
+The channel has two supplies, vdd and the logic's vddd, and the radio may bring them up and down in either order. Two signals from the radio keep the channel safe in every order:
+- supply_good, the radio's power-good of the vdd rail, into sense_gain_ctrl. It must be high only while vdd is within 3.0 to 3.6 V. The gain holds its limit only in that range (9.836 V/V at 2.6 V and 9.599 V/V at 2.5 V, slow, -40 C), and a threshold inside the channel would spread too far over the corners to tell a good vdd from a bad one, so the radio's power-management unit, which has the reference, must supply it.
+- rst_n, held low by the radio's power-on reset of the 1.2 V rail whenever vddd is below 0.9 V. The logic's reset word is the level shifters' safe word, and every shifter follows its input down to 0.9 V (row shift_follow_vddd), so the shifters take the safe word while vddd falls and keep it while vddd rises.
+
+| Order | What the channel does |
+|---|---|
+| vdd first, vddd later | Below the vddd detector's threshold the detector forces every shifter to the safe word. Between the threshold and 0.9 V the logic is in reset, and above 0.9 V the shifters follow its reset word. The channel stays powered down until enable_req and supply_good are both high. |
+| vddd first, vdd later | The logic runs, but power_on and ready stay low while supply_good is low. supply_good rises when vdd passes 3.0 V, power_on follows, and ready rises STARTUP_CYCLES clocks after power_on. |
+| vdd dips while powered up | supply_good falls as vdd passes 3.0 V, ready falls within three clocks and power_on one clock later. When vdd returns the power-up starts afresh with the full count. |
+| vddd sags or falls | Below 0.9 V the logic is in reset, so the shifters take the safe word while they still follow. Below the detector's threshold the detector holds it. |
+
+ready is therefore high only while vdd is good, vddd is present and the output has settled in the gain in force.
 
 ## Level shifters
 
