@@ -10,9 +10,12 @@ from pointsense.post import SAFE_WORD, folder_main
 from pointsense.wrdata import read_wrdata
 
 COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", "tap_low_out",
-           "comp_low_out", "idetect")
+           "comp_low_out", "idetect", "pin")
 PARAMETERS = ("vdd_level", "vddd_level", "ramp_end", "release_at", "word_at", "loss_at",
-              "hold_at", "hold_step", "logic_low", "logic_high")
+              "hold_at", "hold_step", "logic_low", "logic_high", "logic_end", "sag_word_at",
+              "sag_at", "reset_at", "sag_bottom", "sag_end", "clear_at", "sag_level",
+              "reset_level", "follow_start", "follow_period", "follow_top", "follow_step",
+              "follow_levels")
 SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
 
 # safe state of each output, 1 for vdd, with vddd absent
@@ -26,6 +29,8 @@ RAIL_FRACTION = 0.1  # a settled output lies within this share of vdd from its r
 CURRENT_WINDOW_S = 5e-6  # supply current is averaged over this long before each event
 HOLD_S = 2e-6  # every word must last at least this long before the next event
 GATE_FLOOR_V = 1.0  # the outputs are judged for glitches once the supply exceeds this
+FOLLOW_S = 1e-6  # a shifter follows an edge of its pin that reaches its output within this
+LEVEL_TOLERANCE_V = 2e-3  # vddd at each edge of the sag and the search against its level
 
 
 def read_records(folder):
@@ -46,12 +51,19 @@ def check_events(values, end):
         raise ValueError(f"vddd {values['vddd_level']:g} V and vdd {values['vdd_level']:g} V are "
                          "not a logic and a high supply")
     order = [values[name] for name in ("ramp_end", "release_at", "word_at", "loss_at", "hold_at",
-                                       "hold_step")] + [end]
+                                       "hold_step", "logic_end", "sag_word_at", "sag_at")]
+    order += [values[name] for name in ("sag_end", "clear_at", "follow_start")]
     if not (order[0] > 0 and all(later - earlier > HOLD_S
                                  for earlier, later in zip(order, order[1:]))):
         raise ValueError("the ramp end, the release, the word, the loss of vddd, its return, its "
-                         f"step and the record end must follow each other at least "
-                         f"{HOLD_S * 1e6:g} us apart")
+                         "step, the word before the sag, the sag and its end, the cleared "
+                         f"pins and the search must follow each other at least {HOLD_S * 1e6:g} us "
+                         "apart")
+    if not values["sag_at"] < values["reset_at"] < values["sag_bottom"] < values["sag_end"]:
+        raise ValueError("the reset word does not arrive while vddd sags")
+    if end < values["follow_start"] + values["follow_levels"] * values["follow_period"]:
+        raise ValueError(f"the record ends at {end * 1e6:.4g} us, before the follow search's last "
+                         "level ends")
     if not values["logic_low"] <= values["vddd_level"] <= values["logic_high"]:
         raise ValueError(f"vddd {values['vddd_level']:g} V lies outside the logic's range of "
                          f"{values['logic_low']:g} to {values['logic_high']:g} V")
@@ -146,6 +158,82 @@ def logic_range_current(sweep, low, high):
     return float(np.max(sweep["sweep_idetect"][inside]))
 
 
+def sag_unsafe_outputs(data, values, vdd):
+    """Number of outputs off their safe level at any sample from the bottom of the sag until the
+    pins are cleared for the search, after the opposite word was driven before the sag."""
+    time, logic = data["time"], data["logic"]
+    if not 0 < values["sag_level"] < values["reset_level"] < values["vddd_level"]:
+        raise ValueError(f"a sag to {values['sag_level']:g} V with reset below "
+                         f"{values['reset_level']:g} V does not fit vddd {values['vddd_level']:g} V")
+    at_reset = float(np.interp(values["reset_at"], time, logic))
+    if abs(at_reset - values["reset_level"]) > LEVEL_TOLERANCE_V:
+        raise ValueError(f"vddd is {at_reset:.4g} V when the reset word arrives, not "
+                         f"{values['reset_level']:g} V")
+    bottom = (time >= values["sag_bottom"]) & (time <= values["sag_end"])
+    if not np.any(bottom) or np.max(np.abs(logic[bottom] - values["sag_level"])) > LEVEL_TOLERANCE_V:
+        raise ValueError(f"vddd does not hold {values['sag_level']:g} V at the bottom of the sag")
+
+    settle_time(data, UNSAFE_WORD, vdd, values["sag_word_at"], values["sag_at"])
+    window = (time >= values["sag_bottom"]) & (time <= values["clear_at"])
+    return sum(1 for name, level in SAFE.items()
+               if not np.all(at_word(data, {name: level}, vdd)[window]))
+
+
+def follows(data, vdd, edge, level, stop):
+    """Every output lies at 1 - level when its pin crosses at edge, and at level from FOLLOW_S
+    after the edge until stop."""
+    time = data["time"]
+    window = (time >= edge + FOLLOW_S) & (time <= stop)
+    if not np.any(window):
+        raise ValueError(f"no sample between {(edge + FOLLOW_S) * 1e6:.4g} and {stop * 1e6:.4g} us")
+    for name in SAFE:
+        before = float(np.interp(edge, time, data[name]))
+        if (before > RAIL_FRACTION * vdd) if level else (before < (1 - RAIL_FRACTION) * vdd):
+            return False
+        if not np.all(at_word(data, {name: level}, vdd)[window]):
+            return False
+    return True
+
+
+def follow_vddd(data, values, vdd):
+    """Lowest level of the staircase down to which every shifter follows both edges of its pin
+    within FOLLOW_S at every level from the top, with the force line released."""
+    time, logic = data["time"], data["logic"]
+    start, period = values["follow_start"], values["follow_period"]
+    top, step = values["follow_top"], values["follow_step"]
+    count = int(round(values["follow_levels"]))
+    if not (period > 2 * FOLLOW_S and step > 0 and count >= 1 and top - (count - 1) * step > 0):
+        raise ValueError("the follow search's staircase is not a set of positive levels, each "
+                         f"longer than twice {FOLLOW_S * 1e6:g} us")
+    moments, directions = measure.level_crossings(time, data["pin"] - logic / 2, 0.0)
+    lowest = None
+    for index in range(count):
+        begin, stop = start + index * period, start + (index + 1) * period
+        inside = (moments >= begin) & (moments < stop)
+        edges, signs = moments[inside], list(directions[inside])
+        if signs != [1, -1]:
+            raise ValueError(f"the pins cross half of vddd {len(signs)} times on level {index} of "
+                             "the search, where they must rise and then fall")
+        level = top - index * step
+        for moment in edges:
+            held = float(np.interp(moment, time, logic))
+            if abs(held - level) > LEVEL_TOLERANCE_V:
+                raise ValueError(f"vddd is {held:.4g} V at an edge of level {index} of the search, "
+                                 f"not {level:.4g} V")
+        span = (time >= begin) & (time <= stop)
+        if np.any(data["vforce"][span] > RAIL_FRACTION * vdd):
+            raise ValueError(f"the force line is asserted at {level:.4g} V, so the search does not "
+                             "measure the shifters alone")
+        if not (follows(data, vdd, edges[0], 1, edges[1]) and follows(data, vdd, edges[1], 0, stop)):
+            break
+        lowest = level
+    if lowest is None:
+        raise ValueError(f"the shifters do not follow their pins at the search's top, {top:g} V")
+    if index == count - 1 and lowest is not None and lowest == top - (count - 1) * step:
+        print(f"note: the shifters follow at every level, so {lowest:.4g} V is the search's floor")
+    return lowest
+
+
 def vddd_detect(folder):
     data, values, sweep = read_records(folder)
     time = data["time"]
@@ -157,6 +245,7 @@ def vddd_detect(folder):
     ramp_end, release_at = values["ramp_end"], values["release_at"]
     word_at, loss_at = values["word_at"], values["loss_at"]
     hold_at, hold_step = values["hold_at"], values["hold_step"]
+    logic_end = values["logic_end"]
 
     # supply absent, at its level and at both ends of its range
     current = data["idetect"]
@@ -164,7 +253,7 @@ def vddd_detect(folder):
                  window_mean(time, current, hold_at - CURRENT_WINDOW_S, hold_at))
     present = window_mean(time, current, loss_at - CURRENT_WINDOW_S, loss_at)
     low = window_mean(time, current, hold_step - CURRENT_WINDOW_S, hold_step)
-    high = window_mean(time, current, end - CURRENT_WINDOW_S, end)
+    high = window_mean(time, current, logic_end - CURRENT_WINDOW_S, logic_end)
     swept = logic_range_current(sweep, values["logic_low"], values["logic_high"])
 
     # forced, released, driven, forced again
@@ -178,8 +267,10 @@ def vddd_detect(folder):
     check_crossings(data, vdd, loss_at, hold_at, {"power_on_out": [-1], "tap_high_out": [1],
                                                   "tap_low_out": [-1], "comp_low_out": [-1]})
     lost = settle_time(data, SAFE, vdd, loss_at, hold_at)
-    check_crossings(data, vdd, hold_at, end, {"tap_high_out": [-1]})
-    settle_time(data, RELEASED_WORD, vdd, hold_at, end)
+    check_crossings(data, vdd, hold_at, logic_end, {"tap_high_out": [-1]})
+    settle_time(data, RELEASED_WORD, vdd, hold_at, logic_end)
+    unsafe_after_sag = sag_unsafe_outputs(data, values, vdd)
+    follow = follow_vddd(data, values, vdd)
 
     print(f"detect_absent_ua = {absent * 1e6:.4g}")
     print(f"detect_present_ua = {present * 1e6:.4g}")
@@ -192,6 +283,8 @@ def vddd_detect(folder):
     print(f"release_us = {released * 1e6:.4g}")
     print(f"loss_safe_us = {lost * 1e6:.4g}")
     print(f"threshold_v = {threshold(sweep, vdd):.4g}")
+    print(f"follow_vddd_v = {follow:.4g}")
+    print(f"sag_unsafe_outputs = {unsafe_after_sag}")
 
 
 def main(argv):

@@ -10,11 +10,15 @@ from printed import figures
 
 CASES = Path(__file__).resolve().parent / "cases" / "vddd_detect"
 COLUMNS = ("time", "supply", "logic", "vforce", "power_on_out", "tap_high_out", "tap_low_out",
-           "comp_low_out", "idetect")
+           "comp_low_out", "idetect", "pin")
+OUTPUTS = ("power_on_out", "tap_high_out", "tap_low_out", "comp_low_out")
 SWEEP_COLUMNS = ("v-sweep", "sweep_force", "sweep_idetect")
 
 # good/: vdd 3.0 V, ramp end 1 us, release at 31 us, word at 41 us, loss of vddd at 46 us,
-# vddd back at 1.08 V from 76 us and at 1.32 V from 91 us
+# vddd back at 1.08 V from 76 us and at 1.32 V from 91 us. later_sections() adds the rest: the
+# opposite word at 111 us, the sag from 116 us (reset word at 0.9 V, bottom of 0.75 V from 118
+# to 128 us), the pins cleared at 135 us, and five levels of the search from 1.0 V down by
+# 25 mV each 2.5 us from 138 us, of which the first three are followed.
 GOOD = {
     "detect_absent_ua": 3e-4,
     "detect_present_ua": 0.05,
@@ -27,12 +31,55 @@ GOOD = {
     "release_us": 1.5,
     "loss_safe_us": 1.5,
     "threshold_v": 0.5,
+    "follow_vddd_v": 0.95,
+    "sag_unsafe_outputs": 0,
 }
+SEARCH_START_US, PERIOD_US, TOP_V, STEP_V, LEVELS = 138.0, 2.5, 1.0, 0.025, 5
+UNSAFE = (1, 0, 1, 1)
+SAFE = (0, 1, 0, 0)
+CLEARED = (0, 0, 0, 0)
 
 
-def copy_case(folder, name="good"):
+def later_sections(followed=(0, 1, 2), delay_us=0.4, falls=None, levels=LEVELS):
+    """Samples every 0.025 us from 106 us to the end of the search. followed names the levels
+    whose rises reach the outputs delay_us after the edge, and falls those whose falls do
+    (followed unless given)."""
+    falls = followed if falls is None else falls
+    time = np.round(np.arange(106.025, SEARCH_START_US + levels * PERIOD_US + 1e-9, 0.025), 6)
+    logic = np.interp(time, [106, 108, 116, 118, 128, 130, 137.5, 138], 
+                      [1.32, 1.2, 1.2, 0.75, 0.75, 1.2, 1.2, TOP_V])
+    word = np.zeros((len(time), 4))
+    word[(time > 111.0) & (time <= 117.35)] = UNSAFE
+    word[(time > 117.35) & (time <= 135.0)] = SAFE
+    pin = np.where((time > 111.0) & (time <= 117.35), logic, 0.0)
+    state = 0
+    for index in range(levels):
+        begin = SEARCH_START_US + index * PERIOD_US
+        level = TOP_V - index * STEP_V
+        span = (time > begin) & (time <= begin + PERIOD_US)
+        logic[span & (time >= begin + 0.05)] = level
+        rise, fall = begin + 0.125, begin + 1.375
+        high = (time > rise) & (time <= fall)
+        pin[high] = level
+        if index in followed:
+            word[(time > rise + delay_us) & (time <= fall + (delay_us if index in falls else 1e3))] = 1
+            state = 0 if index in falls else 1
+        elif state:
+            word[time > begin] = 1
+    rows = {"time": time * 1e-6, "supply": np.full_like(time, 3.0), "logic": logic,
+            "vforce": np.zeros_like(time), "idetect": np.full_like(time, 4e-8), "pin": pin}
+    rows.update({name: 3.0 * word[:, column] for column, name in enumerate(OUTPUTS)})
+    return rows
+
+
+def copy_case(folder, name="good", **later):
     for path in (CASES / name).iterdir():
         shutil.copy(path, folder / path.name)
+    if name == "good":
+        data = read_wrdata(folder / "vddd_detect.txt")
+        rest = later_sections(**later)
+        write_record(folder, {column: np.concatenate((data[column], rest[column]))
+                              for column in COLUMNS})
 
 
 def good_record(folder):
@@ -249,10 +296,22 @@ def test_missing_file_fails(tmp_path, name):
         vddd_detect.vddd_detect(str(tmp_path))
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("name", ["idetect", "pin"])
+def test_missing_column_fails(tmp_path, name):
     data = good_record(tmp_path)
-    write_file(tmp_path / "vddd_detect.txt", COLUMNS[:-1], data)
-    with pytest.raises(ValueError, match="idetect"):
+    write_file(tmp_path / "vddd_detect.txt", tuple(column for column in COLUMNS if column != name),
+               data)
+    with pytest.raises(ValueError, match=name):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["sag_at", "follow_levels"])
+def test_missing_parameter_fails(tmp_path, name):
+    copy_case(tmp_path)
+    params = read_wrdata(tmp_path / "vddd_detect_params.txt")
+    keep = tuple(column for column in params if column != name)
+    write_file(tmp_path / "vddd_detect_params.txt", keep, params)
+    with pytest.raises(ValueError, match=name):
         vddd_detect.vddd_detect(str(tmp_path))
 
 
@@ -264,3 +323,160 @@ def test_main_status(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vddd_detect.main(["vddd_detect"]) == 0
     assert figures(capsys)["safe_us"] == pytest.approx(0.5, rel=1e-6)
+
+
+# FOLLOW SEARCH
+def test_follow_level_is_the_last_followed_level(tmp_path, capsys):
+    copy_case(tmp_path, followed=(0,))
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(1.0)
+    copy_case(tmp_path, followed=(0, 1, 2, 3))
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(0.925)
+
+
+def test_follow_search_floor_is_printed_with_a_note(tmp_path, capsys):
+    copy_case(tmp_path, followed=range(LEVELS))
+    vddd_detect.vddd_detect(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "follow_vddd_v = 0.9\n" in out
+    assert "search's floor" in out
+
+
+def test_follow_level_ignores_a_level_followed_below_a_failure(tmp_path, capsys):
+    # 0.925 V is missed and 0.9 V followed again, from either side of the failure
+    copy_case(tmp_path, followed=(0, 1, 2, 4))
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(0.95)
+    copy_case(tmp_path, followed=(0, 2, 3, 4))
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(1.0)
+
+
+def test_follow_level_needs_both_edges(tmp_path, capsys):
+    # 0.975 V passes the rise and misses the fall
+    copy_case(tmp_path, followed=(0, 1, 2), falls=(0, 2))
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("delay_us, expected", [(0.95, 0.95), (1.05, None)])
+def test_follow_within_one_microsecond(tmp_path, capsys, delay_us, expected):
+    copy_case(tmp_path, delay_us=delay_us)
+    if expected is None:
+        with pytest.raises(ValueError, match="do not follow"):
+            vddd_detect.vddd_detect(str(tmp_path))
+        assert "follow_vddd_v" not in capsys.readouterr().out
+    else:
+        assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name", OUTPUTS)
+def test_follow_level_counts_every_shifter(tmp_path, capsys, name):
+    # one output misses the rise at 0.975 V
+    data = good_record(tmp_path)
+    data[name][(data["time"] > 140.9e-6) & (data["time"] <= 141.95e-6)] = 0.0
+    write_record(tmp_path, data)
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(1.0)
+
+
+def test_no_level_followed_fails(tmp_path, capsys):
+    copy_case(tmp_path, followed=())
+    with pytest.raises(ValueError, match="do not follow their pins at the search's top"):
+        vddd_detect.vddd_detect(str(tmp_path))
+    assert "follow_vddd_v" not in capsys.readouterr().out
+
+
+def test_output_already_high_at_the_rise_is_not_followed(tmp_path, capsys):
+    # tap_low sits high before the rise at 0.95 V, so that rise shows nothing
+    data = good_record(tmp_path)
+    data["tap_low_out"][(data["time"] > 143.0e-6) & (data["time"] <= 143.2e-6)] = 3.0
+    write_record(tmp_path, data)
+    assert run(tmp_path, capsys)["follow_vddd_v"] == pytest.approx(0.975)
+
+
+def test_force_asserted_during_the_search_fails(tmp_path):
+    data = good_record(tmp_path)
+    data["vforce"][(data["time"] > 143.0e-6) & (data["time"] <= 143.5e-6)] = 3.0
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="force line is asserted at 0.95 V"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_staircase_off_its_level_fails(tmp_path):
+    data = good_record(tmp_path)
+    data["logic"][(data["time"] > 140.6e-6) & (data["time"] <= 143.0e-6)] = 0.95
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="not 0.975 V"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_extra_pin_edge_in_the_search_fails(tmp_path):
+    data = good_record(tmp_path)
+    data["pin"][(data["time"] > 147.0e-6) & (data["time"] <= 147.2e-6)] = 0.925
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="4 times on level 3"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_search_cut_short_fails(tmp_path):
+    data = good_record(tmp_path)
+    keep = data["time"] <= 149e-6
+    write_record(tmp_path, {column: data[column][keep] for column in COLUMNS})
+    with pytest.raises(ValueError, match="before the follow search's last level ends"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+# SAG
+@pytest.mark.parametrize("names", [("power_on_out",), ("tap_high_out", "comp_low_out"),
+                                   ("comp_low_out", "tap_high_out", "tap_low_out")])
+def test_outputs_left_unsafe_after_the_sag_are_counted(tmp_path, capsys, names):
+    data = good_record(tmp_path)
+    late = (data["time"] > 117.35e-6) & (data["time"] <= 135e-6)
+    for name in names:
+        data[name][late] = 3.0 - data[name][late]
+    write_record(tmp_path, data)
+    assert run(tmp_path, capsys)["sag_unsafe_outputs"] == len(names)
+
+
+@pytest.mark.parametrize("at_us", [118.0, 129.0, 134.9])
+def test_glitch_at_the_bottom_or_after_the_sag_counts(tmp_path, capsys, at_us):
+    data = good_record(tmp_path)
+    data["tap_low_out"][np.isclose(data["time"], at_us * 1e-6, rtol=0, atol=1e-12)] = 3.0
+    write_record(tmp_path, data)
+    assert run(tmp_path, capsys)["sag_unsafe_outputs"] == 1
+
+
+def test_outputs_switching_before_the_bottom_do_not_count(tmp_path, capsys):
+    data = good_record(tmp_path)
+    data["power_on_out"][(data["time"] > 117.35e-6) & (data["time"] <= 117.95e-6)] = 1.5
+    write_record(tmp_path, data)
+    assert run(tmp_path, capsys)["sag_unsafe_outputs"] == 0
+
+
+def test_sag_without_the_opposite_word_first_fails(tmp_path):
+    # the shifters never took the word before the sag, so the sag shows nothing
+    data = good_record(tmp_path)
+    data["tap_high_out"][(data["time"] > 111e-6) & (data["time"] <= 117.35e-6)] = 3.0
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="tap_high_out"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_reset_word_at_the_wrong_vddd_fails(tmp_path):
+    copy_case(tmp_path)
+    path = tmp_path / "vddd_detect_params.txt"
+    path.write_text(path.read_text().replace("117.3333333333e-06", "117.8e-06"))
+    with pytest.raises(ValueError, match="when the reset word arrives"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_sag_short_of_its_level_fails(tmp_path):
+    data = good_record(tmp_path)
+    data["logic"][(data["time"] >= 118e-6) & (data["time"] <= 128e-6)] = 0.8
+    write_record(tmp_path, data)
+    with pytest.raises(ValueError, match="does not hold 0.75 V"):
+        vddd_detect.vddd_detect(str(tmp_path))
+
+
+def test_sag_events_out_of_order_fail(tmp_path):
+    copy_case(tmp_path)
+    path = tmp_path / "vddd_detect_params.txt"
+    path.write_text(path.read_text().replace("128.0e-06 135.0e-06", "135.0e-06 128.0e-06"))
+    with pytest.raises(ValueError, match="follow each other"):
+        vddd_detect.vddd_detect(str(tmp_path))
