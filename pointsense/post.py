@@ -22,6 +22,7 @@ FINAL_WINDOW_S = 0.5e-6  # end of each step that sets its final value
 EDGE_TOLERANCE_V = 1e-5
 IDLE_WINDOW_S = 5e-6  # end of each plateau that is averaged
 OFF_WINDOW_S = 1e-6  # end of a powered-down record that is averaged
+DISCHARGED_V = 1e-4  # the outputs move by less than this over the last OFF_WINDOW_S of a power-down
 SAFE_LOW, SAFE_HIGH = 0.1, 0.9  # a control at its safe level, share of vdd
 # level of each level shifter's output in the safe state, 1 for vdd: powered down, high tap
 # closed, low tap and comp_low open
@@ -188,12 +189,13 @@ def common_mode_peak(time, vocm, arrival):
     return measure.furthest_from(vocm[inside[0]:], 0.0)
 
 
-def startup_checks(data, idd_quiescent):
-    """The start-up bench's three checks at each sample (output common mode, differential output,
-    supply current above half its quiescent value), and that current threshold."""
+def startup_checks(data, idd_quiescent, vod_target=0.0):
+    """The start-up bench's three checks at each sample (output common mode, differential output
+    against its target, supply current above half its quiescent value), and that current
+    threshold."""
     threshold = 0.5 * idd_quiescent
-    ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V) & (np.abs(data["vod"]) < STARTUP_VOD_V)
-          & (data["idd"] > threshold))
+    ok = ((np.abs(data["vocm"]) < STARTUP_VOCM_V)
+          & (np.abs(data["vod"] - vod_target) < STARTUP_VOD_V) & (data["idd"] > threshold))
     return ok, threshold
 
 
@@ -280,12 +282,29 @@ def no_logic(folder):
 def wake(folder):
     data = read_wrdata(os.path.join(folder, "wake.txt"))
     params = read_wrdata(os.path.join(folder, "wake_params.txt"))
-    ok, threshold = startup_checks(data, float(params["idd_quiescent"][0]))
+    time = data["time"]
+    gain_in_force = nominal_gain({"nominal": params["nominal_gain"]})
+    target = gain_in_force * data["vshunt"]
+    ok, threshold = startup_checks(data, float(params["idd_quiescent"][0]), target)
     power_on_at = float(params["power_on_at"][0])
-    before = np.flatnonzero(data["time"] < power_on_at)
-    if len(before) == 0 or data["idd"][before[-1]] > threshold:
+
+    # powered down, discharged, and out of the band over the last microsecond before the rise
+    before = np.flatnonzero(time < power_on_at)
+    if len(before) == 0 or time[0] > power_on_at - OFF_WINDOW_S:
+        raise ValueError(f"the record holds less than {OFF_WINDOW_S * 1e6:g} us before power_on rises")
+    lead = before[time[before] >= power_on_at - OFF_WINDOW_S]
+    if len(lead) < 2 or np.any(data["idd"][lead] > threshold):
         raise ValueError("the channel is not powered down when power_on rises")
-    print(f"wake_us = {measure.startup_time(data['time'], ok, power_on_at, hold=STARTUP_HOLD_S) * 1e6:.4g}")
+    if np.any(np.abs(data["vod"][lead] - target[lead]) < STARTUP_VOD_V):
+        raise ValueError(f"the differential output lies within {STARTUP_VOD_V * 1000:g} mV of the "
+                         "gain times the shunt voltage before power_on rises")
+    for name in ("vod", "vocm"):
+        moved = np.ptp(data[name][lead])
+        if moved > DISCHARGED_V:
+            raise ValueError(f"{name} moves by {moved * 1000:.3g} mV in the last "
+                             f"{OFF_WINDOW_S * 1e6:g} us before power_on rises, so the outputs are "
+                             "not at their powered-down level")
+    print(f"wake_us = {measure.startup_time(time, ok, power_on_at, hold=STARTUP_HOLD_S) * 1e6:.4g}")
 
 
 def track(folder):

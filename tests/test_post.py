@@ -629,22 +629,110 @@ def test_no_logic_never_safe_fails(tmp_path):
         post.no_logic(str(tmp_path))
 
 
-def write_wake(folder, time, idd, vod, power_on_at=31e-6):
-    rows = "".join(f" {t} 0 {v} {i}\n" for t, i, v in zip(time, idd, vod))
-    (folder / "wake.txt").write_text(" time vocm vod idd\n" + rows)
-    (folder / "wake_params.txt").write_text(f" index power_on_at idd_quiescent\n 0 {power_on_at} 0.00094\n")
+def write_wake(folder, time, idd, vod, vshunt=0.072, nominal=10.0, power_on_at=46e-6, vocm=None):
+    vocm = np.zeros_like(time) if vocm is None else vocm
+    rows = "".join(f" {t} {c} {v} {i} {vshunt}\n" for t, i, v, c in zip(time, idd, vod, vocm))
+    (folder / "wake.txt").write_text(" time vocm vod idd vshunt\n" + rows)
+    (folder / "wake_params.txt").write_text(" index power_on_at idd_quiescent nominal_gain\n"
+                                            f" 0 {power_on_at} 0.00094 {nominal}\n")
 
 
-def test_wake_from_power_on(tmp_path, capsys):
-    time = np.linspace(0, 56e-6, 561)
-    idd = np.where((time < 1e-6) | (time > 31.5e-6), 0.9e-3, 1e-9)
-    write_wake(tmp_path, time, idd, np.where(time < 33e-6, 0.5, 0.0))
+def wake_record(time, settled_at, powered_down, settled, nominal=10.0):
+    """Powered up until 1 us, powered down until 46 us, and at the settled output from
+    settled_at on, with the output 0.5 V off on the way there."""
+    idd = np.where((time < 1e-6) | (time > 46.5e-6), 0.9e-3, 1e-9)
+    vod = np.select([time < 1e-6, time < 46e-6, time < settled_at],
+                    [settled, powered_down, settled + 0.5], settled)
+    return idd, vod
+
+
+WAKE_TIME = np.linspace(0, 71e-6, 711)
+
+
+@pytest.mark.parametrize("nominal, vshunt", [(10.0, 0.072), (4.5, 0.16)])
+def test_wake_from_power_on_against_gain_times_shunt(tmp_path, capsys, nominal, vshunt):
+    idd, vod = wake_record(WAKE_TIME, 48e-6, -vshunt, nominal * vshunt + 0.015)
+    write_wake(tmp_path, WAKE_TIME, idd, vod, vshunt, nominal)
     post.wake(str(tmp_path))
     assert figures(capsys)["wake_us"] == pytest.approx(2.0, abs=0.11)
 
 
+def test_wake_band_is_20_mv_either_side_of_the_gain_times_shunt(tmp_path, capsys):
+    # 25 mV off until 49 us, then 15 mV off: the wake ends at 49 us, on either side
+    for sign in (1, -1):
+        vod = np.where(WAKE_TIME < 49e-6, 0.72 + sign * 0.025, 0.72 + sign * 0.015)
+        vod[WAKE_TIME < 46e-6] = -0.072
+        idd, _ = wake_record(WAKE_TIME, 0, 0, 0)
+        write_wake(tmp_path, WAKE_TIME, idd, vod)
+        post.wake(str(tmp_path))
+        assert figures(capsys)["wake_us"] == pytest.approx(3.0, abs=0.11)
+
+
+def test_wake_against_the_wrong_gain_never_settles(tmp_path, capsys):
+    # a 10 V/V output judged in the low gain
+    idd, vod = wake_record(WAKE_TIME, 48e-6, -0.16, 1.6)
+    write_wake(tmp_path, WAKE_TIME, idd, vod, 0.16, 4.5)
+    with pytest.raises(ValueError, match="never settles"):
+        post.wake(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_wake_output_of_the_wrong_sign_never_settles(tmp_path):
+    idd, vod = wake_record(WAKE_TIME, 48e-6, 0.072, -0.72)
+    write_wake(tmp_path, WAKE_TIME, idd, vod)
+    with pytest.raises(ValueError, match="never settles"):
+        post.wake(str(tmp_path))
+
+
 def test_wake_needs_the_channel_powered_down_first(tmp_path):
-    time = np.linspace(0, 56e-6, 561)
-    write_wake(tmp_path, time, np.full_like(time, 0.9e-3), np.zeros_like(time))
+    write_wake(tmp_path, WAKE_TIME, np.full_like(WAKE_TIME, 0.9e-3),
+               np.where(WAKE_TIME < 46e-6, -0.072, 0.72))
     with pytest.raises(ValueError, match="not powered down"):
         post.wake(str(tmp_path))
+
+
+def test_wake_already_in_the_band_before_power_on_fails(tmp_path, capsys):
+    # no shunt current: the powered-down output already reads the gain times the shunt
+    idd, vod = wake_record(WAKE_TIME, 48e-6, 0.0, 0.0)
+    write_wake(tmp_path, WAKE_TIME, idd, vod, vshunt=0.0)
+    with pytest.raises(ValueError, match="within 20 mV"):
+        post.wake(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_wake_from_outputs_still_discharging_fails(tmp_path):
+    # the common mode still falls 0.5 mV a microsecond before power_on
+    idd, vod = wake_record(WAKE_TIME, 48e-6, -0.072, 0.72)
+    vocm = np.where(WAKE_TIME < 46e-6, -1.4 - 5e2 * WAKE_TIME, 0.0)
+    write_wake(tmp_path, WAKE_TIME, idd, vod, vocm=vocm)
+    with pytest.raises(ValueError, match="vocm moves by 0.45 mV"):
+        post.wake(str(tmp_path))
+
+
+def test_wake_with_a_short_lead_fails(tmp_path):
+    time = np.linspace(45.5e-6, 71e-6, 256)
+    idd, vod = wake_record(time, 48e-6, -0.072, 0.72)
+    write_wake(tmp_path, time, idd, vod)
+    with pytest.raises(ValueError, match="less than 1 us"):
+        post.wake(str(tmp_path))
+
+
+@pytest.mark.parametrize("nominal", [1.0, "nan"])
+def test_wake_with_an_unknown_gain_fails(tmp_path, monkeypatch, nominal):
+    idd, vod = wake_record(WAKE_TIME, 48e-6, -0.072, 0.72)
+    write_wake(tmp_path, WAKE_TIME, idd, vod, nominal=nominal)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "wake"]) == 1
+
+
+@pytest.mark.parametrize("damage", ["column", "garbled"])
+def test_wake_with_a_missing_or_garbled_record_fails(tmp_path, monkeypatch, damage):
+    idd, vod = wake_record(WAKE_TIME, 48e-6, -0.072, 0.72)
+    write_wake(tmp_path, WAKE_TIME, idd, vod)
+    path = tmp_path / "wake.txt"
+    if damage == "column":
+        path.write_text(path.read_text().replace(" vshunt\n", "\n", 1))
+    else:
+        path.write_text(path.read_text().replace(" 0.072\n", " 0,072\n", 3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "wake"]) == 1
