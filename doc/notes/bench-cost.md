@@ -326,3 +326,30 @@ One ngspice run of each bench at the typical corner on the extracted core, on on
 | DRC of the core (kit deck, one thread) | 1 | 8 to 10 s |
 | LVS of the core (Magic and Netgen) | 1 | 2 to 3 s |
 | extraction of the core (capacitance) | 1 | 2 to 3 s |
+
+## Start-up bench on the 1 ms ramps
+
+The plan now reads vocm_peak_mv on a 1 ms ramp as the output common mode on entering the start-up check's 50 mV band, not as an overshoot, so the cut that was tried and not kept for the power-down's first runs is made. A ramp longer than 10 us runs with a 5 us step cap, and a breakpoint grid from the ramp's end (a 1 us pulse, as in the no-logic bench) keeps the record fine where the start-up checks are read. On a 1 us ramp the grid starts after the record, so those runs and the late-reference rows keep their time points.
+
+| Point (typical, 1 ms ramp) | 0.2 us cap: start_us, vocm_peak_mv | 5 us cap and grid |
+|---|---|---|
+| -40 C | 0, -49.66 | 0, -49.08 |
+| 105 C | 0, -49.97 | 0, -49.72 |
+| time points in the record | 5158 and 5146 | 968 and 864 |
+| CPU of the command (both runs) | 144.1 s (145 s wall) | 41.6 s (42 s wall) |
+
+Over every corner the 1 ms ramp still starts up within the ramp (start_us 0 at all ten points), and vocm_peak_mv lies between -44.04 mV (slow, -40 C) and -49.93 mV (slow, 105 C). The run of a 1 ms ramp falls from about 72 to 21 s of CPU at typical, and the bench's 40 runs from about 700 to about 190 s, so the start-up bench's share of a CI run falls by about two thirds.
+
+Runs: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 --at iref_delay=0 --at vcmref_delay=0 -j 1`, on a copy of the tree before the change and then on the tree, one after the other while another measurement ran on the machine, and the same command without `--corner typical` on the tree for every corner.
+
+## Power-down benches after the output cmim change
+
+The wake bench now holds 45 us powered down in place of 30 us, ten output time constants with the low gain's output cmim connected in both gains, and runs with shunt current (design note "Wake with shunt current"). A run takes about 839 time points in place of 750, and the two runs at slow, -40 C, 3.0 V took 62.1 s of CPU against 59.8 s before. A cheaper start from the powered-down operating point is not available, because ngspice does not find it.
+
+The vddd_detect bench gained the sag and the follow search (design note "vddd detector"), 70 us more record and 6113 time points in place of 2644. One run at slow, -40 C, 3.6 V took 7.5 s of CPU against 4.5 s, and the bench runs at 3.0 V as well for the new rows, 20 runs in place of 10.
+
+Runs: `signoff sim signoff/sense_channel.toml wake --corner slow --at vdd=3.0 --at temp=-40 --at gain_low=0,1 -j 1` and `signoff sim signoff/sense_channel.toml vddd_detect --corner slow --at vdd=3.6 --at temp=-40 --at supply_ramp=1u -j 1`, each on a copy of the tree before the change and then on the tree.
+
+## Other benches
+
+The loop, offset, step and psrr benches were read for a cut that keeps their figures and none was found. A loop run's four AC analyses each solve their own cold operating point, and the two injections of Middlebrook's method cannot share one AC run. Running the differential and common-mode injections together relies on the layout's symmetry, so the figures would move. The offset bench is one parse and one operating point with three sweep points. The step bench keeps its 2 ns cap (section Step), and psrr's two AC analyses each need their own operating point. None of them was changed.

@@ -33,3 +33,25 @@ We added a 96 fF cmim capacitor from vdd to the sense node, so that the node ris
 The figures of the cell as it stands were run again with `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 8` on b60582f, every corner: threshold 0.328 to 0.634 V, largest detector current 0.1085 uA (fast, -40 C, 3.6 V, vddd held at 1.08 V in the transient), no output on its unsafe side once vdd exceeds 1 V and the safe state held at the ramp's end at every point, the latches turned over 1.97 to 3.31 us after vddd starts to fall, and a largest vdd current in the DC sweep of vddd of 91 uA (fast, 105 C, 3.0 V), the buffer's crossing current. The figures of the earlier cuts (the pull-up's gate on vss, and the cell without the capacitor) and of the force NMOS against a latch load come from runs of those cuts and of the cells alone, which were not kept. The level shifter's figures are from its bench, `benches/level_shift.sp`.
 
 The row vddd_detect_current takes the largest of four means over 5 us of the transient: vddd absent after the ramp and after its loss, vddd at the corner's level, and vddd held at 1.08 V and then at 1.32 V after it returns. An earlier cut took the last two from the bench's DC sweep, which is an operating point. In the run above the hold at 1.08 V gives the sweep's figure at every point to the four digits printed, and the current falls from 1.08 to 1.32 V at every point. The sweep's largest current over the range is still printed (detect_sweep_ua), and the row no longer reads it.
+
+## Logic supply between absent and present
+
+Above the detector's threshold the shifters are released, but a cross-coupled shifter follows its input only once vddd is high enough for its pull-down to overcome the PMOS load. In between it keeps its last word. If vddd sags to 0.75 V at slow, -40 C, 3.6 V while the channel is powered up, the channel therefore stays powered at 0.95 mA in its last gain. Neither a higher threshold nor a shifter that follows lower fits in 0.2 uA (the plan, section Power-down). We rely on the radio's power-on reset of the 1.2 V rail instead. It holds the logic in reset whenever vddd is below 0.9 V, and the reset word is the safe word, so the shifters take it on the way down while they still follow and keep it until vddd has recovered.
+
+The vddd_detect bench shows both halves of this after its detector sequence:
+- **Sag.** The logic drives the opposite of the safe word at the corner's vddd, and vddd then falls to 0.75 V in 2 us. The pins take the reset word as vddd passes 0.9 V, with tap_high following vddd down, and vddd stays at 0.75 V for 10 us before it returns. sag_unsafe_outputs counts the shifter outputs that lie more than 10% of vdd from their safe rail at any time from the bottom of the sag until 5 us after vddd has returned. The bench fails if the shifters had not taken the opposite word before the sag.
+- **Follow search.** vddd then steps down from 1.0 V to 0.65 V in 25 mV steps of 2.5 us, and every pin rises and falls once on each level. A level is followed when every output is on its old rail at the edge of its pin and within 10% of vdd from its new rail from 1 us after the edge to the next edge. follow_vddd_v is the lowest level down to which every level from 1.0 V is followed. The search stays above the detector's highest threshold, and the bench fails if the force line is asserted on a judged level or if the top level is not followed.
+
+| Corner | follow_vddd_v, -40 C (3.0 / 3.6 V) | follow_vddd_v, 105 C (3.0 / 3.6 V) |
+|---|---|---|
+| typical | 0.75 / 0.75 | 0.65 / 0.65 |
+| slow | 0.825 / 0.825 | 0.725 / 0.725 |
+| fast | 0.675 / 0.675 | 0.65 / 0.65 |
+| sf | 0.775 / 0.8 | 0.675 / 0.675 |
+| fs | 0.7 / 0.725 | 0.65 / 0.65 |
+
+A figure of 0.65 V is the floor of the search, so the shifters follow lower still. The row shift_follow_vddd holds the figure at or below 0.9 V, and shift_safe_after_sag holds the count at 0, which it is at every point. The shifters need no change.
+
+At slow, -40 C, 3.6 V the shifters follow at 0.825 V and not at 0.8 V, where power_on_hv has not risen 1.2 us after its pin. Near that level the edges slow down sharply (power_on_hv reaches 90% of vdd 22 ns after its pin at 0.85 V and 100 ns after it at 0.825 V), so the margin to 0.9 V is in vddd, not in time. To see that the sag would catch a late reset, the same point was run with the reset word arriving only at 0.76 V (`--at reset_level=0.76`). All four outputs then kept the word that the logic drove before the sag.
+
+Runs: `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 1` on the tree of the commit that added the sag and the search, every corner, and `signoff sim signoff/sense_channel.toml vddd_detect --corner slow --at vdd=3.6 --at temp=-40 --at supply_ramp=1u --at reset_level=0.76 -j 1`. The detector's own figures are unchanged from the earlier run above, except detect_absent_ua, a numerical zero of a few pA, which moves with the time points.
