@@ -329,7 +329,7 @@ One ngspice run of each bench at the typical corner on the extracted core, on on
 
 ## Start-up bench on the 1 ms ramps
 
-The plan now reads vocm_peak_mv on a 1 ms ramp as the output common mode on entering the start-up check's 50 mV band, not as an overshoot, so the cut that was tried and not kept for the power-down's first runs is made. A ramp longer than 10 us runs with a 5 us step cap, and a breakpoint grid from the ramp's end (a 1 us pulse, as in the no-logic bench) keeps the record fine where the start-up checks are read. On a 1 us ramp the grid starts after the record, so those runs and the late-reference rows keep their time points.
+The plan now reads vocm_peak_mv on a 1 ms ramp as the output common mode on entering the start-up check's 50 mV band, not as an overshoot, so the cut that was tried and not kept for the power-down's first runs is made. A ramp longer than 10 us runs with a 5 us step cap, and a breakpoint grid from the ramp's end (a 1 us pulse, as in the no-logic bench) keeps the record fine where the start-up checks are read. On a 1 us ramp the grid starts after the record, so those runs and the late-reference rows keep their time points. At typical with a 1 us ramp the records hold the same 417 (-40 C) and 353 (105 C) time points before and after, the waveforms agree within 0.06 uV, and start_us (2.38 and 2.24 us) and vocm_peak_mv (337.5 and 213.6 mV) are unchanged.
 
 | Point (typical, 1 ms ramp) | 0.2 us cap: start_us, vocm_peak_mv | 5 us cap and grid |
 |---|---|---|
@@ -340,7 +340,7 @@ The plan now reads vocm_peak_mv on a 1 ms ramp as the output common mode on ente
 
 Over every corner the 1 ms ramp still starts up within the ramp (start_us 0 at all ten points), and vocm_peak_mv lies between -44.04 mV (slow, -40 C) and -49.93 mV (slow, 105 C). The run of a 1 ms ramp falls from about 72 to 21 s of CPU at typical, and the bench's 40 runs from about 700 to about 190 s, so the start-up bench's share of a CI run falls by about two thirds.
 
-Runs: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 --at iref_delay=0 --at vcmref_delay=0 -j 1`, on a copy of the tree before the change and then on the tree, one after the other while another measurement ran on the machine, and the same command without `--corner typical` on the tree for every corner.
+Runs: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 --at iref_delay=0 --at vcmref_delay=0 -j 1`, on a copy of the tree before the change and then on the tree, one after the other while another measurement ran on the machine, and the same command without `--corner typical` on the tree for every corner. The 1 us ramps were compared with the same command and `--at supply_ramp=1u`.
 
 ## Power-down benches after the output cmim change
 

@@ -12,7 +12,7 @@ The post script fails when the differential output lies within the band at any s
 
 The plan asks for at least 15 us and ten output time constants powered down before the wake. With the low gain's 14.7 pF now on each output in both gains, the outputs carry 12.6 + 14.7 pF of MIM and the 5 pF bench load, about 32 pF against 110 kohm, or 3.55 us. In the bench the slowest decay is that of the common mode, with 4.4 us at slow, -40 C (4.1 us differential), because the kit's worst-case resistors and capacitors are both high there. The 30 us hold was therefore 6.8 time constants, and the hold is now 45 us. In the last microsecond before power_on the outputs move by 7 to 11 uV at that point.
 
-A cheaper start was tried: the transient started from the operating point of the powered-down channel, with power_on low from t = 0 and a 2 us lead. ngspice finds no such operating point. Dynamic and true gmin stepping fail, source stepping stops on a singular matrix at a node of the gain network, and the transient operating point that follows leaves vod 7 mV short of its powered-down level and still moving by about 1 mV per microsecond (slow, -40 C, 3.0 V, both gains). The post script rejected the low gain's run. The bench keeps the powered-up start and the hold.
+A cheaper start was tried: the transient starts from the operating point of the powered-down channel, with power_on low from t = 0 and a 2 us lead (power_off_hold = 0). ngspice finds no such operating point. Dynamic and true gmin stepping fail, source stepping stops on a singular matrix at a node of the gain network, and the transient operating point that follows leaves vod 3.7 mV (10 V/V) and 8.4 mV (4.5 V/V) short of the level that the 45 us hold reaches, still moving by 1.0 and 2.2 mV in the last microsecond (slow, -40 C, 3.0 V). The post script rejects both runs, and they took 64.8 s of CPU, more than the hold. The bench keeps the powered-up start and the hold.
 
 | Point (slow, 3.0 V, -40 C) | wake_us, no shunt, 30 us hold | wake_us, 90% of full scale, 45 us hold |
 |---|---|---|
@@ -20,4 +20,6 @@ A cheaper start was tried: the transient started from the operating point of the
 | 4.5 V/V | 3.544 | 3.345 |
 | CPU of the command (both runs) | 59.8 s | 62.1 s |
 
-Runs: `signoff sim signoff/sense_channel.toml wake --corner slow --at vdd=3.0 --at temp=-40 --at gain_low=0,1 -j 1`, on the tree before the change and on the tree with it, one after the other, and the same command with `--at power_off_hold=40u` on the first cut of the change, which gave the time constants above.
+Over every corner, 3.0 and 3.6 V, -40 and 105 C and both gains, the wake takes at most 3.396 us (fs, -40 C, 3.0 V, 10 V/V), and 3.345 us in 4.5 V/V (slow, -40 C, 3.0 V). The settled output lies at most 9.6 mV from the gain times the shunt voltage (sf, 105 C, 3.0 V, 10 V/V), and the outputs move by at most 18 uV in the last microsecond before power_on rises.
+
+Runs: `signoff sim signoff/sense_channel.toml wake --corner slow --at vdd=3.0 --at temp=-40 --at gain_low=0,1 -j 1`, on the tree before the change and on the tree with it, one after the other; the same command with `--at power_off_hold=40u`, which gave the time constants above, and with `--at power_off_hold=0`; and `signoff sim signoff/sense_channel.toml wake --at vdd=3.0,3.6 --at temp=-40,105 --at gain_low=0,1 -j 1` for every corner (1034 s of CPU for the 40 runs).
