@@ -54,4 +54,4 @@ A figure of 0.65 V is the floor of the search, so the shifters follow lower stil
 
 At slow, -40 C, 3.6 V the shifters follow at 0.825 V and not at 0.8 V, where power_on_hv has not risen by the time its pin falls again 1.25 us later. Near that level the edges slow down sharply (power_on_hv reaches 90% of vdd 22 ns after its pin at 0.85 V and 100 ns after it at 0.825 V), so the margin to 0.9 V is in vddd, not in time. To see that the sag would catch a late reset, the same point was run with the reset word arriving only at 0.76 V (`--at reset_level=0.76`). All four outputs then kept the word that the logic drove before the sag.
 
-Runs: `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 1` on the tree of the commit that added the sag and the search, every corner, and `signoff sim signoff/sense_channel.toml vddd_detect --corner slow --at vdd=3.6 --at temp=-40 --at supply_ramp=1u --at reset_level=0.76 -j 1`. The detector's own figures are unchanged from the earlier run above, except detect_absent_ua, a numerical zero of a few pA, which moves with the time points.
+Runs: `signoff sim signoff/sense_channel.toml vddd_detect --at vdd=3.0,3.6 --at temp=-40,105 --at supply_ramp=1u -j 1` on a6e4554, every corner, and `signoff sim signoff/sense_channel.toml vddd_detect --corner slow --at vdd=3.6 --at temp=-40 --at supply_ramp=1u --at reset_level=0.76 -j 1`. The detector's own figures are unchanged from the earlier run above, except detect_absent_ua, a numerical zero of a few pA, which moves with the time points.
