@@ -83,9 +83,10 @@ module sense_gain_ctrl #(
             count <= count_next;
 
             // A shut-down once begun runs to power_on falling, so a request that returns
-            // meanwhile waits for the next power_on rise and its full start-up count.
+            // meanwhile waits for the next power_on rise and its full start-up count. A loss
+            // of supply_good takes power_on low with ready, since vdd is already leaving.
             stopping <= power_on && !enable && !stopping;
-            if (stopping) power_on <= 1'b0;
+            if (stopping || !supply_sync[1]) power_on <= 1'b0;
             else if (enable) power_on <= 1'b1;
             ready <= power_on && enable && !stopping && !make && (count_next == '0);
         end
