@@ -13,6 +13,7 @@ module logic_tb;
     logic rst_n;
     logic gain_low_req = 1'b0;
     logic enable_req = 1'b0;
+    logic supply_good = 1'b1;
     wire tap_high;
     wire tap_low;
     wire comp_low;
@@ -25,7 +26,7 @@ module logic_tb;
         .rst_n(rst_n),
         .gain_low_req(gain_low_req),
         .enable_req(enable_req),
-        .supply_good(1'b1),
+        .supply_good(supply_good),
         .tap_high(tap_high),
         .tap_low(tap_low),
         .comp_low(comp_low),
@@ -47,11 +48,12 @@ module logic_tb;
     endtask
 
     // STATES
-    // Resets and the logic's view of enable_req are counted in each state of the model.
-    localparam int STATES = 10;
+    // Resets and the logic's view of enable_req and supply_good are counted in each state of
+    // the model.
+    localparam int STATES = 11;
     localparam int HIGH = 0, LOW = 1, OVERLAP_TO_LOW = 2, OVERLAP_TO_HIGH = 3, SETTLING_LOW = 4,
                    SETTLING_HIGH = 5, STARTING = 6, STOPPING = 7, POWERED_DOWN = 8,
-                   CHANGING_POWERED_DOWN = 9;
+                   CHANGING_POWERED_DOWN = 9, SUPPLY_LOST = 10;
 
     function automatic string state_name(input int state);
         case (state)
@@ -64,16 +66,19 @@ module logic_tb;
             STARTING: return "the start-up count";
             STOPPING: return "the shut-down clock";
             POWERED_DOWN: return "power-down";
-            default: return "a gain change in power-down";
+            CHANGING_POWERED_DOWN: return "a gain change in power-down";
+            default: return "the clock after a loss of supply_good";
         endcase
     endfunction
 
     // REFERENCE MODEL
     // The model holds the gain in force, whether a change is in its overlap clock, the power
     // state, and the numbers of the clock edges of the last break and of the last power-up.
-    // Its outputs follow from those alone. The reset and both requests reach the sequence
-    // through two flip-flops.
-    localparam int OFF = 0, ON = 1, SHUTTING_DOWN = 2;
+    // Its outputs follow from those alone. The reset, both requests and supply_good reach the
+    // sequence through two flip-flops. A request to power down lowers ready one clock before
+    // power_on, while a loss of supply_good lowers both at once and holds power_on low for
+    // the next clock.
+    localparam int OFF = 0, ON = 1, SHUTTING_DOWN = 2, HELD = 3;
     int edge_number = 0;
     int edges_released = 0;
     int power_up_edge = 0;
@@ -81,18 +86,27 @@ module logic_tb;
     int power = OFF;
     bit in_overlap = 1'b0;
     bit gain_in_force = 1'b0;
-    bit enabled = 1'b0;
+    bit requested = 1'b0;
+    bit supplied = 1'b0;
+    bit enabled;
     bit [1:0] seen_request = 2'b00;
     bit [1:0] seen_enable = 2'b00;
+    bit [1:0] seen_supply = 2'b00;
     bit wanted;
-    bit was_enabled;
+    bit was_requested;
+    bit was_supplied;
     int state_before;
     int rises_in[STATES];
     int falls_in[STATES];
+    int supply_rises_in[STATES][2];  // by enable_req as the sequence sees it in that clock
+    int supply_falls_in[STATES][2];
+    int supply_run = 0;  // samples since the sequence last saw supply_good change
+    int supply_lows_of_one = 0, supply_highs_of_one = 0;
     logic expect_tap_high, expect_tap_low, expect_comp_low, expect_gain_low, expect_power_on;
     logic expect_ready;
 
     function automatic int model_state();
+        if (power == HELD) return SUPPLY_LOST;
         if (power == SHUTTING_DOWN) return STOPPING;
         if (power == OFF)
             return (in_overlap || edge_number - last_break < SETTLE_CYCLES) ? CHANGING_POWERED_DOWN
@@ -120,17 +134,32 @@ module logic_tb;
             power = OFF;
             in_overlap = 1'b0;
             gain_in_force = 1'b0;
-            enabled = 1'b0;
+            requested = 1'b0;
+            supplied = 1'b0;
             seen_request = 2'b00;
             seen_enable = 2'b00;
+            seen_supply = 2'b00;
+            supply_run = 0;
         end else begin
             wanted = seen_request[1];
             seen_request = {seen_request[0], gain_low_req};
-            was_enabled = enabled;
-            enabled = seen_enable[1];
+            was_requested = requested;
+            requested = seen_enable[1];
             seen_enable = {seen_enable[0], enable_req};
-            if (enabled && !was_enabled) rises_in[state_before]++;
-            if (!enabled && was_enabled) falls_in[state_before]++;
+            was_supplied = supplied;
+            supplied = seen_supply[1];
+            seen_supply = {seen_supply[0], supply_good};
+            enabled = requested && supplied;
+            if (requested && !was_requested) rises_in[state_before]++;
+            if (!requested && was_requested) falls_in[state_before]++;
+            if (supplied != was_supplied) begin
+                if (supplied) supply_rises_in[state_before][requested]++;
+                else supply_falls_in[state_before][requested]++;
+                if (supply_run == 1 && supplied) supply_lows_of_one++;
+                if (supply_run == 1 && !supplied) supply_highs_of_one++;
+                supply_run = 0;
+            end
+            supply_run++;
 
             if (in_overlap) begin
                 in_overlap = 1'b0;
@@ -146,7 +175,7 @@ module logic_tb;
                     power = ON;
                     power_up_edge = edge_number;
                 end
-                ON: if (!enabled) power = SHUTTING_DOWN;
+                ON: if (!enabled) power = supplied ? SHUTTING_DOWN : HELD;
                 default: power = OFF;
             endcase
         end
@@ -154,7 +183,7 @@ module logic_tb;
         expect_tap_low = in_overlap || gain_in_force;
         expect_comp_low = gain_in_force;
         expect_gain_low = gain_in_force;
-        expect_power_on = power != OFF;
+        expect_power_on = power == ON || power == SHUTTING_DOWN;
         expect_ready = power == ON && !in_overlap && (edge_number - last_break >= SETTLE_CYCLES)
                        && (edge_number - power_up_edge >= STARTUP_CYCLES);
     end
@@ -180,10 +209,16 @@ module logic_tb;
     endtask
 
     // PROPERTIES
-    // These read the outputs and the requests alone, with no help from the model. A request
+    // These read the outputs and the inputs alone, with no help from the model. A request
     // is sampled into the first flip-flop at edge k, so the sequence acts on it at edge k + 2.
+    localparam int SUPPLY_FALL_CLOCKS = 3;  // ready is low this long after supply_good falls
     logic last_tap_high, last_tap_low, last_comp_low, last_power_on, last_ready;
     bit [3:0] enable_samples = 4'b0000;  // enable_req at the last four edges, the latest in bit 0
+    bit [3:0] supply_samples = 4'b0000;  // the same for supply_good
+    realtime supply_fell = -1.0;  // time of the last fall of supply_good, negative while high
+    bit supply_cut = 1'b0;  // power_on was lost to supply_good since ready last rose
+    bit cut_in_count = 1'b0;  // and the loss came during a start-up count
+    int supply_restarts = 0, restarts_after_cut_in_count = 0;
     bit both_closed_at_last_edge = 1'b0;
     int since_switch = 0;  // clock edges since a tap last moved
     int since_release = 0;  // clock edges since rst_n rose
@@ -215,6 +250,7 @@ module logic_tb;
             since_release = rst_n ? since_release + 1 : 0;
             since_power_on++;
             enable_samples = {enable_samples[2:0], enable_req};
+            supply_samples = {supply_samples[2:0], supply_good};
         end else begin
             since_release = 0;
         end
@@ -249,18 +285,46 @@ module logic_tb;
             if (since_release < 5) fail($sformatf("power_on rose %0d clocks after reset", since_release));
             if (!enable_samples[2]) fail("power_on rose with enable_req low two clocks before");
         end
-        if (at_edge && power_fell) begin
-            if (enable_samples[3]) fail("power_on fell with enable_req high three clocks before");
+        if (at_edge && power_fell && supply_samples[2]) begin
+            if (enable_samples[3]) fail("power_on fell with enable_req and supply_good high");
             if (last_ready !== 1'b0) fail("power_on fell in the same clock as ready");
         end
         if (at_edge && since_release >= 6) begin
             if (!enable_samples[3] && last_power_on === 1'b1 && power_on !== 1'b0)
                 fail("power_on still high three clocks after enable_req fell");
-            if (enable_samples[3:2] == 2'b11 && power_on !== 1'b1)
-                fail("power_on still low three clocks after enable_req rose");
+            if (enable_samples[3:2] == 2'b11 && supply_samples[3:2] == 2'b11 && power_on !== 1'b1)
+                fail("power_on still low three clocks after enable_req and supply_good rose");
+        end
+
+        // SUPPLY GOOD
+        // The synchronised supply_good is the sample that the sequence acts on.
+        if (at_edge && since_release >= 3 && !supply_samples[2]) begin
+            if (power_on !== 1'b0) fail("power_on high with the synchronised supply_good low");
+            if (ready !== 1'b0) fail("ready high with the synchronised supply_good low");
+        end
+        if (ready !== 1'b0 && supply_fell >= 0.0
+            && $realtime - supply_fell >= SUPPLY_FALL_CLOCKS * 2 * HALF_PERIOD_NS)
+            fail($sformatf("ready high %0t after supply_good fell", $realtime - supply_fell));
+        if (at_edge && power_fell && !supply_samples[2]) begin
+            supply_cut = 1'b1;
+            if (since_power_on < STARTUP_CYCLES) cut_in_count = 1'b1;
         end
 
         // READY
+        // Each rise comes exactly STARTUP_CYCLES after power_on or SETTLE_CYCLES after the
+        // last switch change, whichever is later.
+        if (at_edge && ready === 1'b1 && last_ready !== 1'b1) begin
+            if (!(since_power_on == STARTUP_CYCLES && since_switch >= SETTLE_CYCLES)
+                && !(since_switch == SETTLE_CYCLES && since_power_on >= STARTUP_CYCLES))
+                fail($sformatf("ready rose %0d clocks after power_on and %0d after a switch change",
+                               since_power_on, since_switch));
+            if (supply_cut) begin
+                supply_restarts++;
+                if (cut_in_count) restarts_after_cut_in_count++;
+            end
+            supply_cut = 1'b0;
+            cut_in_count = 1'b0;
+        end
         if (ready === 1'b1) begin
             if (both_closed) fail("ready high with both taps closed");
             if (tap_low !== comp_low || gain_low !== comp_low)
@@ -273,7 +337,8 @@ module logic_tb;
             if (at_edge && !enable_samples[2]) fail("ready high two clocks after enable_req fell");
         end else if (at_edge && !both_closed && !tap_moved && since_switch >= SETTLE_CYCLES
                      && power_on === 1'b1 && since_power_on >= STARTUP_CYCLES
-                     && enable_samples[3:2] == 2'b11 && since_release >= 6) begin
+                     && enable_samples[3:2] == 2'b11 && supply_samples[3:2] == 2'b11
+                     && since_release >= 6) begin
             fail($sformatf("ready still low %0d clocks after the last switch change", since_switch));
         end
 
@@ -293,7 +358,10 @@ module logic_tb;
         end
     end
 
+    always @(supply_good) supply_fell = supply_good ? -1.0 : $realtime;
+
     int resets_in[STATES];
+    int resets_with_supply[2];  // by supply_good as the sequence saw it
 
     always @(negedge rst_n) begin
         #1;
@@ -304,23 +372,40 @@ module logic_tb;
             if (ready !== 1'b0) fail("ready not cleared at once by reset");
             check_properties(1'b0);
             resets_in[model_state()]++;
+            resets_with_supply[supplied]++;
         end
     end
 
     // REQUESTS IN ONE CLOCK
-    // Both requests changed between the same two edges, counted by which moved first.
+    // Two inputs changed between the same two edges, counted by which moved first.
     realtime gain_moved = 0.0;
     realtime enable_moved = 0.0;
+    realtime supply_moved = 0.0;
     realtime last_edge = 0.0;
     int enable_first = 0, gain_first = 0;
+    int supply_before_enable = 0, enable_before_supply = 0;
+    int supply_before_gain = 0, gain_before_supply = 0;
+    int supply_pulses_between_edges = 0;
 
     always @(gain_low_req) gain_moved = $realtime;
     always @(enable_req) enable_moved = $realtime;
+    always @(supply_good) begin
+        if (supply_moved > last_edge && supply_good === supply_samples[0]) supply_pulses_between_edges++;
+        supply_moved = $realtime;
+    end
 
     always @(posedge clk) begin
         if (gain_moved > last_edge && enable_moved > last_edge) begin
             if (enable_moved < gain_moved) enable_first++;
             if (gain_moved < enable_moved) gain_first++;
+        end
+        if (supply_moved > last_edge && enable_moved > last_edge) begin
+            if (supply_moved < enable_moved) supply_before_enable++;
+            if (enable_moved < supply_moved) enable_before_supply++;
+        end
+        if (supply_moved > last_edge && gain_moved > last_edge) begin
+            if (supply_moved < gain_moved) supply_before_gain++;
+            if (gain_moved < supply_moved) gain_before_supply++;
         end
         last_edge = $realtime;
     end
@@ -356,6 +441,32 @@ module logic_tb;
         else enable_req = power;
     endtask
 
+    task automatic supply(input bit value);
+        mid_cycle();
+        supply_good = value;
+    endtask
+
+    // supply_good and one request between two edges, in the order given.
+    task automatic supply_with_enable(input bit good, input bit power, input bit supply_first);
+        @(posedge clk);
+        #(3 + $unsigned($random(seed)) % 20);
+        if (supply_first) supply_good = good;
+        else enable_req = power;
+        #(1 + $unsigned($random(seed)) % 20);
+        if (supply_first) enable_req = power;
+        else supply_good = good;
+    endtask
+
+    task automatic supply_with_gain(input bit good, input bit gain, input bit supply_first);
+        @(posedge clk);
+        #(3 + $unsigned($random(seed)) % 20);
+        if (supply_first) supply_good = good;
+        else gain_low_req = gain;
+        #(1 + $unsigned($random(seed)) % 20);
+        if (supply_first) gain_low_req = gain;
+        else supply_good = good;
+    endtask
+
     // A pulse of enable_req shorter than a clock, between two edges, which no flip-flop samples.
     task automatic enable_glitch();
         @(posedge clk);
@@ -363,6 +474,14 @@ module logic_tb;
         enable_req = !enable_req;
         #(10 + $unsigned($random(seed)) % 25);
         enable_req = !enable_req;
+    endtask
+
+    task automatic supply_glitch();
+        @(posedge clk);
+        #(5);
+        supply_good = !supply_good;
+        #(10 + $unsigned($random(seed)) % 25);
+        supply_good = !supply_good;
     endtask
 
     // The last request reaches the sequence within four edges, so ready is looked at after them.
@@ -431,6 +550,26 @@ module logic_tb;
         enable(1'b1);
         wait_ready();
     endtask
+
+    // Where the sequence can see each input move, by the state before that clock and by the
+    // synchronised enable_req. supply_good can only fall while it is seen high, and power is
+    // on in every state but the last three.
+    function automatic bit enable_fall_reachable(input int state);
+        return state <= STARTING || state == SUPPLY_LOST;
+    endfunction
+
+    function automatic bit enable_rise_reachable(input int state);
+        return state >= STOPPING;
+    endfunction
+
+    function automatic bit supply_fall_reachable(input int state, input bit enable_seen);
+        return state <= STOPPING
+               || (!enable_seen && (state == POWERED_DOWN || state == CHANGING_POWERED_DOWN));
+    endfunction
+
+    function automatic bit supply_rise_reachable(input int state);
+        return state >= POWERED_DOWN;
+    endfunction
 
     function automatic bit near_start_up_edges(input int count);
         return count < 8 || (count > STARTUP_CYCLES - SETTLE_CYCLES - 5
@@ -602,6 +741,192 @@ module logic_tb;
             end
         end
 
+        // SUPPLY_GOOD LOW FOR A FEW SAMPLES
+        // Lows of one sample or more each restart the power-up, and pulses between two edges
+        // are never seen, whether supply_good is high or low.
+        for (k = 0; k < 8; k++) begin
+            settle_in(k % 2);
+            supply(1'b0);
+            edges(k);
+            supply(1'b1);
+            wait_ready();
+        end
+        for (k = 0; k < 4; k++) begin
+            supply_glitch();
+            edges(3);
+        end
+        power_down();
+        for (k = 0; k < 4; k++) begin
+            supply_glitch();
+            edges(3);
+        end
+        supply(1'b0);
+        for (k = 0; k < 4; k++) begin
+            supply_glitch();
+            edges(3);
+        end
+        enable(1'b1);
+        for (k = 0; k < 4; k++) begin
+            supply_glitch();
+            edges(3);
+        end
+        supply(1'b1);
+        wait_ready();
+
+        // SUPPLY_GOOD HIGH FOR A FEW SAMPLES
+        for (k = 0; k < 6; k++) begin
+            supply(1'b0);
+            edges(4);
+            supply(1'b1);
+            edges(k);
+            supply(1'b0);
+            edges(4);
+            supply(1'b1);
+            wait_ready();
+        end
+
+        // SUPPLY_GOOD AT EVERY CLOCK OF A CHANGE
+        // It falls alone, or with enable_req between the same two edges in either order.
+        for (k = 0; k <= SETTLE_CYCLES + 4; k++) begin
+            for (order = 0; order < 6; order++) begin
+                settle_in(order % 2);
+                request(!(order % 2));
+                edges(k);
+                if (order < 2) supply(1'b0);
+                else supply_with_enable(1'b0, 1'b0, order < 4);
+                edges(k % 4);
+                if (order < 2) supply(1'b1);
+                else supply_with_enable(1'b1, 1'b1, order >= 4);
+                wait_ready();
+            end
+        end
+
+        // SUPPLY_GOOD DURING THE START-UP COUNT
+        // The count starts once from a reset with enable_req held high and once from a wake.
+        for (k = 0; k < 4; k++) begin
+            reset_pulse(2);
+            edges(40 * k);
+            supply(1'b0);
+            edges(k);
+            supply(1'b1);
+            wait_ready();
+        end
+        for (k = 0; k <= STARTUP_CYCLES + 4; k++) begin
+            if (near_start_up_edges(k) || k % 23 == 0) begin
+                order = k % 3;
+                power_down();
+                enable(1'b1);
+                edges(k);
+                if (order == 0) supply(1'b0);
+                else supply_with_enable(1'b0, 1'b0, order == 1);
+                edges(k % 5);
+                if (order == 0) supply(1'b1);
+                else supply_with_enable(1'b1, 1'b1, order == 2);
+                wait_ready();
+            end
+        end
+
+        // SUPPLY_GOOD IN THE SHUT-DOWN CLOCK
+        // enable_req stays low, or returns between the same two edges as supply_good falls.
+        for (k = 0; k < 6; k++) begin
+            settle_in(k / 3);
+            enable(1'b0);
+            if (k % 3 == 0) supply(1'b0);
+            else supply_with_enable(1'b0, 1'b1, k % 3 == 1);
+            edges(4);
+            supply(1'b1);
+            enable(1'b1);
+            wait_ready();
+        end
+
+        // THE CLOCK AFTER A LOSS OF SUPPLY_GOOD
+        // enable_req returns or falls, supply_good returns, or reset comes in that clock.
+        for (k = 0; k < 8; k++) begin
+            settle_in(k / 4);
+            case (k % 4)
+                0: begin
+                    supply_with_enable(1'b0, 1'b0, k / 4);
+                    enable(1'b1);
+                end
+                1: begin
+                    supply(1'b0);
+                    enable(1'b0);
+                end
+                2: begin
+                    supply_with_enable(1'b0, 1'b0, k / 4);
+                    supply(1'b1);
+                end
+                default: begin
+                    supply(1'b0);
+                    edges(3);
+                    #(5);
+                    rst_n = 1'b0;
+                    edges(k / 4);
+                    mid_cycle();
+                    rst_n = 1'b1;
+                end
+            endcase
+            edges(6);
+            supply(1'b1);
+            enable(1'b1);
+            wait_ready();
+        end
+
+        // SUPPLY_GOOD IN POWER-DOWN
+        // It falls at every clock of a gain change in power-down, and returns at every clock of
+        // one with enable_req low and high.
+        for (k = 0; k <= SETTLE_CYCLES + 4; k++) begin
+            settle_in(k % 2);
+            power_down();
+            request(!(k % 2));
+            edges(k);
+            supply(1'b0);
+            edges(4);
+            enable(1'b1);
+            edges(k % 3);
+            enable(1'b0);
+            edges(2);
+            supply(1'b1);
+            wake();
+        end
+        for (k = 0; k <= 2 * SETTLE_CYCLES + 9; k++) begin
+            settle_in(k % 2);
+            power_down();
+            supply(1'b0);
+            if (k % 4 >= 2) enable(1'b1);
+            edges(4);
+            request(!(k % 2));
+            edges(k / 2);
+            supply(1'b1);
+            edges(4);
+            wake();
+        end
+
+        // SUPPLY_GOOD AND GAIN_LOW_REQ IN ONE CLOCK
+        for (k = 0; k < 8; k++) begin
+            settle_in(k / 4);
+            supply_with_gain(1'b0, !(k / 4), k % 2);
+            edges(k % 4);
+            supply_with_gain(1'b1, k / 4, !(k % 2));
+            wait_ready();
+        end
+
+        // RESET WITH SUPPLY_GOOD LOW
+        // supply_good is low or high when reset comes, and moves while it is held.
+        for (k = 0; k < 4; k++) begin
+            supply(k % 2);
+            edges(4);
+            mid_cycle();
+            rst_n = 1'b0;
+            edges(1 + k);
+            supply(!(k % 2));
+            mid_cycle();
+            rst_n = 1'b1;
+            edges(10);
+            supply(1'b1);
+            wait_ready();
+        end
+
         // RESET IN EVERY STATE
         for (k = 0; k < 4; k++) begin
             reset_pulse(k);
@@ -662,6 +987,7 @@ module logic_tb;
             if ($unsigned($random(seed)) % 9 == 0) gain_low_req = !gain_low_req;
             #($unsigned($random(seed)) % 5);
             if ($unsigned($random(seed)) % 700 == 0) enable_req = !enable_req;
+            if ($unsigned($random(seed)) % (supply_good ? 1500 : 200) == 0) supply_good = !supply_good;
             if ($unsigned($random(seed)) % 2000 == 0) begin
                 rst_n = 1'b0;
                 edges($unsigned($random(seed)) % 4);
@@ -671,18 +997,47 @@ module logic_tb;
             if ($unsigned($random(seed)) % 500 == 0) edges(SETTLE_CYCLES + 5);
             if ($unsigned($random(seed)) % 3000 == 0) edges(STARTUP_CYCLES + 5);
         end
+        supply(1'b1);
         wake();
 
         // COVERAGE
         for (k = 0; k < STATES; k++) begin
             $display("resets in %s: %0d, enable_req seen rising %0d, falling %0d", state_name(k),
                      resets_in[k], rises_in[k], falls_in[k]);
+            $display("  supply_good seen falling with enable_req low %0d, high %0d, rising with enable_req low %0d, high %0d",
+                     supply_falls_in[k][0], supply_falls_in[k][1], supply_rises_in[k][0],
+                     supply_rises_in[k][1]);
             if (resets_in[k] == 0) fail($sformatf("no reset in %s", state_name(k)));
-            if (k <= STARTING && falls_in[k] == 0)
+            if (enable_fall_reachable(k) && falls_in[k] == 0)
                 fail($sformatf("enable_req never seen falling in %s", state_name(k)));
-            if (k >= STOPPING && rises_in[k] == 0)
+            if (enable_rise_reachable(k) && rises_in[k] == 0)
                 fail($sformatf("enable_req never seen rising in %s", state_name(k)));
+            for (int enable_seen = 0; enable_seen < 2; enable_seen++) begin
+                if (supply_fall_reachable(k, enable_seen) && supply_falls_in[k][enable_seen] == 0)
+                    fail($sformatf("supply_good never seen falling in %s with enable_req %0d",
+                                   state_name(k), enable_seen));
+                if (supply_rise_reachable(k) && supply_rises_in[k][enable_seen] == 0)
+                    fail($sformatf("supply_good never seen rising in %s with enable_req %0d",
+                                   state_name(k), enable_seen));
+            end
         end
+        $display("supply_good low for one sample %0d, high for one sample %0d, pulses between two edges %0d",
+                 supply_lows_of_one, supply_highs_of_one, supply_pulses_between_edges);
+        $display("supply_good in one clock with enable_req: first %0d, second %0d; with gain_low_req: first %0d, second %0d",
+                 supply_before_enable, enable_before_supply, supply_before_gain, gain_before_supply);
+        $display("resets with supply_good seen low %0d, high %0d", resets_with_supply[0],
+                 resets_with_supply[1]);
+        $display("power-ups restarted by supply_good %0d, of them after a loss in the start-up count %0d",
+                 supply_restarts, restarts_after_cut_in_count);
+        if (supply_lows_of_one == 0 || supply_highs_of_one == 0 || supply_pulses_between_edges == 0)
+            fail("supply_good never reversed within a clock or pulsed between two edges");
+        if (supply_before_enable == 0 || enable_before_supply == 0 || supply_before_gain == 0
+            || gain_before_supply == 0)
+            fail("supply_good never moved in one clock with each request in each order");
+        if (resets_with_supply[0] == 0 || resets_with_supply[1] == 0)
+            fail("no reset with supply_good seen low and high");
+        if (supply_restarts == 0 || restarts_after_cut_in_count == 0)
+            fail("no power-up restarted by supply_good");
         $display("breaks to low %0d, to high %0d, aborted overlaps to low %0d, to high %0d, restarts %0d",
                  breaks_up, breaks_down, aborts_up, aborts_down, restarts);
         if (breaks_up == 0 || breaks_down == 0 || aborts_up == 0 || aborts_down == 0 || restarts == 0)

@@ -5,12 +5,14 @@ module logic_reset_tb;
     localparam int HALF_PERIOD_NS = 25;  // 20 MHz housekeeping clock
     localparam int HELD_EDGES = 3;
     int STARTUP_LIMIT = dut.STARTUP_CYCLES + 100;  // clock edges allowed for ready after release
-    localparam int SCENARIOS = 11;
+    localparam int SCENARIOS = 14;
+    localparam int SUPPLY_RETURN_EDGES = 20;  // after a release with supply_good low
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic gain_low_req = 1'bx;
     logic enable_req = 1'bx;
+    logic supply_good = 1'bx;
     wire tap_high;
     wire tap_low;
     wire comp_low;
@@ -23,7 +25,7 @@ module logic_reset_tb;
         .rst_n(rst_n),
         .gain_low_req(gain_low_req),
         .enable_req(enable_req),
-        .supply_good(1'b1),
+        .supply_good(supply_good),
         .tap_high(tap_high),
         .tap_low(tap_low),
         .comp_low(comp_low),
@@ -65,9 +67,33 @@ module logic_reset_tb;
             7: return "during the start-up count";
             8: return "in the shut-down clock";
             9: return "in power-down";
-            default: return "in a gain change in power-down";
+            10: return "in a gain change in power-down";
+            11: return "powered down by supply_good";
+            12: return "in the clock after a loss of supply_good";
+            default: return "during the start-up count after supply_good returned";
         endcase
     endfunction
+
+    // supply_good while reset is held, each of unknown, low and high in turn
+    function automatic logic supply_at_reset(input int scenario);
+        case (scenario % 3)
+            0: return 1'bx;
+            1: return 1'b0;
+            default: return 1'b1;
+        endcase
+    endfunction
+
+    // edge at which power_on last fell, to find the clock after a loss of supply_good
+    int edges_seen = 0;
+    int power_fell_edge = -1;
+    logic power_before = 1'b0;
+
+    always @(posedge clk) begin
+        #1;
+        edges_seen++;
+        if (power_before === 1'b1 && power_on === 1'b0) power_fell_edge = edges_seen;
+        power_before = power_on;
+    end
 
     task automatic mid_cycle();
         @(posedge clk);
@@ -93,6 +119,11 @@ module logic_reset_tb;
         enable_req = value;
     endtask
 
+    task automatic supply(input bit value);
+        mid_cycle();
+        supply_good = value;
+    endtask
+
     task automatic reach(input int scenario);
         case (scenario)
             0: repeat (3) @(posedge clk);
@@ -116,11 +147,26 @@ module logic_reset_tb;
                 enable(1'b0);
                 wait_for(scenario);
             end
-            default: begin
+            10: begin
                 enable(1'b0);
                 wait_for(9);
                 request(1'b1);
                 wait_for(scenario);
+            end
+            11: begin
+                supply(1'b0);
+                repeat (6) @(posedge clk);
+            end
+            12: begin
+                supply(1'b0);
+                wait_for(9);
+            end
+            default: begin
+                supply(1'b0);
+                wait_for(9);
+                repeat (4) @(posedge clk);
+                supply(1'b1);
+                repeat (100) @(posedge clk);
             end
         endcase
         @(negedge clk);
@@ -138,7 +184,12 @@ module logic_reset_tb;
             7: return ready === 1'b0 && power_on === 1'b1 && tap_high === 1'b1 && tap_low === 1'b0;
             8: return ready === 1'b0 && power_on === 1'b1 && enable_req === 1'b0;
             9: return power_on === 1'b0 && ready === 1'b0;
-            default: return power_on === 1'b0 && tap_high === 1'b1 && tap_low === 1'b1;
+            10: return power_on === 1'b0 && tap_high === 1'b1 && tap_low === 1'b1;
+            11: return power_on === 1'b0 && ready === 1'b0 && enable_req === 1'b1
+                       && supply_good === 1'b0;
+            12: return power_on === 1'b0 && enable_req === 1'b1 && supply_good === 1'b0
+                       && power_fell_edge == edges_seen;
+            default: return ready === 1'b0 && power_on === 1'b1 && supply_good === 1'b1;
         endcase
     endfunction
 
@@ -154,6 +205,7 @@ module logic_reset_tb;
 
             // ASSERTED
             rst_n = 1'b0;
+            if (scenario > 0) supply_good = supply_at_reset(scenario);
             #1 check(6'b100011, "at once");
             @(posedge clk);
             #1 check(6'b111111, "after the first edge");
@@ -163,11 +215,20 @@ module logic_reset_tb;
             end
 
             // RELEASED
+            // supply_good unknown or low at reset is released low and rises some clocks later.
             mid_cycle();
             gain_low_req = 1'b0;
             enable_req = 1'b1;
+            supply_good = supply_at_reset(scenario) === 1'b1;
             rst_n = 1'b1;
             #1 check(6'b111111, "at release");
+            if (supply_good !== 1'b1) begin
+                repeat (SUPPLY_RETURN_EDGES) begin
+                    @(posedge clk);
+                    #1 check(6'b111111, "after release");
+                end
+                supply_good = 1'b1;
+            end
             for (int edge_count = 0; edge_count < STARTUP_LIMIT && ready !== 1'b1; edge_count++) begin
                 @(posedge clk);
                 #1 check(6'b111111, "after release");
@@ -181,7 +242,8 @@ module logic_reset_tb;
                 #1 check(6'b111111, "after ready");
             end
 
-            $display("reset %s: %0d unknown outputs", scenario_name(scenario), $countones(unknown));
+            $display("reset %s, supply_good %b: %0d unknown outputs", scenario_name(scenario),
+                     scenario ? supply_at_reset(scenario) : 1'bx, $countones(unknown));
             unknown_outputs += $countones(unknown);
         end
 

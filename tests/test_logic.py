@@ -50,6 +50,12 @@ def test_ready_without_reset_fails_the_reset_test(tmp_path):
     assert logic.run("reset", str(tmp_path / "count"), root=root, count_only=True) > 0
 
 
+def test_ignored_supply_good_fails_the_bench(tmp_path):
+    root = copy_logic(tmp_path / "copy", "supply_good_ignored.patch")
+    assert logic.run("bench", str(tmp_path / "run"), root=root) > 0
+    assert logic.run("bench", str(tmp_path / "count"), root=root, count_only=True) > 0
+
+
 def test_bench_that_does_not_compile_fails(tmp_path):
     root = copy_logic(tmp_path / "copy")
     with open(os.path.join(root, "benches", "logic.sv"), "a") as handle:
@@ -66,3 +72,4 @@ def test_main_fails_without_run_folder(monkeypatch):
 def test_relative_run_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert logic.main(["logic", "reset", "--out", "run"]) == 0
+
