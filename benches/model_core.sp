@@ -8,6 +8,12 @@ model_core: open-loop curve and input noise of the core with its real loads
 * close the core's common-mode loop, because the core alone has none.
 vdd vdd 0 {vdd}
 xrefs vcmref iref vdd 0 bench_refs
+
+* On the core's schematic at -40 C and 3.6 V the sweep's first point fails direct iteration,
+* gmin and source stepping, and the transient operating point that ngspice falls back on
+* ends unsettled, off the curve. A 1 Tohm shunt from every node to ground lets source
+* stepping finish.
+.option rshunt=1e12
 vdm dm drive dc 0 ac 1
 bcm cm 0 v = ({ratio} * v(in) + 0.5 * (v(outp) + v(outn))) / (1 + {ratio})
 esump sump cm dm 0 0.5
