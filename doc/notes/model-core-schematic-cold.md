@@ -32,6 +32,8 @@ On the extracted core at typical, 3.3 V, 27 C, the figures before and after:
 
 The gain agreement moves by about 1e-6 percentage points, inside the DC sweep's own convergence lag.
 
+The thd and model_offset benches share the deck. At typical, thd reads -106.3 dB before and after, and model_offset over 5 samples reads -2.506956 mV before and -2.506966 mV after (3 sigma). On the schematic, thd passes at every corner (-108.3 to -101.5 dB).
+
 On the schematic, the rows read at most 4.489e-05 (model_agreement, fs), 2.132e-04 (model_agreement_ends, typical, -40 C, 3.0 V) and 2.159e-05 percentage points (model_agreement_low, fs).
 
-Runs: `signoff sim signoff/sense_channel.toml model --schematic --corner typical --at vdd=3.0 --at temp=-40 -j 1` and the same at 3.6 V before the change, `signoff sim signoff/sense_channel.toml model --schematic --corner typical,slow,fast,sf,fs -j 1` after it, and `signoff sim signoff/sense_channel.toml model --corner typical --at vdd=3.3 --at temp=27 -j 1` before and after. The attempts ran the core deck's window search alone on a copy of the 3.6 V run folder.
+Runs: `signoff sim signoff/sense_channel.toml model --schematic --corner typical --at vdd=3.0 --at temp=-40 -j 1` and the same at 3.6 V before the change, `signoff sim signoff/sense_channel.toml model --schematic --corner typical,slow,fast,sf,fs -j 1` after it, `signoff sim signoff/sense_channel.toml model --corner typical --at vdd=3.3 --at temp=27 -j 1`, `signoff sim signoff/sense_channel.toml thd --corner typical -j 2` and `signoff sim signoff/sense_channel.toml model_offset --corner typical --samples 5 -j 2` before and after, and `signoff sim signoff/sense_channel.toml thd --schematic --corner typical,slow,fast,sf,fs -j 2` after. The attempts ran the core deck's window search alone on a copy of the 3.6 V run folder.
