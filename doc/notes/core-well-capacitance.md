@@ -27,3 +27,14 @@ The table above is from the core with one 6.3 pF cmim per output. With 12.6 pF p
 The wells cost 0.44 degrees with no load, so the extracted core's worst margin with no load (61.43 degrees) becomes about 61.0 degrees with them.
 
 Run: `signoff sim crossings/channel_crossings.toml loop_wells loop --schematic --corner fast --at vdd=3.6 --at temp=-40 --at cload=0,5p`.
+
+## With the low gain's load in both gains
+
+The low gain's 14.7 pF per output now stays connected in both gains, so the crossover fell and the wells' share of the margin with it.
+
+| fast, -40 C, 3.6 V | Core schematic | With the wells |
+|---|---|---|
+| no load | 72.46 deg | 72.25 deg |
+| 5 pF per output | 74.59 deg | 74.41 deg |
+
+Run: `signoff sim crossings/channel_crossings.toml loop_wells loop --schematic --corner fast --at vdd=3.6 --at temp=-40 --at cload=0,5p`.
