@@ -162,8 +162,9 @@ The second gain and the power-down are controlled by `rtl/sense_gain_ctrl.sv`, o
 | rst_n | input | asynchronous reset, active low |
 | gain_low_req | input | asynchronous request, 1 for 4.5 V/V |
 | enable_req | input | asynchronous request, 1 to power the channel up |
+| supply_good | input | asynchronous, the radio's power-good of vdd, 1 only while vdd is within 3.0 to 3.6 V |
 | tap_high, tap_low | output | core input taps, registered |
-| comp_low | output | low gain's Cf and output load, registered |
+| comp_low | output | low gain's Cf, registered |
 | power_on | output | powers the channel up, registered, 0 during and after reset |
 | gain_low | output | the gain in force |
 | ready | output | high once the output has settled in the gain in force |
@@ -171,6 +172,8 @@ The second gain and the power-down are controlled by `rtl/sense_gain_ctrl.sv`, o
 The request passes two flip-flops. When it differs from the gain in force, the new tap closes and ready falls on the same clock. On the next clock the old tap opens and comp_low and gain_low change with it, so only one Cf is connected during the overlap. ready rises SETTLE_CYCLES clocks after that. A request that reverses during the overlap clock opens the tap that has just closed, and one that reverses while the output settles starts a new change from the gain in force.
 
 enable_req passes two flip-flops as well. When it rises, power_on rises on the next clock and ready STARTUP_CYCLES clocks after power_on, or later if a gain change is still settling. When it falls, ready falls on the next clock and power_on one clock later, so the ADC never samples a channel that is shutting down while ready is high. A gain request while powered down switches the taps as usual, and ready waits for power-up.
+
+supply_good passes two flip-flops and acts as a second enable, because nothing in the 1.2 V domain can tell whether vdd is present. When it falls, ready and power_on fall together on the third clock, since vdd is already leaving. Each rise with enable_req high starts the power-up afresh with the full STARTUP_CYCLES, so ready follows the later of enable_req and supply_good by at most STARTUP_CYCLES + 4 clocks (19.70 us). The radio's power-on reset must hold rst_n low whenever vddd is below 0.9 V (datasheet, section Power sequencing).
 
 Reset reaches the logic through a synchroniser that asserts at once and releases on the clock. tap_high sets and ready and power_on clear at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. After reset the channel is powered down until enable_req is seen high.
 
@@ -182,11 +185,11 @@ Reset reaches the logic through a synchroniser that asserts at once and releases
 The design notes "Mode-change timing" and "Start-up count after power-down" record the runs that set both counts.
 
 Three command benches in `signoff/sense_channel.toml` check the logic once, since no analog corner bears on it:
-- `logic`: a self-checking testbench (`benches/logic.sv`, Icarus) compares every output cycle by cycle with a reference model of the sequence written in the bench, which takes SETTLE_CYCLES and STARTUP_CYCLES from the module's instance, over every request order, reversals at every clock of a change, requests during the start-up count, enable_req rising and falling in every state (during a gain change, the start-up count and the shut-down clock, both requests in one clock in each order, pulses shorter than a clock) and reset in every state. It prints how often it reached each case, fails where one was never reached, and prints `failures`.
-- `logic_reset`: a reset test (`benches/logic_reset.sv`, Icarus) from power-up with the clock running and from every state of the gain change and the power sequence, printing the number of outputs that are X or Z after reset as `unknown_outputs`.
+- `logic`: a self-checking testbench (`benches/logic.sv`, Icarus) compares every output cycle by cycle with a reference model of the sequence written in the bench, which takes SETTLE_CYCLES and STARTUP_CYCLES from the module's instance, over every request order, reversals at every clock of a change, requests during the start-up count, enable_req and supply_good rising and falling in every state (during a gain change, the start-up count and the shut-down clock, with the other requests in one clock in each order, pulses shorter than a clock) and reset in every state. It also checks that ready is never high once supply_good has been low for three clocks, that power_on and ready are low whenever the logic's sample of supply_good is low, and that every rise of ready comes exactly STARTUP_CYCLES after power_on or SETTLE_CYCLES after the last switch change. It prints how often it reached each case, fails where one was never reached, and prints `failures`.
+- `logic_reset`: a reset test (`benches/logic_reset.sv`, Icarus) from power-up with the clock running, with supply_good unknown, low and high, and from every state of the gain change and the power sequence, printing the number of outputs that are X or Z after reset as `unknown_outputs`.
 - `flow`: `pointsense/flow.py` takes the module through the kit's stock OpenROAD flow (platform ihp-sg13g2, `flow/config.mk`) with the slow and fast corners, a 5% derate and a 50 ns clock, and prints the router's DRC violations and the setup and hold slack at each corner. The flow's own `make lvs` fails as installed and is not called.
 
-`make logic` runs all three into build/logic. The planted faults `reset_low_tap_async` (tap_low clears at once on reset, which breaks before it makes) and `ready_without_reset` fail `logic_bench` and `logic_reset`.
+`make logic` runs all three into build/logic. The planted faults `reset_low_tap_async` (tap_low clears at once on reset, which breaks before it makes) and `ready_without_reset` fail `logic_bench` and `logic_reset`, and `supply_good_ignored` (the logic powers up on enable_req alone) fails `logic_bench`.
 
 ## Use
 
