@@ -43,13 +43,13 @@ Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out bui
 | Row | Limit | ss_bcs_hot | ff_wcs_cold | ff_low_hot | sf_cold | sf_hot | fs_cold | fs_hot | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | network_ratio (%) | <= 0.01 | 0.0005151 | 0.0005152 | 0.0005151 | 0.0005149 | 0.0005151 | 0.0005152 | 0.0005153 | met |
-| core_gain (V/V) | >= 800 | 806.5 | 1497 | 844.9 | 1140 | 831.1 | 1362 | 1005 | met |
+| core_gain (V/V) | >= 800 | 806.4 | 1497 | 844.9 | 1140 | 831 | 1361 | 1005 | met |
 | cmfb_pull_high (uA) | >= 50 | 52.12 | 62.94 | 52.75 | 62.56 | 52.59 | 62.1 | 52.28 | met |
-| cmfb_pull_floor (uA) | <= 0.5 | 0.0001279 | 8.364e-09 | 0.0006987 | 1.265e-09 | 0.000192 | 4.125e-09 | 0.0004493 | met |
-| bias_core (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0037 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
-| bias_cmfb (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0037 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
+| cmfb_pull_floor (uA) | <= 0.5 | 0.0001279 | 8.364e-09 | 0.0006987 | 1.265e-09 | 0.000192 | 4.124e-09 | 0.0004493 | met |
+| bias_core (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0035 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
+| bias_cmfb (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0035 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
 | gain (V/V) | >= 9.8 and <= 10.2 | 9.862 | 9.925 | 9.868 | 9.901 | 9.866 | 9.917 | 9.889 | met |
-| supply_current (mA) | <= 1.2 | 0.9279 | 0.9717 | 0.9477 | 0.9217 | 0.9402 | 0.9113 | 0.9355 | met |
+| supply_current (mA) | <= 1.2 | 0.9278 | 0.9717 | 0.9475 | 0.9217 | 0.94 | 0.9111 | 0.9353 | met |
 
 ## Cf scaled by 10%
 
@@ -57,9 +57,9 @@ Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out bui
 
 | Row | Limit | Cf -10% | Cf nominal | Cf +10% |
 |---|---|---|---|---|
-| phase_margin (deg) | >= 55 | 66.17 (fast temp=-40 vdd=3.6) | 67.49 (fast temp=-40 vdd=3.6) | 68.09 (fast temp=-40 vdd=3.6) |
-| cm_phase_margin (deg) | >= 55 | 65.99 (fast temp=105 vdd=3.0) | 65.97 (fast temp=105 vdd=3.0) | 65.96 (fast temp=105 vdd=3.0) |
-| settling (ns) | <= 1000 | 289.1 (slow temp=105 vdd=3.0) | 329.6 (slow temp=105 vdd=3.0) | 367.1 (slow temp=105 vdd=3.0) |
+| phase_margin (deg) | >= 55 | 73.54 (fast temp=-40 vdd=3.6) | 75.87 (fast temp=-40 vdd=3.6) | 77.75 (fast temp=-40 vdd=3.6) |
+| cm_phase_margin (deg) | >= 55 | 61.61 (fast temp=105 vdd=3.0) | 61.61 (fast temp=105 vdd=3.0) | 61.6 (fast temp=105 vdd=3.0) |
+| settling (ns) | <= 1000 | 360.3 (slow temp=105 vdd=3.0) | 405.3 (slow temp=105 vdd=3.0) | 446 (slow temp=105 vdd=3.0) |
 
 Made by:
 
@@ -69,7 +69,7 @@ Made by:
 
 ## Offset over 300 samples
 
-Mean - 3 sigma is -2.19 mV and mean + 3 sigma 2.27 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out build/crossings/nominal`.
+Mean - 3 sigma is -2.7 mV and mean + 3 sigma 2.74 mV at typical, against the specification's 6 mV. Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out build/crossings/nominal`.
 
 On the core's schematic, where the specification holds the offset, mean - 3 sigma is -2.62 mV and mean + 3 sigma 2.73 mV. The extracted core draws the kit's fixed width and length mismatch once for every finger, so that part of the mismatch averages over the fingers and the extracted figure is lower. Made by `signoff sim crossings/channel_crossings.toml offset --schematic --corner typical --samples 300 -j 3 --out build/crossings/offset_schematic`.
 
