@@ -1,7 +1,7 @@
 // Gain select and power-down of the sense channel, switching its input taps make-before-break.
 module sense_gain_ctrl #(
-    // 1.6 x the channel's slowest mode change, 464 ns to the low gain (slow, 105 C, 3.6 V)
-    parameter int SETTLE_CYCLES = 15,
+    // 1.55 x the channel's slowest mode change, 420 ns to the low gain (slow, 105 C, 3.0 V)
+    parameter int SETTLE_CYCLES = 13,
     // Counted from power_on. The wake with iref 10 us late (12.7 us) with 50% margin needs at
     // least 382. ready follows a rising enable_req by at most STARTUP_CYCLES + 4 clocks, the
     // last when the request returns after one low sample and cuts a shut-down short (two
