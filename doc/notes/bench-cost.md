@@ -226,6 +226,34 @@ The model bench ran the noise bench's deck for the channel's noise, with the AC 
 
 Two solver options were tried at typical and not kept. With KLU as the linear solver and without the direct Newton attempt (`.option klu noopiter` in the configuration's spice options), every analog bench at typical took 2773.6 s of CPU time against 2800.6 s (`signoff sim signoff/sense_channel.toml` with the 22 analog benches, `--corner typical -j 8`, on 2fce261 and then on a copy with the option and the model bench's change above), but ngspice refuses a noise analysis under KLU, so the noise and model benches failed, and some leakage figures moved in their fourth digit (the level shifter's static_low_na from 5.84e-05 to 5.834e-05 nA, the no-logic supply current from 3.399e-05 to 3.414e-05 uA). On one offset run, KLU alone saved about 8%. Without the direct Newton attempt, which never converges on the channel, the offset run gave the same output to the last digit, because dynamic gmin stepping starts afresh, but it saved only about 3%, within the spread of back-to-back runs.
 
+## Mode-change start-up count
+
+The gain-change rows (mode_change, ready_margin, their fast_sf rows and mode_change_common_mode) judge the gain changes alone. Their runs now compile the RTL with STARTUP_CYCLES = 80 in place of 390 (`iverilog -Psense_gain_ctrl.STARTUP_CYCLES=80`, from the bench parameter startup_cycles that the rows set) and raise enable_req 0.1 us after the reset release in place of 2 us, so the record ends at 10.25 us in place of 28 us. Both shifts are whole clock periods, so every request keeps its clock phase. The late-iref rows and the supply record keep the RTL's own count. The post script reads both counts from the image that Icarus compiled in the run, checks them against the run's copy of the RTL and the deck's startup_cycles, and counts the clocks against them.
+
+| Figure (typical, 105 C, 3.6 V) | RTL's own count, 390 | startup_cycles = 80 |
+|---|---|---|
+| settle_ns_low / high | 335.5 / 251.1 ns | 335.5 / 251.1 ns |
+| ready_margin_ns_low / high | 314.54 / 398.92 ns | 314.54 / 398.92 ns |
+| error_pct_low / high | 0.2545 / 1.017 % | 0.2545 / 1.017 % |
+| common_mode_mv_low / high | 13.53 / 12.64 mV | 13.53 / 12.64 mV |
+| clocks counted: power_on, start-up, low, high | 3, 390, 13, 13 | 3, 80, 13, 13 |
+| CPU of the command | 164.5 s (164.8 s wall) | 86.2 s (86.6 s wall) |
+
+Every figure of the gain changes is unchanged. The wake itself runs 1.9 us sooner after the supply ramp and moves in its last digit (settle_vod_ns_start 1095 against 1094 ns, common_mode_mv_start 12.62 against 12.65 mV), and with the short count it is printed but not judged.
+
+Runs: `signoff sim signoff/sense_channel.toml mode_change --corner typical --at vdd=3.6 --at temp=105 --at iref_delay=0 --at supply_case=0 --at startup_cycles=0 -j 1`, and then the same with `--at startup_cycles=80`, back to back on the 8-core machine with other simulations beside them.
+
+The supply record (design note "Mode-change timing") is 80 us long, because its events are fixed: vdd arrives 25 us after enable_req, each of its two wakes takes the full count, and the dip lasts 7 us. One record in place of two saves one wake of 20 us, and CI runs it at one point. CPU per run and in CI, from the runs of the design notes on this machine:
+
+| Run | Record | CPU per run | Runs in CI | CI CPU |
+|---|---|---|---|---|
+| gain changes, count 80 | 10.25 us | 86 s | 5, and 2 in the SETTLE_CYCLES fault | 10.0 min |
+| gain changes, iref 10 us late, count 390 | 28 us | 156 s | 6 | 15.6 min |
+| supply record, count 390 | 80 us | 428 s | 1 | 7.1 min |
+| every mode-change run | | | 14 | 32.8 min |
+
+The same runs took 13 records of 28 us before (11 for the rows and 2 for the fault), about 160 s each or 34.7 min. The short count saves 9.1 min, which pays for the supply record and leaves the mode-change runs about 5% cheaper.
+
 ## CI time of the run of 6a5fbed
 
 The run below is `.ci/run` on a clean clone of 6a5fbed with an empty HOME, on an 8-core machine with nothing else of the project running. Its benches are those of the power-down's first runs below, with the scripts held to one OpenBLAS thread, the model bench's noise run without its AC run, and the vddd detector's bench 30 us longer for its two holds. Its datasheet tables and plots came out byte for byte as those of the earlier runs.

@@ -1,6 +1,6 @@
 # Low gain's output load and its plates
 
-In the low gain each core input moves one unit up its feedback string, so Rin is 20 kohm and Rf 90 kohm. Near the crossover the feedback factor is set by Cf over Cf plus the summing node's 2 pF, and the low gain's Cf is larger, so the crossover rises and the margin falls. We keep at least 60 degrees on the schematic with no external load in both gains, and the low gain gets its own output load on top of the core's 12.6 pF, switched in by comp_low (`sense_gain_load`).
+In the low gain each core input moves one unit up its feedback string, so Rin is 20 kohm and Rf 90 kohm. Near the crossover the feedback factor is set by Cf over Cf plus the summing node's 2 pF, and the low gain's Cf is larger, so the crossover rises and the margin falls. We keep at least 60 degrees on the schematic with no external load in both gains, and the low gain gets its own output load on top of the core's 12.6 pF (`sense_gain_load`). It was first switched in by comp_low and is now connected in both gains (last section).
 
 ## Sizing
 
@@ -38,3 +38,7 @@ With the chosen load on the schematic, all 80 loop runs converge (both gains, ev
 | low | 60.96 / 63.80 deg (fast, -40 C, 3.6 V) | 63.91 deg (sf) / 62.47 deg (fast), 105 C, 3.0 V |
 
 Runs: `signoff sim signoff/sense_channel.toml loop --schematic --corner C --at vdd=3.0,3.6 --at temp=-40,105 --at gain_low=0,1 --at cload=0,5p` for each corner.
+
+## Load connected in both gains
+
+Switching the plates to vss at a change to the low gain dropped the output common mode by 0.66 V, and the CMFB took 1.7 us to bring it back within 50 mV (design note "Output common mode at a gain change"). The two 70 x 70 um plates per output are now tied to vss in both gains, and the load switches and transmission gates are gone. The low gain's loop keeps its load, and the high gain carries 27.3 pF of cmim per output in place of 12.6 pF, which costs it settling time and some of its common-mode margin (same note).

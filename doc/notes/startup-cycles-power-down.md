@@ -32,3 +32,20 @@ With the measured 11.44 us, 1.5 times the wake needs 344 clocks, and with the pl
 - wake_ready and wake_ready_slow hold enable_req to ready at 20 us, with iref 10 us late, at each corner's slowest wake in the high gain from the first wake run (-40 C, 3.0 V, and at slow 3.0 and 3.6 V).
 - ready_margin_late_iref and ready_margin_late_iref_slow hold ready after the settled output at the same points, and startup_cover and startup_cover_slow hold the count from power_on to ready at 1.5 times the wake.
 - mode_change and ready_margin keep their points at 105 C, where the gain changes are slowest, and their first ready is now a wake with iref present.
+
+## Common mode of the late-iref wake
+
+The wake's settling now counts the later of the differential output's 0.1% band and the output common mode's 50 mV about vcmref (design note "Output common mode at a gain change"). Once iref arrives, the common mode rises from near 0 V through vcmref, overshoots it by 260 to 400 mV and is back within 50 mV 1.8 to 2.7 us after the end of the iref ramp, 1.4 to 2.1 us after the differential output. The late-iref runs of the mode_change rows, with the load connected in both gains and SETTLE_CYCLES = 13:
+
+| Corner (-40 C, iref 10 us late) | Differential wake | Common-mode wake | Count over wake | Ready margin of the wake |
+|---|---|---|---|---|
+| typical, 3.0 V | 11.45 us | 13.20 us | 1.477 | 6.30 us |
+| slow, 3.0 V | 11.56 us | 13.69 us | 1.424 | 5.81 us |
+| slow, 3.6 V | 11.54 us | 13.62 us | 1.432 | 5.88 us |
+| fast, 3.0 V | 11.35 us | 12.78 us | 1.526 | 6.72 us |
+| sf, 3.0 V | 11.37 us | 12.81 us | 1.522 | 6.69 us |
+| fs, 3.0 V | 11.54 us | 13.66 us | 1.427 | 5.84 us |
+
+ready still follows the settled output at every point, with at least 5.8 us to spare, but the count no longer covers the wake 1.5 times at typical, slow and fs. With the load that comp_low switched, the same wake took 13.18 us at slow, -40 C, 3.0 V (1.479 times), so the load costs about 0.5 us and the common mode itself the rest. 1.5 times the slowest wake, 13.69 us, needs 411 clocks, above the 396 that keep ready within 20 us of enable_req, so the window of the count is closed. The plan's answer to a closed window is a count that covers the late-iref wake and a 20 us start-up that holds only with iref present before the request. That changes STARTUP_CYCLES and the rows wake_ready and wake_ready_slow, so it is left open, and startup_cover and startup_cover_slow stand on the pending list until it is decided.
+
+Runs: `signoff sim signoff/sense_channel.toml mode_change -j 2`, every mode-change row at its points, and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u --at supply_case=0 --at startup_cycles=0 -j 1` on the copy with the earlier load cells.
