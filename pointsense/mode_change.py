@@ -132,8 +132,8 @@ def events(data, threshold, supply_case=False):
                 < power_ups[1]:
             raise ValueError("power_on must rise only after supply_good and fall only after it falls")
         rises, falls = exactly(rises, 3, "ready rises"), exactly(falls, 2, "ready falls")
-        if not power_ups[0] < rises[0] < falls[0] < rises[1] < good_falls[0] < falls[1] \
-                <= power_downs[0] and power_ups[1] < rises[2]:
+        if not (power_ups[0] < rises[0] < falls[0] < rises[1] < good_falls[0] < falls[1]
+                <= power_downs[0] and power_ups[1] < rises[2]):
             raise ValueError("the edges of ready are out of order")
         requests = [single(requests_low, "low-gain requests")]
         if len(requests_high):

@@ -589,6 +589,15 @@ def test_supply_record_with_power_on_before_supply_good_fails(tmp_path):
         mode_change.figures(case.write(tmp_path))
 
 
+def test_supply_record_with_ready_before_the_second_power_on_fails(tmp_path):
+    case = SupplyCase()
+    edges = SUPPLY_EDGES
+    case.waves["power_on"] = levels(0.0, [(logic_change(edges["power_on"]), VDDD),
+                                          (logic_change(edges["lost"] + 1), 0.0),
+                                          (logic_change(case.ready_edges[2] + 1), VDDD)])
+    with pytest.raises(ValueError, match="out of order"):
+        mode_change.figures(case.write(tmp_path))
+
 def test_supply_record_needs_the_rtl_count(tmp_path):
     case = SupplyCase()
     case.override = 6
