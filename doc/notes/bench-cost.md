@@ -254,7 +254,7 @@ The supply record (design note "Mode-change timing") is 80 us long, because its 
 
 The same runs took 13 records of 28 us before (11 for the rows and 2 for the fault), about 160 s each or 34.7 min. The short count saves 9.1 min, which pays for the supply record and leaves the mode-change runs about 5% cheaper.
 
-A longer step cap was tried on the short record and not kept. With 10 ns in place of 5 ns the command took 78.1 s against 86.2 s and with 20 ns 69.3 s (both run side by side, so the times compare only roughly), but the settling times moved, because the band exit is interpolated between time points: 335.5 and 251.1 ns became 334.4 and 249.8 ns with 10 ns and 333.8 and 248.3 ns with 20 ns. The errors and the common mode stayed the same. Every settled stretch of a record costs 13 time points a clock period at the 5 ns cap, of which the clock grid's breakpoint adds about three, so the long records (the late-iref wakes and the supply record) spend most of their time waiting for ready. Run: `signoff sim signoff/sense_channel.toml mode_change --corner typical --at vdd=3.6 --at temp=105 --at iref_delay=0 --at supply_case=0 --at startup_cycles=80 --at max_step=10n -j 1`, and the same with 20n.
+A longer step cap was tried on the short record and not kept. With 10 ns in place of 5 ns the command took 78.1 s against 86.2 s and with 20 ns 69.3 s (both run side by side, so the times compare only roughly), but the settling times moved, because the band exit is interpolated between time points: 335.5 and 251.1 ns became 334.4 and 249.8 ns with 10 ns and 333.8 and 248.3 ns with 20 ns. The errors and the common mode stayed the same. Every settled stretch of a record costs 13 time points a clock period at the 5 ns cap, so the long records (the late-iref wakes and the supply record) spend most of their time waiting for ready. The clock grid's breakpoints are a small part of that: the late-iref record at slow, -40 C, 3.0 V took 150.3 s without the grid against 165.9 s with it (7243 against 8902 time points), and it moved the margins by up to 4.5 ns and wake_ready_us from 19.621 to 19.625 us, so a grid that is kept only where the logic's outputs change would save well under 10% of those runs. Runs: `signoff sim signoff/sense_channel.toml mode_change --corner typical --at vdd=3.6 --at temp=105 --at iref_delay=0 --at supply_case=0 --at startup_cycles=80 --at max_step=10n -j 1`, the same with 20n, and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u --at supply_case=0 --at startup_cycles=0 -j 1` on the tree and, side by side, on a copy without the grid source.
 
 ## CI time of the run of 6a5fbed
 
