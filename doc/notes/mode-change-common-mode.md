@@ -4,7 +4,7 @@ In the low gain each output carries 14.7 pF of cmim on top of the core's 12.6 pF
 
 ## Failure
 
-- Symptom: at slow, 105 C, 3.6 V with 70 mV at the shunt, the change to the low gain pulled the output common mode from 1.486 V to 0.827 V within 24 ns. When ready rose 750 ns after the change it stood at 1.387 V, 114 mV below vcmref. It then overshot to 1.637 V (136 mV above) 1.22 us after the change and stayed outside 50 mV of vcmref until 1.71 us. The differential output had settled into its 0.1% band in 465.1 ns, so the bench read a ready margin of 285 ns and every row passed.
+- Symptom: at slow, 105 C, 3.6 V with 70 mV at the shunt, the change to the low gain pulled the output common mode from 1.486 V to 0.827 V within 24 ns. When ready rose 750 ns after the change it stood at 1.387 V, 114 mV below vcmref. It then overshot to 1.637 V (136 mV above) 1.22 us after the change and stayed outside 50 mV of vcmref until 1.71 us. The differential output had settled into its 0.1% band in 465.1 ns, so the bench, which timed only that, read a ready margin of 285 ns (750 less 465.1 ns) and every row passed.
 - Cause: in the high gain a transmission gate tied each switched plate to its own output, so the plate sat near 1.5 V, and comp_low then pulled both plates to vss through the load switch. Each output's 14.7 pF lost 1.49 V at once, and the CMFB restored the common mode at about 0.8 V/us.
 - Why no row saw it: mode_change timed the differential output alone, and the track bench, which holds the output common mode, never changes gain.
 - Fix: the load stays connected to vss in both gains. The mode_change bench now writes the output common mode and vcmref, every settling time counts the later of the differential output's 0.1% band and the common mode's entry into 50 mV of vcmref (the limit of the output_common_mode row), and the row mode_change_common_mode holds the largest common-mode offset at a clock edge while ready is high to 50 mV.
@@ -36,6 +36,6 @@ With the load connected, the high gain drives 27.3 pF of cmim per output in plac
 | cm_phase_margin_low / cm_phase_margin_no_load_low (sf, 105 C, 3.0 V) | 62.2 / 63.6 deg | 62.12 / 63.5 deg |
 | settling_low / settling_heavy_load_low (slow, 105 C, 3.0 V) | 491 / 498 ns | 491.1 / 497.8 ns |
 
-The differential margin of the high gain rises by 8 to 12 degrees, while its common-mode margin falls by 4 to 5.5 degrees, because the CMFB loop now sees the larger load too. The high gain settles about 23% slower, and its wake takes longer to bring the common mode in (design note "Start-up count after power-down"). The low gain's figures move by less than 0.5 degrees and 0.2 ns. The MIM area stays.
+The differential margin of the high gain rises by 8.5 and 12.3 degrees, while its common-mode margin falls by 4.3 and 5.4 degrees, because the CMFB loop now sees the larger load too. The high gain settles about 23% slower, and its wake takes longer to bring the common mode in (design note "Start-up count after power-down"). The low gain's figures move by less than 0.5 degrees and 0.2 ns. The MIM area stays.
 
 Runs: `signoff sim signoff/sense_channel.toml loop -j 2` and `signoff sim signoff/sense_channel.toml step -j 2`, every row at its own points.
