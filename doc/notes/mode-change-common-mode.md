@@ -38,6 +38,6 @@ With the load connected, the high gain drives 27.3 pF of cmim per output in plac
 
 The differential margin of the high gain rises by 8.5 and 12.3 degrees, while its common-mode margin falls by 4.3 and 5.4 degrees, because the CMFB loop now sees the larger load too. The high gain settles about 23% slower, and its wake takes longer to bring the common mode in (design note "Start-up count after power-down"). The low gain's figures move by less than 0.5 degrees and 0.2 ns. The MIM area stays.
 
-The start-up and wake rows hold with more time, because the outputs now charge 27.3 pF each from the supply ramp or from power_on: the start-up bench's worst start-up is 2.951 us (slow, -40 C, 1 us ramp), 2.893 us with a late iref and 2.092 us with a late vcmref, against 2.064, 1.985 and 1.39 us in the run that the design note "Bench cost" names, and the wake reads 3.539 us in the high gain and 3.544 us in the low gain (slow, -40 C, 3.0 V), against 2.95 and 3.53 us in the README's run. The track bench's rows read as before (1.335% and 26.68 mV at sf, 105 C, 3.0 V).
+The start-up and wake rows hold with more time, because the outputs now charge 27.3 pF each from the supply ramp or from power_on: the start-up bench's worst start-up is 2.951 us (slow, -40 C, 1 us ramp), 2.893 us with a late iref and 2.092 us with a late vcmref, against 2.064, 1.985 and 1.39 us in the run that the design note "Bench cost" names, and the wake reads 3.539 us in the high gain and 3.544 us in the low gain (slow, -40 C, 3.0 V), against 2.95 us (slow, -40 C, 3.6 V) and 3.53 us in the README's run. The track bench's rows read as before (1.335% and 26.68 mV at sf, 105 C, 3.0 V).
 
 Runs: `signoff sim signoff/sense_channel.toml loop -j 2`, `signoff sim signoff/sense_channel.toml step -j 2`, and the same for startup, wake and track, every row at its own points.
