@@ -3,12 +3,11 @@
 * COMMON-MODE SENSE
 XRP outp sense vss rhigh w=0.5u l=61.2u b=9         ; 2 Mohm, keeps the outputs lightly loaded
 XRN outn sense vss rhigh w=0.5u l=61.2u b=9
-* The bypass is kept small and XCS divides it down by about half above
-* 1 MHz. This holds the loop's crossover under 9 MHz and leaves room for
-* a slow cmc mirror in the core, while the DC gain keeps its full value.
+* The bypass goes straight to the pair's gate with no divider to vss. A divider made the
+* sense path a lag network with a doublet near 0.3 MHz, below the loop's 1.2 MHz crossover,
+* so the common mode overshot by 0.4 V after a late iref and took 1 us to settle.
 XCP outp sense cap_cmim w=10u l=10u                 ; 0.15 pF
 XCN outn sense cap_cmim w=10u l=10u
-XCS sense vss cap_cmim w=14u l=14u                  ; 0.29 pF
 XWS sense vss cparasitic c=10f
 
 * TAIL AND OFFSET CURRENTS
