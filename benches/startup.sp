@@ -13,7 +13,7 @@ startup: supply ramp from zero, references with the supply or after it
 .param vcmref_start={supply_ramp + vcmref_delay}
 .param late_delay={max(iref_delay, vcmref_delay)}
 .param clock_start={late_delay > 0 ? supply_ramp + late_delay + reference_ramp : supply_ramp}
-.param max_step={supply_ramp > 10u ? 5u : 0.2u}
+.param max_step={supply_ramp > 10u ? 2u : 0.2u}
 
 * the iref source follows the supply so that the mirror never forces its diode below ground
 vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
@@ -32,7 +32,7 @@ xdut sensep sensen outp outn vcmref iref tap_high tap_low comp_low power_on vddd
 + sense_channel
 xload outp outn 0 bench_load
 
-* A slow ramp runs with long steps, and this grid of breakpoints keeps the record fine from
+* A slow ramp runs with 2 us steps, and this grid of breakpoints keeps the record fine from
 * the ramp's end, where the start-up checks are read. A fast ramp keeps its old time points,
 * so its grid starts after the record.
 vgrid grid 0 pulse(0 1 {supply_ramp > 10u ? supply_ramp : 1} 10n 10n 0.5u 1u)

@@ -354,7 +354,7 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        feedback capacitors and a change moves no output charge. mode_change times the later of
        the differential output's entry into the 0.1% band and the common mode's entry into 50 mV
        of vcmref, and reads the error and the common mode at every clock edge while ready is high.
-       SETTLE_CYCLES follows from the slower settling (design note "Output common mode in the
+       SETTLE_CYCLES (13) follows from the slower settling (design note "Output common mode at a
        gain change").
      - Project rows ``mode_change``, ``ready_margin`` and ``mode_change_common_mode`` (and their
        fast and sf rows), each corner at its slowest change.

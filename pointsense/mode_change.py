@@ -216,8 +216,8 @@ def plateaus(data, found, supply_case):
 def clock_counts(clock, found, supply_case, startup_cycles, settle_cycles, sync_depth):
     """Clocks fed between the events against the counts that the logic was compiled with.
     power_on follows the later of enable_req and supply_good by the synchroniser and one edge,
-    the start-up count runs from power_on, and a loss of supply_good drops ready one edge after
-    the synchroniser and power_on one edge later."""
+    the start-up count runs from power_on, and a loss of supply_good drops ready and power_on
+    together one edge after the synchroniser."""
     power_ups, ready = found["power_ups"], found["ready"]
     fed = {"power_on": clocks_between(clock, max(found["enable"], found["supply_good"][0]),
                                       power_ups[0]),
@@ -230,7 +230,7 @@ def clock_counts(clock, found, supply_case, startup_cycles, settle_cycles, sync_
                     "power_off": clocks_between(clock, lost, found["power_downs"][0]),
                     "power_on_again": clocks_between(clock, found["supply_good"][1], power_ups[1]),
                     "startup_again": clocks_between(clock, power_ups[1], ready[2])})
-        expected.update({"ready_off": sync_depth + 1, "power_off": sync_depth + 2,
+        expected.update({"ready_off": sync_depth + 1, "power_off": sync_depth + 1,
                          "power_on_again": sync_depth + 1, "startup_again": startup_cycles})
     else:
         fed["high"] = clocks_between(clock, found["last_switch"][1], ready[2])

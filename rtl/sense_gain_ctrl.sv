@@ -2,11 +2,11 @@
 module sense_gain_ctrl #(
     // 1.55 x the channel's slowest mode change, 420 ns to the low gain (slow, 105 C, 3.0 V)
     parameter int SETTLE_CYCLES = 13,
-    // Counted from power_on. The wake with iref 10 us late (12.7 us) with 50% margin needs at
-    // least 382. ready follows a rising enable_req by at most STARTUP_CYCLES + 4 clocks, the
-    // last when the request returns after one low sample and cuts a shut-down short (two
-    // synchroniser flip-flops, ready and power_on falling, power_on rising), and by at most
-    // STARTUP_CYCLES + 3 from power-down. At most 396 therefore keeps the 20 us start-up limit.
+    // Counted from power_on. The wake with iref 10 us late (12.75 us with its common mode) with
+    // 50% margin needs at least 383. ready follows the later rise of enable_req and supply_good
+    // by at most STARTUP_CYCLES + 4 clocks, the last when the request returns after one low
+    // sample and cuts a shut-down short (two synchroniser flip-flops, ready and power_on falling,
+    // power_on rising). At most 396 therefore keeps the 20 us start-up limit.
     parameter int STARTUP_CYCLES = 390
 ) (
     input  logic clk,

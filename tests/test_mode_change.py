@@ -214,7 +214,7 @@ class SupplyCase(Record):
         self.ramps = ramps
         self.dips = dips
         self.end = end
-        power_off = logic_change(edges["lost"] + 1)
+        power_off = logic_change(edges["lost"])
         self.waves = {
             "vshunt": [(0.0, VSHUNT)],
             "vdd": [(0.0, 0.0), (2.9e-6, 0.0), (3.2e-6, VDD), (7.0e-6, VDD), (7.4e-6, 2.0),
@@ -538,7 +538,7 @@ def test_supply_record_counts_from_each_power_on_rise(tmp_path, capsys):
     mode_change.figures(SupplyCase().write(tmp_path))
     result = figures(capsys)
     for name, count in (("power_on", 3), ("startup", 6), ("low", 3), ("ready_off", 3),
-                        ("power_off", 4), ("power_on_again", 3), ("startup_again", 6)):
+                        ("power_off", 3), ("power_on_again", 3), ("startup_again", 6)):
         assert result[f"clocks_{name}"] == result[f"clocks_{name}_expected"] == count
     assert "clocks_high" not in result
 

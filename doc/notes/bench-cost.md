@@ -372,6 +372,8 @@ Over every corner the 1 ms ramp still starts up within the ramp (start_us 0 at a
 
 Runs: `signoff sim signoff/sense_channel.toml startup --corner typical --at supply_ramp=1m --at temp=-40,105 --at iref_delay=0 --at vcmref_delay=0 -j 1`, on a copy of the tree before the change and then on the tree, one after the other while another measurement ran on the machine, and the same command without `--corner typical` on the tree for every corner. The 1 us ramps were compared with the same command and `--at supply_ramp=1u`.
 
+After the CMFB's sense divider was removed (design note "Common-mode overshoot after a late iref"), the 5 us cap stopped the 1 ms ramp at typical, -40 C with 'timestep too small' 0.58 ms into the ramp. The bench now caps slow ramps at 2 us. At every corner at -40 and 105 C start_us stays 0, vocm_peak_mv lies between -47.85 mV (sf, -40 C) and -49.98 mV (fast, 105 C), and a record holds 1135 to 1238 time points. One run of that deck at typical, -40 C took 18.0 s of CPU with the 2 us cap and 23.9 s with a 1 us cap, run side by side, against about 72 s at the 0.2 us cap. Runs: `signoff sim signoff/sense_channel.toml startup --at supply_ramp=1m --at temp=-40,105 --at iref_delay=0 --at vcmref_delay=0 -j 8`, and the failing run's deck with each cap.
+
 ## Power-down benches after the output cmim change
 
 The wake bench now holds 45 us powered down in place of 30 us, ten output time constants with the low gain's output cmim connected in both gains, and runs with shunt current (design note "Wake with shunt current"). A run takes about 839 time points in place of 750, and the two runs at slow, -40 C, 3.0 V took 62.1 s of CPU against 59.8 s before. A cheaper start from the powered-down operating point is not available, because ngspice does not find it.
