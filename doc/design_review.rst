@@ -289,12 +289,15 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        after the ramp while the channel is unbiased until 13 us, and with the outputs following
        the sense pins the ADC would read an error of 96% of full scale with ready high.
      - STARTUP_CYCLES counts from power_on and covers the wake with iref arriving 10 us after
-       power_on with 50% margin: 390 clocks (19.5 us) against a wake of 11.44 us at slow, -40 C
-       (design note "Start-up count after power-down").
+       power_on with 50% margin: 390 clocks (19.5 us) against a wake of 12.75 us at slow, -40 C,
+       3.0 V, counted to the common mode's 50 mV (design notes "Start-up count after power-down"
+       and "Common-mode overshoot after a late iref").
      - The mode_change bench with ``iref_delay`` = 10u, in rows ``ready_margin_late_iref`` and
        ``ready_margin_late_iref_slow`` (ready after the settled output) and ``startup_cover`` and
        ``startup_cover_slow`` (power_on to ready at least 1.5 times the wake), each corner at its
-       slowest wake. The rows ``mode_change`` and ``ready_margin`` hold the wake with iref present.
+       slowest wake, each wake counted to the later of the 0.1% band and the common mode's 50 mV.
+       ``ready_margin_supply`` holds the wake with iref present, after vdd arrives and after a
+       dip.
    * - FR3
      - moderate
      - STARTUP_CYCLES = 400 raised ready 20.15 to 20.2 us after the request, past the 20 us limit,
@@ -320,8 +323,9 @@ row or run that covers it. Where coverage is still missing, the entry says so an
      - minor
      - A wake measured soon after power_on falls starts from a partly charged output and looks
        faster than it is.
-     - The wake bench holds the channel powered down for 30 us before power_on rises, more than
-       15 us and ten output time constants in either gain.
+     - The wake bench holds the channel powered down for 45 us before power_on rises, more than
+       15 us and ten output time constants (up to 4.4 us) with the low gain's load in both gains,
+       and fails where the outputs still move before power_on rises.
      - Project row ``wake``.
    * - FR6
      - minor

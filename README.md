@@ -25,7 +25,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 | `sense_gain_network` | identical 10 kohm rppd units (2 um wide), Rin one unit, Rf ten units, a dummy at each string end, a 340 fF cmim across each Rf; the first node of each Rf string brought out as the low gain's tap, with its own 610 fF cmim to the opposite output |
 | `sense_gain_select` | hv NMOS switches next to the core's inputs: two tap switches per side (16/0.45 um, at most 151 ohm), two Cf switches per side, and a ground switch for each Cf plate of the gain not in force |
 | `sense_amp_core` | power-down switches that hold the self-biased loop at zero current, lift followers, shift diodes, cross-coupled quad, push mirrors (K = 6) with split-diode cascode bias, flipped-follower pull mirrors (K = 5.25), fixed push and cmc-steered pull at the outputs, two 6.3 pF cmim plates from each output to vss that compensate the loop; drawn by `layout/sense_amp_core.py` |
-| `sense_cmfb` | two 2 Mohm rhigh sense resistors with cmim bypass, one PMOS pair with current subtraction into cmc, tail switched off and cmc held when powered down |
+| `sense_cmfb` | two 2 Mohm rhigh sense resistors with an undivided cmim bypass, one PMOS pair with current subtraction into cmc, tail switched off and cmc held when powered down |
 | `sense_gain_load` | the low gain's output load: two 70 x 70 um cmim plates (14.7 pF) from each output to vss, connected in both gains |
 | `sense_bias` | stacked NMOS cascode mirror from iref to ibcore and ibcmfb; powered down, every mirror gate at vss and the iref pin opened |
 | `sense_level_shift` | one 1.2 V to vdd level shifter, true and complement out, no static current (cross-coupled PMOS latch, hv NMOS pull-downs, an input inverter on vddd), with a force input that sets its safe state |
@@ -101,7 +101,7 @@ The core is 148.6 um x 218.4 um. From the bottom: the lifts and the quad PMOS, e
 
 In the low gain each core input moves one unit up its feedback string, so the same eleven units per side give Rin = 20 kohm and Rf = 90 kohm and the ratio is still one of identical units. A tap switch connects each core input to the tap in force. The core's inputs are gates, so the tap switches carry no DC current and their resistance costs no gain accuracy; they carry feedback current only during the one clock of a change, while ready is low and both taps are closed. Each tap has its own Cf to the opposite output, sized by the compensated-divider rule and by loop runs (20 um square, about 610 fF, against 340 fF for the high gain), and a switch at its tap end connects the Cf of the gain in force while the other plate is grounded.
 
-Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so comp_low also switches 14.7 pF onto each output, which keeps 61 degrees on the schematic with no external load (design note "Low gain's output load and its plates"). In the high gain a transmission gate ties each switched plate to its own output, so that the plate never falls below vss. A plate held at vss through a resistor was pulled below it by a falling output and clamped by its switch's junction, which doubled the high gain's settling. The price of the transmission gate is a dip of the output common mode when the load is switched in, so the change to the low gain is the slowest, 464 ns to the 0.1% band at worst. Every plate behind an off switch has a DC path, and the loop and step benches converge at every corner, supply and temperature in both gains.
+Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so each output carries 14.7 pF of cmim in `sense_gain_load` on top of the core's 12.6 pF, which keeps 59 degrees in the low gain with no external load (design note "Low gain's output load and its plates"). The plates stay connected to vss in both gains, and comp_low switches only the feedback capacitors. A switched load, pulled to vss as the gain changed, dropped the output common mode from 1.49 to 0.83 V within a few nanoseconds, and it stayed outside 50 mV of vcmref for 1.7 us, after ready had risen (design note "Output common mode at a gain change"). With the load in both gains a change moves no output charge, and the common mode stays within 27 mV of vcmref through every change. The high gain pays in bandwidth and slew (its step settles in about 405 ns in place of 330 ns), and its differential margin rises.
 
 Four level shifters, one per control (the fourth for power_on), turn the logic's 1.2 V signals into vdd levels. Each is a cross-coupled PMOS latch with hv NMOS pull-downs and an input inverter on vddd, draws only leakage (at most 0.8 nA) and switches within 6.8 ns at every corner with vddd at 1.08 to 1.32 V.
 
@@ -127,13 +127,20 @@ The low gain's rows sit beside the high gain's in `signoff/sense_channel.toml` a
 | mode_change and mode_change_fast_sf: error at the first sample after ready, share of the full scale in force | <= 2% | 1.17% (sf, 105 C, 3.0 V) |
 | ready_margin and ready_margin_fast_sf: ready minus settling to the 0.1% band | >= 0 ns | 285 (slow, 105 C, 3.6 V) |
 
-The mode_change bench runs sense_gain_ctrl inside the channel's transient through d_cosim (Icarus, compiled from `rtl/sense_gain_ctrl.sv` in each run), with bridges at the corner's vddd, 1 kohm of source impedance and the level shifters, switches and channel as transistors. It ramps the supply, releases reset at the end of the ramp with the channel powered down, holds the shunt at 70 mV, raises enable_req 2 us later, requests the low gain and then the high gain, and prints for the wake and each change the settling time, the error at the first sample after ready and ready minus settling, and the time from enable_req to ready. It also counts the clock edges that it fed the logic (enable_req to power_on, power_on to ready, each change to ready) against the counts that the RTL declares, and fails where they differ. With its parameter iref_delay it holds iref at zero until that long after power_on. The largest mode-change error is the high gain's static gain error, read at the first sample after the first ready and after the change back, because each change has settled well before ready. The planted fault `settle_cycles_cut` (SETTLE_CYCLES cut to 2) fails ready_margin_fast_sf, and `core_source_on_in_power_down` (the hold on the core's PMOS source gates turned into an NMOS to vss, which turns the source fully on when powered down) fails supply_current_off.
+The mode_change bench runs sense_gain_ctrl inside the channel's transient through d_cosim (Icarus, compiled from `rtl/sense_gain_ctrl.sv` in each run), with bridges at the corner's vddd, 1 kohm of source impedance and the level shifters, switches and channel as transistors. It ramps the supply, releases reset at the end of the ramp with the channel powered down, holds the shunt at 70 mV, raises enable_req, requests the low gain and then the high gain. For the wake and each change it prints the settling time, which is the later of the differential output's entry into the 0.1% band and the output common mode's entry into 50 mV of vcmref, the largest error and the largest common-mode offset at any rising clock edge while ready is high, and ready minus settling. It counts the clock edges that it fed the logic after each event against the counts that the logic was compiled with, and fails where they differ. The bench runs three kinds of record:
+- The gain-change rows (mode_change, ready_margin, their fast_sf rows and mode_change_common_mode) judge the changes alone, so their runs compile the RTL with STARTUP_CYCLES = 80 (`iverilog -P`, the bench parameter startup_cycles) and raise enable_req right after the reset release. Each corner runs at 105 C and 3.0 V, its slowest change in a first run over every point (design note "Mode-change timing").
+- The late-iref rows keep the RTL's own count and hold iref at zero until 10 us after power_on (parameter iref_delay).
+- The supply record (parameter supply_case) keeps the RTL's own count. vddd and the logic come up first, vdd arrives 25 us after enable_req, the channel wakes and changes to the low gain, and vdd then dips to 2.0 V for 5 us with 1 us edges, so that a second wake follows. supply_good comes from a bench source through 1 kohm that rises and falls where vdd passes 3.0 V. CI runs it at slow, -40 C, 3.0 V, the least margin of a first run at every corner.
+
+The planted fault `settle_cycles_cut` (SETTLE_CYCLES cut from 13 to 2) fails ready_margin_fast_sf, and `core_source_on_in_power_down` (the hold on the core's PMOS source gates turned into an NMOS to vss, which turns the source fully on when powered down) fails supply_current_off.
 
 ## Power-down
 
-The channel is needed only while the power amplifier transmits, so the radio powers it down in between through sense_gain_ctrl's `enable_req`, which drives the channel's pin `power_on` through a fourth level shifter. Powered down, `sense_bias` holds every mirror gate at vss and opens the iref pin through a PMOS switch, so the radio's reference source delivers nothing; switches on the core's own nodes (lift and shift current sources, push mirror gates, cascode bias diodes) hold its self-biased loop at zero current, since such a loop can keep a state of its own with its bias gone; and the CMFB's tail stops with cmc held where the pull is off. The outputs then settle through the gain network to the sense pins (outp to sensen, outn to sensep), so they sit at the input common mode and the differential output is minus the shunt voltage.
+The channel is needed only while the power amplifier transmits, so the radio powers it down in between through sense_gain_ctrl's `enable_req`, which drives the channel's pin `power_on` through a fourth level shifter. Powered down, `sense_bias` holds every mirror gate at vss and opens the iref pin through a PMOS switch, so the radio's reference source delivers nothing; switches on the core's own nodes (lift and shift current sources, push mirror gates, cascode bias diodes) hold its self-biased loop at zero current, since such a loop can keep a state of its own with its bias gone; and the CMFB's tail stops with cmc held where the pull is off. The outputs then settle through the gain network to the opposite sense pins (outp to sensen, outn to sensep), so each sits at one sense pin's level, down to about -139 mV in the low gain at -50 mV input common mode and full scale, and the differential output is minus the shunt voltage.
 
 `sense_vddd_detect` keeps the channel powered down while the 1.2 V logic supply is absent, which on a radio often comes up after the 3.3 V rail. It senses vddd with an hv NMOS against a 200 um long PMOS pull-up whose gate sits on vddd, and two inverters drive a force line that turns each level shifter's latch to its safe state (powered down, high tap closed, low tap and comp_low open) through an NMOS on one latch node. A 96 fF cmim lifts the sense node with a fast vdd ramp (design note "vddd detector").
+
+Between the detector's threshold (0.33 to 0.63 V over the corners) and about 0.8 V a level shifter keeps its last word whatever its input, so the radio's power-on reset must hold rst_n low whenever vddd is below 0.9 V. The logic's reset word is the safe word, and every shifter follows its input down to 0.9 V or lower at every corner (row shift_follow_vddd), so the shifters take the safe word while vddd falls. The vddd_detect bench also sags vddd to 0.75 V with the reset word from 0.9 V down and counts the shifter outputs left off their safe state (row shift_safe_after_sag). The radio's power-good of vdd reaches the logic as supply_good, so ready never rises on an absent or dipping vdd (section Gain-select logic, and the datasheet's section Power sequencing).
 
 After reset the channel is powered down. When `enable_req` rises, `power_on` rises after the two synchroniser clocks, and ready rises STARTUP_CYCLES (390) clocks after `power_on`: 19.62 us after the request in the mode-change bench and at most 19.70 us for any request at 20 MHz. The count covers the wake with iref arriving up to 10 us after `power_on` with 50% margin (design note "Start-up count after power-down"). When `enable_req` falls, ready falls on the next clock and `power_on` one clock after that.
 
@@ -179,8 +186,8 @@ Reset reaches the logic through a synchroniser that asserts at once and releases
 
 | Parameter | Value | Source |
 |---|---|---|
-| SETTLE_CYCLES | 15 | 750 ns, 1.62 times the channel's slowest mode change (464 ns to the low gain at slow, 105 C, 3.6 V) in the mode_change bench |
-| STARTUP_CYCLES | 390 | 19.5 us from power_on: at least 1.5 times the wake with iref arriving 10 us after power_on (11.44 us at slow, -40 C, 12.7 us as planned, so at least 382), and at most 396 so that ready follows enable_req within 20 us (at most 19.70 us) |
+| SETTLE_CYCLES | 13 | 650 ns, 1.55 times the channel's slowest mode change (420 ns to the low gain at slow, 105 C, 3.0 V, the later of the differential and common-mode settling) in the mode_change bench |
+| STARTUP_CYCLES | 390 | 19.5 us from power_on: at least 1.5 times the wake with iref arriving 10 us after power_on, counted to the common mode's 50 mV (12.75 us at slow, -40 C, 3.0 V, so at least 383), and at most 396 so that ready follows the later of enable_req and supply_good within 20 us (at most 19.70 us) |
 
 The design notes "Mode-change timing" and "Start-up count after power-down" record the runs that set both counts.
 
