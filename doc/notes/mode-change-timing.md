@@ -81,9 +81,23 @@ The rows' runs with SETTLE_CYCLES = 13, core extracted. The logic counted every 
 | ready_margin_late_iref, ready_margin_late_iref_slow | the same | 251.3 ns (slow, 3.0 V) |
 | startup_cover, startup_cover_slow | the same | 1.424 (slow, 3.0 V), below 1.5 at typical, slow and fs |
 
-The count no longer covers the late-iref wake 1.5 times once the common mode is counted, and both startup_cover rows stand on the pending list (design note "Start-up count after power-down"). Every other row holds.
+The count no longer covered the late-iref wake 1.5 times once the common mode was counted (design note "Start-up count after power-down"). Every other row held.
 
 Run: `signoff sim signoff/sense_channel.toml mode_change -j 2`.
+
+With the CMFB's sense divider removed (design note "Common-mode overshoot after a late iref") the same rows read as below. The supply record's power-off count is now 3, because a loss of supply_good takes power_on low with ready (design note "power_on after a loss of supply_good").
+
+| Row | Points | Worst |
+|---|---|---|
+| mode_change, mode_change_fast_sf | every corner, 105 C, 3.0 V, count 80 | 1.167% (sf) |
+| ready_margin, ready_margin_fast_sf | the same | 230.2 ns (slow) |
+| mode_change_common_mode | the same | 26.69 mV (sf) |
+| ready_margin_supply, mode_change_supply, mode_change_common_mode_supply | slow, -40 C, 3.0 V, supply record | 251.4 ns, 0.739%, 7.08 mV |
+| wake_ready, wake_ready_slow | every corner at -40 C, 3.0 V, and slow at 3.6 V, iref 10 us late | 19.621 us |
+| ready_margin_late_iref, ready_margin_late_iref_slow | the same | 251.4 ns (slow, 3.0 V) |
+| startup_cover, startup_cover_slow | the same | 1.529 (slow, 3.0 V) |
+
+Run: `signoff sim signoff/sense_channel.toml mode_change startup track wake -j 8`, with the supply record's figures from its post script run again on that run's folder after the power-off count was corrected.
 
 ## Failures met
 

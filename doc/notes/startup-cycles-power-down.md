@@ -46,6 +46,19 @@ The wake's settling now counts the later of the differential output's 0.1% band 
 | sf, 3.0 V | 11.37 us | 12.81 us | 1.522 | 6.69 us |
 | fs, 3.0 V | 11.54 us | 13.66 us | 1.427 | 5.84 us |
 
-ready still follows the settled output at every point, with at least 5.8 us to spare, but the count no longer covers the wake 1.5 times at typical, slow and fs. With the load that comp_low switched, the same wake took 13.18 us at slow, -40 C, 3.0 V (1.479 times), so the load costs about 0.5 us and the common mode itself the rest. 1.5 times the slowest wake, 13.69 us, needs 411 clocks, above the 396 that keep ready within 20 us of enable_req, so the window of the count is closed. The plan's answer to a closed window is a count that covers the late-iref wake and a 20 us start-up that holds only with iref present before the request. That changes STARTUP_CYCLES and the rows wake_ready and wake_ready_slow, so it is left open, and startup_cover and startup_cover_slow stand on the pending list until it is decided.
+ready still followed the settled output at every point, with at least 5.8 us to spare, but the count no longer covered the wake 1.5 times at typical, slow and fs. With the load that comp_low switched, the same wake took 13.18 us at slow, -40 C, 3.0 V (1.479 times), so the load cost about 0.5 us and the common mode itself the rest. 1.5 times the slowest wake, 13.69 us, needed 411 clocks, above the 396 that keep ready within 20 us of enable_req, so the window of the count was closed.
 
-Runs: `signoff sim signoff/sense_channel.toml mode_change -j 2`, every mode-change row at its points, and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u --at supply_case=0 --at startup_cycles=0 -j 1` on the copy with the earlier load cells.
+The overshoot came from a lag network in the CMFB's sense path, and with it removed (design note "Common-mode overshoot after a late iref") the window is open again and STARTUP_CYCLES stays 390:
+
+| Corner (-40 C, iref 10 us late) | Differential wake | Common-mode wake | Count over wake | Ready margin of the wake |
+|---|---|---|---|---|
+| typical, 3.0 V | 11.45 us | 12.57 us | 1.551 | 6.93 us |
+| slow, 3.0 V | 11.56 us | 12.75 us | 1.529 | 6.75 us |
+| slow, 3.6 V | 11.54 us | 12.69 us | 1.537 | 6.81 us |
+| fast, 3.0 V | 11.35 us | 12.36 us | 1.578 | 7.14 us |
+| sf, 3.0 V | 11.37 us | 12.39 us | 1.574 | 7.11 us |
+| fs, 3.0 V | 11.54 us | 12.73 us | 1.532 | 6.77 us |
+
+The window now runs from 383 clocks (1.5 times 12.75 us) to 396.
+
+Runs: `signoff sim signoff/sense_channel.toml mode_change -j 2`, every mode-change row at its points, and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u --at supply_case=0 --at startup_cycles=0 -j 1` on the copy with the earlier load cells. The table after the fix is from `signoff sim signoff/sense_channel.toml mode_change startup track wake -j 8` on the tree with the CMFB's divider removed.
