@@ -42,9 +42,17 @@ GAIN_NAMES = {"high": "10 V/V", "low": "4.5 V/V"}
 DRIFT_ROWS = {"high": "gain", "low": "gain_low"}
 DRIFT_SUPPLIES = (3.0, 3.6)
 DRIFT_TEMPERATURES = (-40.0, 27.0, 105.0)
-MODE_CHANGE_ROWS = ("mode_change", "mode_change_fast_sf")
-MODE_CHANGE_EVENTS = ("start", "low", "high")
-WAKE_READY_ROWS = ("wake_ready", "wake_ready_slow")
+# The rows that share each kind of mode-change run, by the figure that they take from it
+GAIN_CHANGE_ROWS = {"error_pct": ("mode_change", "mode_change_fast_sf"),
+                    "ready_margin_ns": ("ready_margin", "ready_margin_fast_sf"),
+                    "common_mode_mv": ("mode_change_common_mode",)}
+LATE_IREF_ROWS = {"wake_ready_us": ("wake_ready", "wake_ready_slow"),
+                  "startup_cover": ("startup_cover", "startup_cover_slow")}
+SUPPLY_ROWS = {"ready_margin_ns": ("ready_margin_supply",), "error_pct": ("mode_change_supply",),
+               "common_mode_mv": ("mode_change_common_mode_supply",)}
+SUPPLY_EVENTS = (("vdd_late", "Wake after vdd arrives, from power_on", 1e-3, "us"),
+                 ("low", "Change to 4.5 V/V, from the last switch change", 1.0, "ns"),
+                 ("dip", "Wake after the dip, from power_on", 1e-3, "us"))
 STARTUP_CASES = (("1 us supply ramp", {"supply_ramp": "1u"}),
                  ("iref 10 us after a 1 us ramp", {"supply_ramp": "1u", "iref_delay": "10u"}),
                  ("vcmref 10 us after a 1 us ramp", {"supply_ramp": "1u", "vcmref_delay": "10u"}),
@@ -335,56 +343,125 @@ def gain_drift(root, run, offsets):
     return lines
 
 
-def mode_change(root, run, offsets):
-    values = read_values(run)
-    points = [point for name in MODE_CHANGE_ROWS for point in row_values(values, name)]
-    lines = ["| Corner | Point | Settling: wake, to 4.5 V/V, to 10 V/V | "
-             "Ready margin: wake, to 4.5 V/V, to 10 V/V | "
-             "Error at the first sample after ready: wake, 4.5 V/V, 10 V/V |",
-             "|---|---|---|---|---|"]
+def run_points(values, rows):
+    """The points of rows that share their runs, as (corner, params, {figure: row value}), every
+    point holding a value of every row, with one value of each figure."""
+    points = {}
+    for figure, names in rows.items():
+        for name in names:
+            for corner, params, value, where in row_values(values, name):
+                key = (corner, tuple(sorted(params.items())))
+                found = points.setdefault(key, (corner, params, {}, where))[2]
+                if figure in found:
+                    raise ValueError(f"values.csv has two values of {figure} at {where}")
+                found[figure] = value
+    for corner, params, found, where in points.values():
+        missing = [" or ".join(rows[figure]) for figure in rows if figure not in found]
+        if missing:
+            raise ValueError(f"values.csv has no {', '.join(missing)} at {where}")
+    return [point[:3] for point in points.values()]
+
+
+def run_figures(folder, names, rows):
+    """Figures that the script printed in a run folder, each row's figure checked against the
+    row's value in values.csv."""
+    figure = {name: read_figure(folder, name) for name in names}
+    for name, row_value in rows.items():
+        printed = read_figure(folder, name)
+        if not math.isclose(printed, row_value, rel_tol=1e-6, abs_tol=1e-12):
+            raise ValueError(f"{folder}: {name} {printed:g} is not the row's {row_value:g}")
+        figure[name] = printed
+    return figure
+
+
+def ordered_points(root, points, name):
+    """Points in the limits file's order of corners, each at one of its corners."""
+    order = corner_names(root)
+    unknown = sorted({corner for corner, _, _ in points} - set(order))
+    if unknown:
+        raise ValueError(f"values.csv has {name} points at {', '.join(unknown)}, not a corner")
+    return sorted(points, key=lambda point: (order.index(point[0]), sorted(point[1].items())))
+
+
+def corner_points(root, points, name):
+    """Each corner's points in the limits file's order, one at least."""
+    ordered = ordered_points(root, points, name)
+    chosen = {}
     for corner in corner_names(root):
-        chosen = [(params, value) for at_corner, params, value, _ in points if at_corner == corner]
+        chosen[corner] = [(params, rows) for at_corner, params, rows in ordered if at_corner == corner]
+        if not chosen[corner]:
+            raise ValueError(f"values.csv has no {name} point at {corner}")
+    return chosen
+
+
+def point_cell(corner, params):
+    return point_text(corner, params).partition(", ")[2]
+
+
+def mode_change(root, run, offsets):
+    """The gain changes at each corner's slowest point, with the short start-up count."""
+    points = run_points(read_values(run), GAIN_CHANGE_ROWS)
+    lines = ["| Corner | Point | Settling to 4.5 V/V, differential / common mode | "
+             "Settling to 10 V/V, differential / common mode | Ready margin, to 4.5 / to 10 V/V | "
+             "Largest error with ready high | Largest common-mode offset with ready high |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, chosen in corner_points(root, points, "mode-change").items():
         if len(chosen) != 1:
             raise ValueError(f"values.csv has {len(chosen)} mode-change points at {corner}, not 1")
-        params, row_error = chosen[0]
+        params, rows = chosen[0]
         folder = one_run(run, "mode_change", corner, **params)
-        figure = {name: read_figure(folder, name) for name in
-                  [f"{kind}_{event}" for kind in ("settle_ns", "ready_margin_ns", "error_pct")
-                   for event in MODE_CHANGE_EVENTS] + ["error_pct"]}
-        if not math.isclose(figure["error_pct"], row_error, rel_tol=1e-6):
-            raise ValueError(f"{folder}: error_pct {figure['error_pct']:g} is not the row's {row_error:g}")
-        settle = " / ".join(f"{figure[f'settle_ns_{event}']:.1f}" for event in MODE_CHANGE_EVENTS)
-        start_margin = figure["ready_margin_ns_start"] / 1000
+        figure = run_figures(folder, [f"{kind}_{event}" for kind in
+                                      ("settle_vod_ns", "settle_vocm_ns", "ready_margin_ns")
+                                      for event in ("low", "high")], rows)
+        settle = [f"{figure[f'settle_vod_ns_{event}']:.1f} / {figure[f'settle_vocm_ns_{event}']:.1f} ns"
+                  for event in ("low", "high")]
         margins = " / ".join(f"{figure[f'ready_margin_ns_{event}']:.1f}" for event in ("low", "high"))
-        errors = " / ".join(f"{figure[f'error_pct_{event}']:.3f}" for event in MODE_CHANGE_EVENTS)
-        lines.append(f"| {corner} | {point_text(corner, params).partition(', ')[2]} | {settle} ns | "
-                     f"{start_margin:.2f} us / {margins} ns | {errors} % |")
+        lines.append(f"| {corner} | {point_cell(corner, params)} | {settle[0]} | {settle[1]} | "
+                     f"{margins} ns | {figure['error_pct']:.3f}% | {figure['common_mode_mv']:.2f} mV |")
     return lines
 
 
 def wake_ready(root, run, offsets):
     """The late-iref wakes of the mode-change bench, every point of the wake_ready rows."""
-    values = read_values(run)
-    points = [point for name in WAKE_READY_ROWS for point in row_values(values, name)]
-    lines = ["| Corner | Point | Wake from power_on | ready from enable_req | Ready margin of the wake | "
-             "Count over wake |",
+    points = run_points(read_values(run), LATE_IREF_ROWS)
+    lines = ["| Corner | Point | Wake from power_on, differential / common mode | ready from enable_req | "
+             "Ready margin of the wake | Count over wake |",
              "|---|---|---|---|---|---|"]
-    for corner in corner_names(root):
-        chosen = sorted(((params, value) for at_corner, params, value, _ in points if at_corner == corner),
-                        key=lambda point: float(point[0].get("vdd", 0)))
-        if not chosen:
-            raise ValueError(f"values.csv has no wake_ready point at {corner}")
-        for params, row_value in chosen:
+    for corner, chosen in corner_points(root, points, "wake_ready").items():
+        for params, rows in chosen:
             folder = one_run(run, "mode_change", corner, **params)
-            figure = {name: read_figure(folder, name) for name in
-                      ("settle_ns_start", "ready_margin_ns_start", "startup_cover", "wake_ready_us")}
-            if not math.isclose(figure["wake_ready_us"], row_value, rel_tol=1e-6):
-                raise ValueError(f"{folder}: wake_ready_us {figure['wake_ready_us']:g} is not the row's "
-                                 f"{row_value:g}")
-            lines.append(f"| {corner} | {point_text(corner, params).partition(', ')[2]} | "
-                         f"{figure['settle_ns_start'] / 1000:.2f} us | {figure['wake_ready_us']:.2f} us | "
+            figure = run_figures(folder, ("settle_vod_ns_start", "settle_vocm_ns_start",
+                                          "ready_margin_ns_start"), rows)
+            lines.append(f"| {corner} | {point_cell(corner, params)} | "
+                         f"{figure['settle_vod_ns_start'] / 1000:.2f} / "
+                         f"{figure['settle_vocm_ns_start'] / 1000:.2f} us | "
+                         f"{figure['wake_ready_us']:.2f} us | "
                          f"{figure['ready_margin_ns_start'] / 1000:.2f} us | "
                          f"{figure['startup_cover']:.2f} |")
+    return lines
+
+
+def supply(root, run, offsets):
+    """Each event of the supply record at every point of its rows."""
+    points = ordered_points(root, run_points(read_values(run), SUPPLY_ROWS), "supply-record")
+    if not points:
+        raise ValueError("values.csv has no point of the supply record")
+    lines = ["| Corner | Point | Event | Settling, differential / common mode | Ready margin | "
+             "Largest error with ready high | Largest common-mode offset with ready high |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, params, rows in points:
+        folder = one_run(run, "mode_change", corner, **params)
+        figure = run_figures(folder, [f"{kind}_{event}" for kind in
+                                      ("settle_vod_ns", "settle_vocm_ns", "ready_margin_ns",
+                                       "error_pct", "common_mode_mv")
+                                      for event, *_ in SUPPLY_EVENTS], rows)
+        for event, text, scale, unit in SUPPLY_EVENTS:
+            digits = 2 if unit == "us" else 1
+            differential, common, margin = (f"{figure[f'{kind}_{event}'] * scale:.{digits}f}" for kind in
+                                            ("settle_vod_ns", "settle_vocm_ns", "ready_margin_ns"))
+            lines.append(f"| {corner} | {point_cell(corner, params)} | {text} | {differential} / {common} "
+                         f"{unit} | {margin} {unit} | {figure[f'error_pct_{event}']:.3f}% | "
+                         f"{figure[f'common_mode_mv_{event}']:.2f} mV |")
     return lines
 
 
@@ -452,8 +529,10 @@ def power_down(root, run, offsets):
         for params, _ in chosen["supply_current_off"]:
             folder = one_run(run, "power_down", corner, **params)
             levels += [read_figure(folder, f"{name}_off_mv") for name in ("vcm", "vod")]
-        wakes = {gain: [value for params, value in chosen["wake"]
-                        if same_value(params.get("gain_low", "0"), gain)] for gain in ("0", "1")}
+        if any("gain_low" not in params for params, _ in chosen["wake"]):
+            raise ValueError(f"values.csv has a wake at {corner} that names no gain_low")
+        wakes = {gain: [value for params, value in chosen["wake"] if same_value(params["gain_low"], gain)]
+                 for gain in ("0", "1")}
         if not all(wakes.values()):
             raise ValueError(f"values.csv lacks a gain's wake at {corner}")
         worst = {name: max(value for _, value in found) for name, found in chosen.items()}
@@ -483,7 +562,7 @@ TABLES = {"characteristics": characteristics, "characteristics_low": characteris
           "split": error_split, "split_low": error_split_low, "agreement": agreement,
           "load_range": load_range, "gain_drift": gain_drift, "mode_change": mode_change,
           "level_shift": level_shift, "startup_peak": startup_peak, "logic": logic,
-          "power_down": power_down, "wake_ready": wake_ready}
+          "power_down": power_down, "wake_ready": wake_ready, "supply": supply}
 
 
 def fill(text, root, run, offsets):

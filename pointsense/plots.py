@@ -25,12 +25,17 @@ GAIN_LIMITS = (9.8, 10.2)  # V/V, row gain
 OFFSET_LIMIT_MV = 6.0  # row offset, +-
 NOISE_BAND_HZ = (1e3, 1e6)  # row noise
 OFFSET_SAMPLES = 300
-MODE_CHANGE_POINT = ("slow", {"temp": 105.0, "vdd": 3.6})  # the slowest change of the first run
+MODE_CHANGE_POINT = ("slow", {"startup_cycles": 80.0, "temp": 105.0, "vdd": 3.0})  # the slowest change
 MODE_CHANGE_LEAD_S = 0.3e-6  # shown before the first switch moves, and after the last ready
-# The wake of design review FR2: slow, -40 C, 3.0 V, iref arriving 10 us after power_on
-WAKE_POINT = ("slow", {"iref_delay": "10u", "temp": -40.0, "vdd": 3.0})
+WAKE_POINT = ("slow", {"iref_delay": "10u", "temp": -40.0, "vdd": 3.0})  # the slowest late-iref wake
 WAKE_LEAD_S = 1e-6  # shown before enable_req rises, and after ready rises
+SUPPLY_POINT = ("slow", {"supply_case": 1.0, "temp": -40.0, "vdd": 3.0})  # the supply rows' one run
+SUPPLY_LEAD_S = 2e-6  # shown before enable_req rises
+SUPPLY_EVENTS = (("vdd_late", "wake after vdd arrives", "C2"), ("low", "change to 4.5 V/V", "C1"),
+                 ("dip", "wake after the dip", "C4"))
+COMMON_MODE_BAND_MV = mode_change.COMMON_MODE_BAND_V * 1000
 FIGURE_SIZE = (5.0, 3.2)  # inches
+TALL_FIGURE_SIZE = (5.0, 4.4)  # inches, three panels
 DPI = 100
 COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
 STYLES = ("-", "--", ":", "-.")  # supplies, lowest first
@@ -154,13 +159,13 @@ def corner_order(run):
 
 # FIGURES
 
-def new_figure(rows=1, **options):
-    figure, axes = pyplot.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, **options)
+def new_figure(rows=1, size=FIGURE_SIZE, **options):
+    figure, axes = pyplot.subplots(rows, 1, figsize=size, dpi=DPI, **options)
     return figure, axes
 
 
-def legend(axes, **options):
-    axes.legend(fontsize="small", frameon=False, **options)
+def legend(axes, fontsize="small", **options):
+    axes.legend(fontsize=fontsize, frameon=False, **options)
 
 
 def gain_figure(run):
@@ -384,59 +389,105 @@ def mode_change_run(run, corner, point, text):
     return runs
 
 
-def mode_change_figure(run):
-    """Differential output and ready through the change to the low gain and back."""
-    corner, point = MODE_CHANGE_POINT
-    runs = mode_change_run(run, corner, point, f"{corner}, {point['temp']:g} C, {point['vdd']:.1f} V")
+def mode_change_record(run, corner, point, text, supply_case=False):
+    """The run folder at the point, its record, its parameters and its events, read as the
+    mode-change script reads them."""
+    runs = mode_change_run(run, corner, point, text)
     folder = runs[0].path
-    path = os.path.join(folder, "mode_change.txt")
-    data = read_columns(path, *mode_change.COLUMNS)
-    params_path = os.path.join(folder, "mode_change_params.txt")
-    threshold = float(read_columns(params_path, "vddd_level")["vddd_level"][0]) / 2
-    found = mode_change.events(data, threshold)
+    data = read_columns(os.path.join(folder, "mode_change.txt"), *mode_change.COLUMNS)
+    params = mode_change.read_params(folder)
+    if params["supply_case_flag"] != int(supply_case):
+        raise ValueError(f"{folder}: supply_case_flag is {params['supply_case_flag']:g}, not "
+                         f"{int(supply_case)}")
+    found = mode_change.events(data, params["vddd_level"] / 2, supply_case)
+    plateaus = {plateau.name: plateau for plateau in mode_change.plateaus(data, found, supply_case)}
+    return runs, data, params, found, plateaus
+
+
+def settling_figures(folder, name):
+    """The differential and common-mode settling and the ready margin that the script printed for
+    a plateau, in seconds."""
+    return tuple(read_figure(folder, f"{figure}_{name}") * 1e-9
+                 for figure in ("settle_vod_ns", "settle_vocm_ns", "ready_margin_ns"))
+
+
+def mark(axes, time, values, moment, colour, label=None):
+    axes.plot([moment[0]], [np.interp(moment[1], time, values)], "o", color=colour, markersize=4,
+              label=label)
+
+
+def common_mode_band(axes, time, vcmref, scale=1.0):
+    axes.fill_between(time, (vcmref - mode_change.COMMON_MODE_BAND_V) * scale,
+                      (vcmref + mode_change.COMMON_MODE_BAND_V) * scale, color="0.9", linewidth=0,
+                      label=f"vcmref +-{COMMON_MODE_BAND_MV:g} mV")
+
+
+def mode_change_figure(run):
+    """Differential output, output common mode and ready through the change to the low gain and
+    back, with the short start-up count of the gain-change rows."""
+    corner, point = MODE_CHANGE_POINT
+    text = (f"{corner}, {point['temp']:g} C, {point['vdd']:.1f} V, "
+            f"startup_cycles {point['startup_cycles']:g}")
+    runs, data, params, found, plateaus = mode_change_record(run, corner, point, text)
+    folder = runs[0].path
+    if params["startup_override"] != point["startup_cycles"]:
+        raise ValueError(f"{folder}: the run compiled startup_cycles {params['startup_override']:g}, "
+                         f"not {point['startup_cycles']:g}")
     time = data["time"]
     start, stop = found["first_switch"][0] - MODE_CHANGE_LEAD_S, found["ready"][2] + MODE_CHANGE_LEAD_S
     window = (time >= start) & (time <= stop)
     since = time * 1e6
+    offset = (data["vocm"] - data["vcmref"]) * 1000
 
-    figure, (output, logic) = new_figure(2, sharex=True, height_ratios=(3, 1))
+    figure, (output, common, logic) = new_figure(3, size=TALL_FIGURE_SIZE, sharex=True,
+                                                 height_ratios=(3, 2, 1))
     output.plot(since[window], data["vod"][window], color="C0", linewidth=1)
-    for event, gain, colour, index in (("low", 4.5, "C3", 0), ("high", 10.0, "C2", 1)):
-        settle = read_figure(folder, f"settle_ns_{event}") * 1e-9
-        margin = read_figure(folder, f"ready_margin_ns_{event}")
-        settled = found["last_switch"][index] + settle
-        output.plot([settled * 1e6], [np.interp(settled, time, data["vod"])], "o", color=colour,
-                    markersize=4, label=f"{gain:g} V/V, settled in {settle * 1e9:.0f} ns, "
-                                        f"ready {margin:.0f} ns later")
+    for limit in (-COMMON_MODE_BAND_MV, COMMON_MODE_BAND_MV):
+        common.axhline(limit, color=LIGHT, linewidth=0.7, linestyle="--")
+    common.plot(since[window], offset[window], color="C0", linewidth=1)
+    for name, gain, colour in (("low", 4.5, "C3"), ("high", 10.0, "C2")):
+        plateau = plateaus[name]
+        differential, common_mode, margin = settling_figures(folder, name)
+        settled = plateau.start + differential
+        mark(output, time, data["vod"], (settled * 1e6, settled), colour,
+             f"{gain:g} V/V, settled in {max(differential, common_mode) * 1e9:.0f} ns, "
+             f"ready {margin * 1e9:.0f} ns later")
         output.axhline(gain * np.interp(settled, time, data["vshunt"]), color=LIGHT, linewidth=0.7,
                        linestyle=":")
+        if common_mode > 0:
+            moment = plateau.start + common_mode
+            mark(common, time, offset, (moment * 1e6, moment), colour)
     logic.plot(since[window], data["ready"][window], color="k", linewidth=1, label="ready")
     logic.plot(since[window], data["comp_low"][window], color="C3", linewidth=1, linestyle="--",
                label="comp_low")
-    output.set_ylabel("differential output (V)")
+    output.set_ylabel("differential (V)")
+    common.set_ylabel("vocm - vcmref (mV)")
     logic.set_ylabel("logic (V)")
     logic.set_xlabel("time (us)")
     logic.set_xlim(start * 1e6, stop * 1e6)
+    common.set_ylim(-2 * COMMON_MODE_BAND_MV, 2 * COMMON_MODE_BAND_MV)
     legend(output, title=f"{point_text(runs[0].corner, runs[0].params)}, 0.1% band", title_fontsize="small",
            loc="center", bbox_to_anchor=(0.55, 0.55))
+    common.plot([], [], color=LIGHT, linewidth=0.7, linestyle="--",
+                label=f"+-{COMMON_MODE_BAND_MV:g} mV")
+    legend(common, loc="lower right")
     legend(logic, loc="center right", ncol=2)
     return figure, runs
 
 
 def wake_figure(run):
-    """Differential output, power_on and ready through a wake with iref arriving late."""
+    """Differential output, output common mode, power_on and ready through a wake with iref arriving
+    late and the RTL's own start-up count."""
     corner, point = WAKE_POINT
-    runs = mode_change_run(run, corner, point, f"{corner}, iref {point['iref_delay']} late, "
-                                               f"{point['temp']:g} C, {point['vdd']:.1f} V")
+    runs, data, params, found, plateaus = mode_change_record(
+        run, corner, point, f"{corner}, iref {point['iref_delay']} late, {point['temp']:g} C, "
+                            f"{point['vdd']:.1f} V")
     folder = runs[0].path
-    data = read_columns(os.path.join(folder, "mode_change.txt"), *mode_change.COLUMNS)
-    params = read_columns(os.path.join(folder, "mode_change_params.txt"), "vddd_level", "iref_start_s")
-    threshold = float(params["vddd_level"][0]) / 2
-    iref_start = float(params["iref_start_s"][0])
-    found = mode_change.events(data, threshold)
+    if not params["iref_delay_s"] > 0:
+        raise ValueError(f"{folder}: iref_delay_s is {params['iref_delay_s']:g}, so iref is not late")
+    differential, common_mode, margin = settling_figures(folder, "start")
+    power_on = plateaus["start"].start
     time = data["time"]
-    settle = read_figure(folder, "settle_ns_start") * 1e-9
-    settled = found["power_on"] + settle
     start, stop = found["enable"] - WAKE_LEAD_S, found["ready"][0] + WAKE_LEAD_S
     window = (time >= start) & (time <= stop)
     since = (time - found["enable"]) * 1e6
@@ -444,24 +495,85 @@ def wake_figure(run):
     def after_enable(moment):
         return (moment - found["enable"]) * 1e6
 
-    figure, (output, logic) = new_figure(2, sharex=True, height_ratios=(3, 1))
+    figure, (output, common, logic) = new_figure(3, size=TALL_FIGURE_SIZE, sharex=True,
+                                                 height_ratios=(3, 2, 1))
     output.plot(since[window], data["vod"][window], color="C0", linewidth=1)
-    output.plot([after_enable(settled)], [np.interp(settled, time, data["vod"])], "o", color="C3",
-                markersize=4, label=f"settled {settle * 1e6:.2f} us after power_on")
-    output.axvline(after_enable(iref_start), color=LIGHT, linewidth=0.7, linestyle="--",
-                   label="iref starts")
+    settled = power_on + differential
+    mark(output, time, data["vod"], (after_enable(settled), settled), "C3",
+         f"settled {differential * 1e6:.2f} us after power_on")
     output.axhline(10.0 * np.interp(settled, time, data["vshunt"]), color=LIGHT, linewidth=0.7,
                    linestyle=":")
+    common_mode_band(common, since[window], data["vcmref"][window])
+    common.plot(since[window], data["vocm"][window], color="C0", linewidth=1)
+    settled = power_on + common_mode
+    mark(common, time, data["vocm"], (after_enable(settled), settled), "C3",
+         f"in the band {common_mode * 1e6:.2f} us after power_on")
+    for axes in (output, common):
+        axes.axvline(after_enable(params["iref_start_s"]), color=LIGHT, linewidth=0.7, linestyle="--")
+    output.plot([], [], color=LIGHT, linewidth=0.7, linestyle="--", label="iref starts")
     logic.plot(since[window], data["power_on"][window], color="C2", linewidth=1, label="power_on")
     logic.plot(since[window], data["ready"][window], color="k", linewidth=1, linestyle="--",
-               label=f"ready, {after_enable(found['ready'][0]):.2f} us")
-    output.set_ylabel("differential output (V)")
+               label=f"ready, {after_enable(found['ready'][0]):.2f} us, {margin * 1e6:.2f} us after "
+                     "settling")
+    output.set_ylabel("differential (V)")
+    common.set_ylabel("common mode (V)")
     logic.set_ylabel("logic (V)")
     logic.set_xlabel("time from enable_req (us)")
     logic.set_xlim(after_enable(start), after_enable(stop))
     legend(output, title=f"{point_text(runs[0].corner, runs[0].params)}, iref 10 us late",
            title_fontsize="small", loc="center left")
+    legend(common, loc="lower right")
     legend(logic, loc="center left")
+    return figure, runs
+
+
+def supply_figure(run):
+    """The supply record: the outputs above, and vdd with supply_good, power_on and ready below,
+    through the late vdd, its wake, the change to the low gain, the dip and the second wake."""
+    corner, point = SUPPLY_POINT
+    runs, data, params, found, plateaus = mode_change_record(
+        run, corner, point, f"{corner}, supply record, {point['temp']:g} C, {point['vdd']:.1f} V",
+        supply_case=True)
+    folder = runs[0].path
+    time = data["time"]
+    start = found["enable"] - SUPPLY_LEAD_S
+    window = time >= start
+    since = time * 1e6
+
+    figure, (output, supply, logic) = new_figure(3, size=TALL_FIGURE_SIZE, sharex=True,
+                                                 height_ratios=(3, 1, 1.5))
+    common_mode_band(output, since[window], data["vcmref"][window])
+    output.plot(since[window], data["vocm"][window], color="C3", linewidth=1, label="common mode")
+    output.plot(since[window], data["vod"][window], color="C0", linewidth=1, label="differential")
+    for name, text, colour in SUPPLY_EVENTS:
+        plateau = plateaus[name]
+        differential, common_mode, _ = settling_figures(folder, name)
+        settled = plateau.start + differential
+        mark(output, time, data["vod"], (settled * 1e6, settled), colour, text)
+        if common_mode > 0:
+            moment = plateau.start + common_mode
+            mark(output, time, data["vocm"], (moment * 1e6, moment), colour)
+    supply.plot(since[window], data["vdd"][window], color="k", linewidth=1)
+
+    # Each logic trace is drawn over its own band, scaled to the logic supply.
+    names = ("supply_good", "power_on", "ready")
+    for index, name in enumerate(names):
+        logic.plot(since[window], data[name][window] / params["vddd_level"] + 1.5 * index, color="k",
+                   linewidth=1)
+    logic.set_yticks([0.5 + 1.5 * index for index in range(len(names))], names, fontsize="small")
+    logic.set_ylim(-0.3, 1.5 * len(names) - 0.2)
+
+    output.set_ylabel("output (V)")
+    supply.set_ylabel("vdd (V)")
+    logic.set_xlabel("time (us)")
+    logic.set_xlim(start * 1e6, time[-1] * 1e6)
+    lines = output.get_legend_handles_labels()
+    traces = output.legend(lines[0][:3], lines[1][:3], fontsize="x-small", frameon=False,
+                           loc="upper left", title=point_text(runs[0].corner, runs[0].params),
+                           title_fontsize="x-small")
+    output.add_artist(traces)
+    output.legend(lines[0][3:], lines[1][3:], fontsize="x-small", frameon=False, loc="center left",
+                  bbox_to_anchor=(0.0, 0.35), title="settled", title_fontsize="x-small")
     return figure, runs
 
 
@@ -472,7 +584,8 @@ PLOTS = (("gain_vs_temperature.png", gain_figure, "run"),
          ("offset_histogram.png", offset_figure, "offsets"),
          ("startup.png", startup_figure, "run"),
          ("mode_change.png", mode_change_figure, "run"),
-         ("wake.png", wake_figure, "run"))
+         ("wake.png", wake_figure, "run"),
+         ("supply_good.png", supply_figure, "run"))
 
 
 def main(argv):

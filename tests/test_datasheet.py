@@ -1,10 +1,14 @@
 import os
+from pathlib import Path
 import shutil
 
 import pytest
 
 from pointsense import datasheet
-from test_mode_change import write_run
+from test_mode_change import Case, SupplyCase, bump, clock_edge, crossing
+from test_plots import write_case
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -167,74 +171,243 @@ def test_startup_peak_needs_every_corner(tmp_path, monkeypatch):
         datasheet.startup_peak("root", tmp_path, "offsets")
 
 
+# MODE-CHANGE RUNS
+def printed(run, folder):
+    return figures_of((run / "spec" / "mode_change" / folder / "post.log").read_text())
+
+
+def figures_of(text):
+    return {name: value for name, _, value in (line.partition(" = ") for line in text.splitlines())}
+
+
+def row_lines(run, rows):
+    """values.csv lines of rows, each holding the figure that its folder's post.log printed, as
+    signoff takes it: (row, where, folder, figure, unit)."""
+    return [f"{row},{where},{printed(run, folder)[figure]},{unit},schematic"
+            for row, where, folder, figure, unit in rows]
+
+
 # MODE CHANGE
-def mode_change_run(tmp_path, slow_error=None):
-    """A run with the mode-change script's known-answer case at slow and typical, and its rows."""
+GAIN_CHANGE = (("mode_change", "error_pct", "% of full scale"),
+               ("ready_margin", "ready_margin_ns", "ns"),
+               ("mode_change_common_mode", "common_mode_mv", "mV"))
+SHORT = "startup_cycles=6 temp=105 vdd=3.0"
+
+
+def mode_change_run(tmp_path, skip=None):
+    """A run with the mode-change script's known-answer cases at slow and typical with the short
+    count, and the rows that take their figures."""
     run = tmp_path / "run"
-    case = write_run(run, "slow_temp_105_vdd_3.6")
-    write_run(run, "typical_temp_105_vdd_3.6")
-    error = max(case.error(event) for event in range(3)) if slow_error is None else slow_error
-    write_values(run, [f"mode_change,slow temp=105 vdd=3.6,{error:.4g},% of full scale,schematic",
-                       f"mode_change_fast_sf,typical temp=105 vdd=3.6,{error:.4g},% of full scale,"
-                       "schematic"])
-    return run, case
+    slow = Case(override=6, dips=((0, 0), (0.2, 0.6e-6), (0, 0)))
+    slow.waves["cm_offset"] = bump(slow.waves["cm_offset"], crossing(clock_edge(36)), -0.03)
+    write_case(run, "slow_startup_cycles_6_temp_105_vdd_3.0", slow)
+    write_case(run, "typical_startup_cycles_6_temp_105_vdd_3.0", Case(override=6))
+    write_case(run, "typical_temp_105_vdd_3.0", Case())
+    rows = []
+    for row, figure, unit in GAIN_CHANGE:
+        for corner in ("slow", "typical"):
+            name = row if corner == "slow" or row == "mode_change_common_mode" else row + "_fast_sf"
+            if (name, corner) != skip:
+                rows.append((name, f"{corner} {SHORT}", f"{corner}_startup_cycles_6_temp_105_vdd_3.0",
+                             figure, unit))
+    write_values(run, row_lines(run, rows))
+    return run, slow
 
 
 def test_mode_change_table_from_the_rows_folders(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
     run, case = mode_change_run(tmp_path)
     lines = datasheet.mode_change("root", run, "offsets")
-    assert lines[2] == "| slow | 105 C, 3.6 V | 299.6 / 399.0 / 199.5 ns | 0.90 us / 201.1 / 400.5 ns | " \
-                       "0.875 / 0.500 / 0.750 % |"
-    # the known answers of the case
-    assert [case.settle(event) * 1e9 for event in range(3)] == pytest.approx([299.6, 399.0, 199.5], abs=0.05)
-    assert [case.margin(event) * 1e9 for event in range(3)] == pytest.approx([900, 201.05, 400.5], abs=0.5)
+    assert lines[2] == ("| slow | 105 C, 3.0 V | 399.0 / 451.0 ns | 199.5 / 0.0 ns | 149.0 / 400.5 ns | "
+                        "0.750% | 30.00 mV |")
+    assert lines[3].startswith("| typical | 105 C, 3.0 V | 399.0 / 0.0 ns | 199.5 / 0.0 ns | "
+                               "201.1 / 400.5 ns | 0.750% | 0.00 mV |")
+    # the known answers of the case, the wake's larger error left out with the short count
+    assert [case.settle(1) * 1e9, case.settle_common(1) * 1e9] == pytest.approx([399.0, 451.0], abs=0.05)
+    assert [case.margin(1) * 1e9, case.margin(2) * 1e9] == pytest.approx([149.0, 400.5], abs=0.05)
+    assert case.error(0) > case.error(2) == pytest.approx(0.75)
 
 
-def test_mode_change_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
-    with pytest.raises(ValueError, match="not the row's"):
-        datasheet.mode_change("root", mode_change_run(tmp_path, slow_error=1.5)[0], "offsets")
+@pytest.mark.parametrize("row, figure", [("mode_change", "error_pct"),
+                                         ("ready_margin", "ready_margin_ns"),
+                                         ("mode_change_common_mode", "common_mode_mv")])
+def test_mode_change_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch, row, figure):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
+    run, _ = mode_change_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    text = path.read_text()
+    value = printed(run, "slow_startup_cycles_6_temp_105_vdd_3.0")[figure]
+    line = f"{row},slow {SHORT},{value},"
+    assert line in text
+    path.write_text(text.replace(line, f"{row},slow {SHORT},{float(value) * 2 + 1:g},"))
+    with pytest.raises(ValueError, match=f"{figure} .* is not the row's"):
+        datasheet.mode_change("root", run, "offsets")
+
+
+def test_mode_change_table_needs_every_row_at_a_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
+    run, _ = mode_change_run(tmp_path, skip=("mode_change_common_mode", "typical"))
+    with pytest.raises(ValueError, match=f"no mode_change_common_mode at typical {SHORT}"):
+        datasheet.mode_change("root", run, "offsets")
 
 
 def test_mode_change_table_needs_a_point_at_every_corner(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "fast"])
-    with pytest.raises(ValueError, match="0 mode-change points at fast"):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical", "fast"])
+    with pytest.raises(ValueError, match="no mode-change point at fast"):
         datasheet.mode_change("root", mode_change_run(tmp_path)[0], "offsets")
 
 
+def test_mode_change_table_needs_each_point_at_a_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    with pytest.raises(ValueError, match="mode-change points at typical, not a corner"):
+        datasheet.mode_change("root", mode_change_run(tmp_path)[0], "offsets")
+
+
+def test_mode_change_table_needs_the_rows_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
+    run, _ = mode_change_run(tmp_path)
+    shutil.rmtree(run / "spec" / "mode_change" / "typical_startup_cycles_6_temp_105_vdd_3.0")
+    with pytest.raises(ValueError, match="0 run folders at typical"):
+        datasheet.mode_change("root", run, "offsets")
+
+
+@pytest.mark.parametrize("case", ["no_common_mode_settling.log", "garbled_settling.log"])
+def test_mode_change_table_fails_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "typical"])
+    run, _ = mode_change_run(tmp_path)
+    folder = run / "spec" / "mode_change" / "slow_startup_cycles_6_temp_105_vdd_3.0"
+    shutil.copy(CASES / case, folder / "post.log")
+    with pytest.raises(ValueError, match="settle_vocm_ns_low"):
+        datasheet.mode_change("root", run, "offsets")
+
+
 # WAKE READY
-def wake_ready_run(tmp_path, typical_value=None):
+LATE_IREF = "iref_delay=10u temp=-40 vdd"
+LATE_IREF_FOLDERS = {("typical", "3.0"): "typical_iref_delay_10u_temp_-40_vdd_3.0",
+                     ("slow", "3.6"): "slow_iref_delay_10u_temp_-40_vdd_3.6",
+                     ("slow", "3.0"): "slow_iref_delay_10u_temp_-40_vdd_3.0"}
+
+
+def wake_ready_run(tmp_path, skip=None):
     run = tmp_path / "run"
-    write_run(run, "typical_iref_delay_10u_temp_-40_vdd_3.0", iref_delay=0.4e-6)
-    write_run(run, "slow_iref_delay_10u_temp_-40_vdd_3.6", iref_delay=0.4e-6)
-    write_run(run, "slow_iref_delay_10u_temp_-40_vdd_3.0", iref_delay=0.4e-6)
-    value = 1.6215 if typical_value is None else typical_value
-    write_values(run, [f"wake_ready,typical iref_delay=10u temp=-40 vdd=3.0,{value},us,schematic",
-                       "wake_ready_slow,slow iref_delay=10u temp=-40 vdd=3.6,1.6215,us,schematic",
-                       "wake_ready_slow,slow iref_delay=10u temp=-40 vdd=3.0,1.6215,us,schematic"])
-    return run
+    cases = {}
+    for key, folder in LATE_IREF_FOLDERS.items():
+        dips = ((0.2, 0.6e-6), (0, 0), (0, 0)) if key == ("typical", "3.0") else ((0, 0),) * 3
+        cases[key] = write_case(run, folder, Case(iref_delay=0.4e-6, dips=dips))
+    rows = []
+    for row, figure, unit in (("wake_ready", "wake_ready_us", "us"), ("startup_cover", "startup_cover", "times")):
+        for (corner, vdd), folder in LATE_IREF_FOLDERS.items():
+            name = row + ("_slow" if corner == "slow" else "")
+            if (name, corner, vdd) != skip:
+                rows.append((name, f"{corner} {LATE_IREF}={vdd}", folder, figure, unit))
+    write_values(run, row_lines(run, rows))
+    return run, cases
 
 
 def test_wake_ready_table_lists_every_point_by_supply(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
-    lines = datasheet.wake_ready("root", wake_ready_run(tmp_path), "offsets")
+    run, cases = wake_ready_run(tmp_path)
+    lines = datasheet.wake_ready("root", run, "offsets")
     assert [line.split(" | ")[:2] for line in lines[2:]] == [["| typical", "-40 C, 3.0 V"],
                                                               ["| slow", "-40 C, 3.0 V"],
                                                               ["| slow", "-40 C, 3.6 V"]]
-    assert lines[2] == "| typical | -40 C, 3.0 V | 0.30 us | 1.62 us | 0.90 us | 4.00 |"
+    assert lines[2] == "| typical | -40 C, 3.0 V | 0.30 / 0.45 us | 1.62 us | 0.75 us | 2.66 |"
+    assert lines[3] == "| slow | -40 C, 3.0 V | 0.30 / 0.00 us | 1.62 us | 0.90 us | 4.00 |"
+    # the count over the later of the two settlings
+    case = cases["typical", "3.0"]
+    assert (case.ready(0) - case.power_on) / case.settle_common(0) == pytest.approx(2.66, abs=0.005)
 
 
-def test_wake_ready_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch):
+@pytest.mark.parametrize("row, figure", [("wake_ready", "wake_ready_us"), ("startup_cover", "startup_cover")])
+def test_wake_ready_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch, row, figure):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
-    with pytest.raises(ValueError, match="not the row's"):
-        datasheet.wake_ready("root", wake_ready_run(tmp_path, typical_value=1.7), "offsets")
+    run, _ = wake_ready_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"{row},typical"))
+    name, where, value, *rest = lines[index].split(",")
+    lines[index] = ",".join([name, where, f"{float(value) * 2:g}", *rest])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=f"{figure} .* is not the row's"):
+        datasheet.wake_ready("root", run, "offsets")
+
+
+def test_wake_ready_table_needs_the_count_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
+    run, _ = wake_ready_run(tmp_path, skip=("startup_cover_slow", "slow", "3.6"))
+    with pytest.raises(ValueError, match="no startup_cover or startup_cover_slow at slow"):
+        datasheet.wake_ready("root", run, "offsets")
 
 
 def test_wake_ready_table_needs_every_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow", "fast"])
     with pytest.raises(ValueError, match="no wake_ready point at fast"):
-        datasheet.wake_ready("root", wake_ready_run(tmp_path), "offsets")
+        datasheet.wake_ready("root", wake_ready_run(tmp_path)[0], "offsets")
+
+
+# SUPPLY RECORD
+SUPPLY_FOLDER = "slow_supply_case_1_temp_-40_vdd_3.0"
+SUPPLY_WHERE = "slow supply_case=1 temp=-40 vdd=3.0"
+SUPPLY = (("ready_margin_supply", "ready_margin_ns", "ns"), ("mode_change_supply", "error_pct", "%"),
+          ("mode_change_common_mode_supply", "common_mode_mv", "mV"))
+
+
+def supply_run(tmp_path, skip=None, where=SUPPLY_WHERE):
+    run = tmp_path / "run"
+    case = SupplyCase(dips=((0.2, 0.6e-6), (0, 0), (0.3, 0.9e-6)))
+    case.waves["cm_offset"] = bump(case.waves["cm_offset"], crossing(clock_edge(33)), 0.02)
+    write_case(run, SUPPLY_FOLDER, case)
+    write_values(run, row_lines(run, [(row, where, SUPPLY_FOLDER, figure, unit)
+                                      for row, figure, unit in SUPPLY if row != skip]))
+    return run, case
+
+
+def test_supply_table_gives_each_event(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "slow"])
+    run, case = supply_run(tmp_path)
+    lines = datasheet.supply("root", run, "offsets")
+    assert lines[2:] == [
+        "| slow | -40 C, 3.0 V | Wake after vdd arrives, from power_on | 0.30 / 0.45 us | 0.75 us | "
+        "0.875% | 0.00 mV |",
+        "| slow | -40 C, 3.0 V | Change to 4.5 V/V, from the last switch change | 399.0 / 0.0 ns | "
+        "201.1 ns | 0.500% | 20.00 mV |",
+        "| slow | -40 C, 3.0 V | Wake after the dip, from power_on | 0.50 / 0.75 us | 0.45 us | "
+        "0.375% | 0.00 mV |"]
+    assert [case.margin(event) * 1e9 for event in range(3)] == pytest.approx([749, 201.05, 449], abs=0.5)
+
+
+@pytest.mark.parametrize("row, figure", [(row, figure) for row, figure, _ in SUPPLY])
+def test_supply_table_fails_on_a_figure_that_is_not_the_rows(tmp_path, monkeypatch, row, figure):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    run, _ = supply_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    value = printed(run, SUPPLY_FOLDER)[figure]
+    text = path.read_text()
+    path.write_text(text.replace(f"{row},{SUPPLY_WHERE},{value},", f"{row},{SUPPLY_WHERE},{float(value) + 1:g},"))
+    with pytest.raises(ValueError, match=f"{figure} .* is not the row's"):
+        datasheet.supply("root", run, "offsets")
+
+
+def test_supply_table_needs_every_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    run, _ = supply_run(tmp_path, skip="mode_change_common_mode_supply")
+    with pytest.raises(ValueError, match="no row mode_change_common_mode_supply"):
+        datasheet.supply("root", run, "offsets")
+
+
+def test_supply_table_needs_a_corner_of_the_limits(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["typical", "fast"])
+    with pytest.raises(ValueError, match="at slow, not a corner"):
+        datasheet.supply("root", supply_run(tmp_path)[0], "offsets")
+
+
+def test_supply_table_needs_each_events_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    run, _ = supply_run(tmp_path)
+    log = run / "spec" / "mode_change" / SUPPLY_FOLDER / "post.log"
+    log.write_text(log.read_text().replace("common_mode_mv_dip", "common_mode_mv_dips"))
+    with pytest.raises(ValueError, match="common_mode_mv_dip"):
+        datasheet.supply("root", run, "offsets")
 
 
 # LOW GAIN'S SPLIT
@@ -345,3 +518,12 @@ def test_power_down_table_needs_every_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow", "fast"])
     with pytest.raises(ValueError, match="at fast"):
         datasheet.power_down("root", power_down_run(tmp_path), "offsets")
+
+
+def test_power_down_table_needs_the_gain_of_each_wake(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corner_names", lambda root: ["slow"])
+    run = power_down_run(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "wake,slow temp=105 vdd=3.0,2.5,us,schematic\n")
+    with pytest.raises(ValueError, match="wake at slow that names no gain_low"):
+        datasheet.power_down("root", run, "offsets")
