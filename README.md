@@ -2,7 +2,7 @@
 
 A fully differential current-sense channel on IHP SG13G2 (sg13_hv devices). It senses the low-side shunt in a power amplifier's ground return and drives the housekeeping ADC at a 1.5 V output common mode, with a closed-loop gain of 10 V/V held within 2% from 3.0 to 3.6 V and from -40 to 105 C. Full scale is +-80 mV at the sense pins, or 1.6 Vpp differential at the outputs. A second gain of 4.5 V/V (full scale +-177.8 mV, the same 1.6 Vpp at the outputs) serves high-power transmit modes, selected by the gain-select logic `rtl/sense_gain_ctrl.sv` in the radio's 1.2 V domain. The same logic powers the channel down between transmissions, to at most 1 uA from vdd and the iref pin together, and up again with ready within 20 us of its request. After reset the gain is 10 V/V and the channel is powered down.
 
-The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID. The output is the core's only high-impedance node, so the loop is compensated by its load: 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. It does not lean on the ADC, whose sampling capacitor is connected only while it tracks, so the loop holds its margin with anywhere from 0 to 5 pF on each output. The crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none. There is no Miller capacitor and no cascode bias line.
+The amplifier core is a self-biased cross-coupled class-AB stage after Chen and Chang ("Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005, section "Proposed circuit"). PMOS source followers lift the summing nodes (about 0.14 V) into the quad's range, NMOS diodes shift them once more, and the quad's branch currents are mirrored with a current gain of about 6 into self-biased cascode outputs. Lift, shift and quad run at L = 1 um for gm/ID. The output is the core's only high-impedance node, so the loop is compensated by its load: 12.6 pF of MIM capacitance from each output to vss, drawn over the core, and the low gain's 14.7 pF, which stays connected in both gains, set the dominant pole. It does not lean on the ADC, whose sampling capacitor is connected only while it tracks, so the loop holds its margin with anywhere from 0 to 5 pF on each output. In the high gain the crossover is 4.2 to 6.7 MHz with the ADC's 5 pF and up to 8.0 MHz with none, and in the low gain up to 13.5 MHz with none. There is no Miller capacitor and no cascode bias line.
 
 ```
               sense_gain_network           sense_gain_select         sense_amp_core
@@ -45,25 +45,25 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 ## Results
 
-The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit 6a5fbed, which ended `SIGNOFF PASS` and whose circuits, benches and channel configuration this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 8` on the circuits of 6a5fbed, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
+The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit f06794a, which ended `SIGNOFF PASS` (66 of 66 rows, 7 of 7 faults) and whose circuits, benches and channel configuration this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 5` on the circuits of f06794a, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
 
 | Row | Limit | Netlist | Typical corner | Worst corner |
 |---|---|---|---|---|
 | Closed-loop gain, end points of +-80 mV at -50, 0 and +100 mV common mode | 9.8 to 10.2 V/V | extracted core | 9.879 to 9.915 | 9.866 (sf, 105 C, 3.0 V) |
-| Differential phase margin, 5 pF per output | >= 55 deg | extracted core | 69.5 to 72.4 | 67.4 (fast, -40 C, 3.6 V) |
-| Common-mode phase margin, 5 pF per output | >= 55 deg | extracted core | 71.2 to 77.0 | 65.9 (sf, 105 C, 3.0 V) |
-| 1 V step settling to 0.1%, 5 pF per output | <= 1000 ns | extracted core | 242 to 263 | 330 (slow, 105 C, 3.0 V) |
+| Differential phase margin, 5 pF per output | >= 55 deg | extracted core | 79.5 to 81.5 | 75.9 (fast, -40 C, 3.6 V) |
+| Common-mode phase margin, 5 pF per output | >= 55 deg | extracted core | 73.0 to 77.6 | 68.7 (fast, 105 C, 3.0 V) |
+| 1 V step settling to 0.1%, 5 pF per output | <= 1000 ns | extracted core | 275 to 322 | 405 (slow, 105 C, 3.0 V) |
 | Input offset, abs mean + 3 sigma, 30 samples | <= 6 mV | schematic | 3.27 | 3.32 (fast, project row) |
 | Input offset, as above | <= 6 mV | extracted core | 2.79 | 2.83 (fast, project row) |
 | Input noise, 1 kHz to 1 MHz, 105 C | <= 60 uVrms | schematic / extracted core | 25.1 / 25.0 | 26.2 / 26.1 (slow) |
 | Supply current, 3.3 V, 27 C | <= 1.2 mA | schematic / extracted core | 0.946 / 0.946 | 0.959 / 0.959 (fast) |
 | Headroom beyond the common-mode range, 3.0 V | >= 50 mV | extracted core | >= 250 (sweep reach) | >= 250 (sweep reach) |
-| Start-up after the supply ramp (1 us and 1 ms) | <= 20 us | extracted core | 0 to 1.80 | 2.30 (slow, -40 C, 1 us ramp) |
+| Start-up after the supply ramp (1 us and 1 ms) | <= 20 us | extracted core | 0 to 1.73 | 2.06 (slow, -40 C, 1 us ramp) |
 | Staircase error, typical (function_typical) | <= 2% of full scale | extracted core | 1.01 | typical only |
 | Staircase error (function) | <= 2% of full scale | extracted core | 0.85 to 1.21 | 1.34 (sf, 105 C, 3.0 V) |
 | Output common-mode error | <= 50 mV | extracted core | 1.4 to 17.9 | 26.7 (sf, 105 C, 3.0 V) |
-| Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | extracted core | 72.7 | typical only |
-| Model gain error against the transistors, each corner at its own supply and temperature | <= 0.2 pp | model beside extracted core | 4.3e-5 | 6.6e-5 (fast) |
+| Supply rejection at 1 MHz, mean - 3 sigma (stretch) | >= 50 dB | extracted core | 73.0 | typical only |
+| Model gain error against the transistors, each corner at its own supply and temperature | <= 0.2 pp | model beside extracted core | 4.5e-5 | 4.7e-5 (fs) |
 | THD at 1.6 Vpp, 10 kHz, on the model (stretch) | <= -60 dB | model | -106.3 | -101.4 (fast) |
 
 The project's own rows sit beside them in the same configuration and run:
@@ -73,17 +73,17 @@ The project's own rows sit beside them in the same configuration and run:
 | gain_mismatch: gain, mean - 3 sigma of 30 samples at sf and fast, 105 C, 3.0 V | 9.8 to 10.2 V/V | extracted core | 9.846 (sf) |
 | offset_corners: offset, 30 samples at every corner | <= 6 mV | extracted core | 2.83 mV (fast) |
 | quiescent_common_mode: idle supply current at -50 and +100 mV input common mode against 0 mV | <= 10% | extracted core | 0.96% (slow, -40 C, 3.0 V) |
-| late_iref: start-up, iref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 2.30 us (slow, -40 C) |
-| late_vcmref: start-up, vcmref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.62 us (slow, -40 C) |
-| model_agreement_ends: model gain error against the transistors at 3.0 and 3.6 V, -40 and 105 C | <= 0.2 pp | model beside extracted core | 2.1e-4 pp (typical, -40 C, 3.0 V) |
+| late_iref: start-up, iref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 2.05 us (slow, -40 C) |
+| late_vcmref: start-up, vcmref 10 us after a 1 us supply ramp | <= 20 us | extracted core | 1.38 us (fs, -40 C) |
+| model_agreement_ends: model gain error against the transistors at 3.0 and 3.6 V, -40 and 105 C | <= 0.2 pp | model beside extracted core | 2.2e-4 pp (typical, -40 C, 3.0 V) |
 | model_offset: offset from the model, 30 samples at every corner | <= 6 mV | model | 3.02 mV (fs) |
-| phase_margin_no_load: differential margin with the ADC's loads removed, every corner at -40 C, 3.6 V | >= 55 deg | extracted core | 61.2 (fast) |
-| cm_phase_margin_no_load: common-mode margin with the ADC's loads removed, every corner at 105 C, 3.0 V | >= 55 deg | extracted core | 68.3 (sf) |
-| settling_heavy_load: 1 V step to 0.1% with 10 pF per output, every corner at 105 C, 3.0 V | <= 1000 ns | extracted core | 350 ns (slow) |
+| phase_margin_no_load: differential margin with the ADC's loads removed, every corner at -40 C, 3.6 V | >= 55 deg | extracted core | 73.5 (fast) |
+| cm_phase_margin_no_load: common-mode margin with the ADC's loads removed, every corner at 105 C, 3.0 V | >= 55 deg | extracted core | 69.5 (fast) |
+| settling_heavy_load: 1 V step to 0.1% with 10 pF per output, every corner at 105 C, 3.0 V | <= 1000 ns | extracted core | 434 ns (slow) |
 
 The ADC connects its sampling capacitor only while it tracks, so the last three rows hold the loop with no load and the step with twice the ADC's load. A first run over every point of every corner showed where each is worst (design note "Margin without the ADC's load"), and CI runs those points. The extracted offset reads 2.79 mV at typical. It read 2.14 mV before the core's power-down switches were added, 2.00 mV before the output cmim doubled and 2.20 mV before the second gain's cells were added, although the devices that set it did not change. ngspice takes each instance's mismatch from one fixed-seed sequence in netlist order, so added instances give most devices other draws and the 30 samples are another set. For the same reason the schematic's offset reads 3.27 mV, against 3.40 mV before the second gain, and the model's offset samples (model_offset) read up to 3.46 mV, against 2.51 mV.
 
-The offset is lower on the extracted core because the kit draws its fixed width and length mismatch once per device instance, and the extracted netlist has one instance per finger (design note "Offset lower on the extracted core than on the schematic"). The kit's extraction holds no n-well capacitance, so the four signal wells are missing from the extracted core; loop runs on a schematic copy of the core with the drawn wells show 0.33 degrees less margin with the ADC's load and 0.44 degrees less with none (design note "Signal-well capacitance missing from the extracted core"), and the gap stays on the pending list.
+The offset is lower on the extracted core because the kit draws its fixed width and length mismatch once per device instance, and the extracted netlist has one instance per finger (design note "Offset lower on the extracted core than on the schematic"). The kit's extraction holds no n-well capacitance, so the four signal wells are missing from the extracted core; loop runs on a schematic copy of the core with the drawn wells show 0.18 degrees less margin with the ADC's load and 0.21 degrees less with none (design note "Signal-well capacitance missing from the extracted core"), and the gap stays on the pending list.
 
 The core's own configuration, `signoff run signoff/sense_amp_core.toml`, ends `SIGNOFF PASS`: zero DRC errors in the kit's deck, an LVS match with its schematic (52 instances, 10 ports), and an open-loop differential gain of at least 800 with the channel's other cells and 5 pF as loads (831 at sf, 105 C, 3.0 V, the lowest of typical, slow, fast and sf at 3.0 and 3.6 V and -40 and 105 C). Its planted layout fault (the split wells tied to the drains) is caught by LVS. The crossings of process, passives, supply and temperature that the corners leave out, Cf at +-10% and a 300-sample offset run are recorded in doc/crossings.md (`make crossings`, outside CI).
 
@@ -110,22 +110,25 @@ The low gain's rows sit beside the high gain's in `signoff/sense_channel.toml` a
 | Row | Limit | Worst |
 |---|---|---|
 | gain_low: end points of +-177.8 mV, every corner, 3.0 and 3.6 V, -40, 27 and 105 C | 4.41 to 4.59 V/V | 4.466 (sf, 105 C, 3.0 V) |
-| phase_margin_low, 5 pF, every corner at -40 C, 3.6 V | >= 55 deg | 62.7 (fast) |
-| cm_phase_margin_low, 5 pF, every corner at 105 C, 3.0 V | >= 55 deg | 62.2 (sf) |
-| phase_margin_no_load_low | >= 55 deg | 59.4 (fast) |
-| cm_phase_margin_no_load_low | >= 55 deg | 63.6 (sf) |
+| phase_margin_low, 5 pF, every corner at -40 C, 3.6 V | >= 55 deg | 62.4 (fast) |
+| cm_phase_margin_low, 5 pF, every corner at 105 C, 3.0 V | >= 55 deg | 69.2 (fast) |
+| phase_margin_no_load_low | >= 55 deg | 59.0 (fast) |
+| cm_phase_margin_no_load_low | >= 55 deg | 70.1 (fast) |
 | settling_low, 5 pF, every corner at 105 C, 3.0 V | <= 1000 ns | 491 (slow) |
 | settling_heavy_load_low, 10 pF | <= 1000 ns | 498 (slow) |
 | headroom_low, every corner, 3.0 V, -40 and 105 C | >= 50 mV | >= 250 (sweep reach) |
 | offset_low, 30 samples at typical | <= 6 mV | 3.24 |
 | noise_low, every corner, 105 C | <= 60 uVrms | 36.8 (slow) |
 | supply_current_low, every corner, 3.3 V, 27 C | <= 1.2 mA | 0.951 (fast) |
-| model_agreement_low, every corner at its own point | <= 0.2 pp | 2.2e-5 (fs) |
+| model_agreement_low, every corner at its own point | <= 0.2 pp | 2.3e-5 (fs) |
 | tap_switch_resistance, every corner, 3.0 and 3.6 V, -40 and 105 C | <= 250 ohm | 151 (slow, 105 C, 3.0 V) |
 | tap_switch_leakage, every corner, 105 C, 3.6 V | <= 1 nA | 0.23 (fast) |
 | level_shift_delay, every corner, 3.0 and 3.6 V, -40 and 105 C | <= 50 ns | 6.75 (slow, 105 C, 3.0 V) |
-| mode_change and mode_change_fast_sf: error at the first sample after ready, share of the full scale in force | <= 2% | 1.17% (sf, 105 C, 3.0 V) |
-| ready_margin and ready_margin_fast_sf: ready minus settling to the 0.1% band | >= 0 ns | 285 (slow, 105 C, 3.6 V) |
+| mode_change and mode_change_fast_sf: largest error at a clock edge with ready high after each gain change, share of the full scale in force, every corner at 105 C, 3.0 V | <= 2% | 1.17% (sf) |
+| ready_margin and ready_margin_fast_sf: ready minus the later of the 0.1% band and the common mode's 50 mV, the same runs | >= 0 ns | 230 (slow) |
+| mode_change_common_mode: largest common-mode offset from vcmref at a clock edge with ready high, the same runs | <= 50 mV | 26.7 (sf) |
+| ready_margin_supply: ready margin over the supply record (vdd 25 us late, a change to 4.5 V/V, a 5 us dip to 2.0 V), slow, -40 C, 3.0 V | >= 0 ns | 251 (the change to 4.5 V/V) |
+| mode_change_supply and mode_change_common_mode_supply: error and common mode at every clock edge with ready high, the same record | <= 2%, <= 50 mV | 0.74%, 7.1 mV |
 
 The mode_change bench runs sense_gain_ctrl inside the channel's transient through d_cosim (Icarus, compiled from `rtl/sense_gain_ctrl.sv` in each run), with bridges at the corner's vddd, 1 kohm of source impedance and the level shifters, switches and channel as transistors. It ramps the supply, releases reset at the end of the ramp with the channel powered down, holds the shunt at 70 mV, raises enable_req, requests the low gain and then the high gain. For the wake and each change it prints the settling time, which is the later of the differential output's entry into the 0.1% band and the output common mode's entry into 50 mV of vcmref, the largest error and the largest common-mode offset at any rising clock edge while ready is high, and ready minus settling. It counts the clock edges that it fed the logic after each event against the counts that the logic was compiled with, and fails where they differ. The bench runs three kinds of record:
 - The gain-change rows (mode_change, ready_margin, their fast_sf rows and mode_change_common_mode) judge the changes alone, so their runs compile the RTL with STARTUP_CYCLES = 80 (`iverilog -P`, the bench parameter startup_cycles) and raise enable_req right after the reset release. Each corner runs at 105 C and 3.0 V, its slowest change in a first run over every point (design note "Mode-change timing").
@@ -152,10 +155,12 @@ Project rows, from the run named under Results, every corner:
 | supply_current_no_logic: the same 25 us after vdd ramps of 1 us and 1 ms with vddd at 0 V | <= 1 uA | 0.0096 (fast, 105 C, 1 ms ramp) |
 | safe_state_no_logic: end of that ramp to every level shifter output held in its safe state | <= 20 us | 0 (safe by the end of the ramp at every point) |
 | vddd_detect_current: the detector's vdd current with vddd absent and from 1.08 to 1.32 V | <= 0.2 uA | 0.109 (fast, -40 C) |
-| wake: power_on rising after 30 us powered down to the start-up bench's three checks holding, 3.0 and 3.6 V, -40 and 105 C, both gains | <= 20 us | 3.53 (slow, -40 C, 3.0 V, 4.5 V/V); 2.95 in 10 V/V (slow, -40 C, 3.6 V) |
+| wake: power_on rising after 45 us powered down, the shunt at 90% of full scale, to the start-up bench's three checks holding with the output against the gain times the shunt voltage, 3.0 and 3.6 V, -40 and 105 C, both gains | <= 20 us | 2.57 (slow, -40 C, 3.0 V, 4.5 V/V) |
 | wake_ready and wake_ready_slow: enable_req to ready, iref 10 us after power_on, -40 C, 3.0 V (slow also at 3.6 V) | <= 20 us | 19.621 |
-| ready_margin_late_iref and ready_margin_late_iref_slow: ready minus settling for the wake and both gain changes, the same runs | >= 0 ns | 306 (slow, 3.0 V, the change to 4.5 V/V) |
-| startup_cover and startup_cover_slow: power_on to ready over the wake, the same runs | >= 1.5 | 1.70 (slow, 3.6 V) |
+| ready_margin_late_iref and ready_margin_late_iref_slow: ready minus settling for the wake and both gain changes, the same runs | >= 0 ns | 251 (slow, 3.0 V, the change to 4.5 V/V) |
+| startup_cover and startup_cover_slow: power_on to ready over the wake, counted to the later of the 0.1% band and the common mode's 50 mV, the same runs | >= 1.5 | 1.529 (slow, 3.0 V) |
+| shift_follow_vddd: lowest vddd, in 25 mV steps from 1.0 V, down to which every level shifter follows both edges within 1 us, 3.0 and 3.6 V, -40 and 105 C | <= 0.9 V | 0.825 (slow, -40 C) |
+| shift_safe_after_sag: shifter outputs off their safe state after vddd sags to 0.75 V with the reset word from 0.9 V down, the same points | 0 | 0 |
 
 The powered-down current is mostly the vddd detector's (at most 0.11 uA with vddd present); the iref pin carries at most 0.2 nA. Every current is the mean over the last microsecond of a transient, never an operating point. The level shifters' force NMOS added 0.03 ns to their slowest delay (6.753 ns at slow, 105 C, 3.0 V).
 
@@ -214,7 +219,7 @@ make drift     # outside CI: the untrimmed offset's drift from -40 to 105 C, 30 
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
-CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores. A `.ci/run` on a clean clone of commit 6a5fbed, with an empty HOME on an 8-core machine, took 24.1 minutes and 164.5 CPU minutes, against the plan's budget of 30 minutes and 200 CPU minutes with the power-down's rows. Two earlier runs of the same benches, before the project's scripts were held to one OpenBLAS thread and the model bench's noise run lost its unused AC run, took 191.7 and 226.7 CPU minutes (28.6 and 33.2 minutes). That cut saved about 9% of the CPU time of the benches that it touches at typical, and the rest of the difference is the machine's spread from run to run, which was 18% between those two runs. The design note "Bench cost" gives the time of each step and of each bench.
+CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores, and machines of one kind differ about twofold, so it is compared only against another commit on the same machine. A `.ci/run` on a clean clone of commit f06794a, with an empty HOME on an 8-core machine with nothing else running, took 30.3 minutes and 209.3 CPU minutes, and one of 82e3ba9 just before it on the same machine took 32.4 minutes and 211.2 CPU minutes. The ratio is 0.99, against the plan's 0.85 with the supply, common-mode and vddd-follow rows in, so the budget is not met and stands on the pending list as ci_budget. The start-up bench's 1 ms ramps and the gain-change runs with a compiled start-up count saved about 21 CPU minutes, and the new rows (mostly the 80 us supply record, the wake's longer hold and the follow search) took about as much. The design note "Bench cost" gives the time of each step and of each bench, and the cuts tried and not kept.
 
 ## Layout of the repository
 

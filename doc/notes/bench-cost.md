@@ -256,6 +256,45 @@ The same runs took 13 records of 28 us before (11 for the rows and 2 for the fau
 
 A longer step cap was tried on the short record and not kept. With 10 ns in place of 5 ns the command took 78.1 s against 86.2 s and with 20 ns 69.3 s (both run side by side, so the times compare only roughly), but the settling times moved, because the band exit is interpolated between time points: 335.5 and 251.1 ns became 334.4 and 249.8 ns with 10 ns and 333.8 and 248.3 ns with 20 ns. The errors and the common mode stayed the same. Every settled stretch of a record costs 13 time points a clock period at the 5 ns cap, so the long records (the late-iref wakes and the supply record) spend most of their time waiting for ready. The clock grid's breakpoints are a small part of that: the late-iref record at slow, -40 C, 3.0 V took 150.3 s without the grid against 165.9 s with it (7243 against 8902 time points), and it moved the margins by up to 4.5 ns and wake_ready_us from 19.621 to 19.625 us, so a grid that is kept only where the logic's outputs change would save well under 10% of those runs. Runs: `signoff sim signoff/sense_channel.toml mode_change --corner typical --at vdd=3.6 --at temp=105 --at iref_delay=0 --at supply_case=0 --at startup_cycles=80 --at max_step=10n -j 1`, the same with 20n, and `signoff sim signoff/sense_channel.toml mode_change --corner slow --at vdd=3.0 --at temp=-40 --at iref_delay=10u --at supply_case=0 --at startup_cycles=0 -j 1` on the tree and, side by side, on a copy without the grid source.
 
+## CI time of the run of f06794a against 82e3ba9
+
+The two runs below are `.ci/run` on clean clones with an empty HOME, on one 8-core machine with nothing else of the project running, one after the other: 82e3ba9 first, then f06794a. f06794a adds the rows mode_change_common_mode, ready_margin_supply, mode_change_supply, mode_change_common_mode_supply, shift_follow_vddd and shift_safe_after_sag, the supply record, the wake with shunt current and a 45 us hold, the follow search and sag of the vddd_detect bench at 3.0 V as well as 3.6 V, and the planted fault supply_good_ignored. Its cuts are the gain-change runs with a compiled start-up count of 80 (design note "Mode-change timing") and the 2 us step cap on the start-up bench's 1 ms ramps.
+
+| Step of .ci/run | 82e3ba9: wall, CPU | f06794a: wall, CPU |
+|---|---|---|
+| make test | 17.5 s, 0.3 min (431 tests) | 46.5 s, 0.8 min (526 tests) |
+| make layout | 2.9 s, 0.1 min | 3.4 s, 0.1 min |
+| signoff run signoff/sense_amp_core.toml | 21.7 s, 1.9 min | 24.8 s, 2.1 min |
+| signoff run signoff/sense_channel.toml | 1897 s, 208.8 min (60 rows, six faults) | 1743 s, 206.3 min (66 rows in 1533 s, seven faults in 209 s) |
+| whole .ci/run, with the apt step | 32.4 min, 211.2 min | 30.3 min, 209.3 min |
+
+CI's CPU time is 0.99 times that of 82e3ba9, against the plan's 0.85, so the budget is not met and stands on the pending list. The wall time fell by 2.1 minutes, mostly in the faults, whose SETTLE_CYCLES runs are now short. Each bench's share, as the sum over its run folders of the time from the folder's first to its last file (one ngspice thread a run, so close to its CPU time), in minutes:
+
+| Bench | Runs | 82e3ba9 | f06794a |
+|---|---|---|---|
+| mode_change | 11, then 12 | 30.1 | 32.6 |
+| offset | 180 | 21.6 | 19.9 |
+| loop | 50 | 18.2 | 19.1 |
+| model | 30 | 17.8 | 18.8 |
+| model_offset | 150 | 17.4 | 17.4 |
+| wake | 40 | 14.7 | 16.4 |
+| step | 35 | 16.1 | 15.1 |
+| gain | 120 | 13.2 | 13.6 |
+| startup | 40 | 18.0 | 10.1 |
+| vddd_detect | 10, then 20 | 0.5 | 2.3 |
+| every other bench | | 34.6 | 36.9 |
+| faults (settle_cycles_cut) | | 11.3 | 4.9 |
+| faults (the others) | | 12.9 | 10.6 |
+
+The start-up cut saved 7.9 minutes and the short gain-change count about 7 minutes of runs and 6.4 of the fault, but the supply record (about 7 minutes, one 80 us record), the wake's longer hold and the follow search took most of it back. The other benches moved by a few percent either way, the machine's own spread.
+
+What is left to reach 0.85 without removing a row, point, sample or corner was looked at and not found at equal quality:
+- The long mode-change records (six late-iref wakes and the supply record, about 24 minutes) spend most of their time at the 5 ns step cap with the channel settled, 13 time points a clock period. A 10 or 20 ns cap and a record without the clock grid were tried and not kept, because they moved the settling times by 1 to 4.5 ns (section Mode-change start-up count).
+- Every run pays about 1.8 s to parse the extracted core and 4 to 5 s for each cold operating point by dynamic gmin stepping (section Model benches and DC benches), which is most of offset, model_offset, gain and loop. Solver options, source stepping, KLU and hand-written nodesets were tried there and not kept.
+- The wake bench's 45 us hold runs at the 0.2 us cap of the wake itself; a longer cap for the hold alone would change the wake's time points.
+
+Runs: `HOME=$(mktemp -d) CI=true bash -c 'time bash .ci/run'` in a fresh clone of each commit, with a copy of the shared folder beside it, first 82e3ba9 and then f06794a. A first run of 82e3ba9 with other simulations beside it took 228.8 CPU minutes and 45.4 minutes, and is not used for the ratio.
+
 ## CI time of the run of 6a5fbed
 
 The run below is `.ci/run` on a clean clone of 6a5fbed with an empty HOME, on an 8-core machine with nothing else of the project running. Its benches are those of the power-down's first runs below, with the scripts held to one OpenBLAS thread, the model bench's noise run without its AC run, and the vddd detector's bench 30 us longer for its two holds. Its datasheet tables and plots came out byte for byte as those of the earlier runs.
