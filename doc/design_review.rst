@@ -181,8 +181,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        about 1.36 times with the low gain's taps, and another 6.3 pF on each output raises the
        load only 1.56 times, so the margin falls to 54 to 56 degrees with hv NMOS tap switches.
        A 1 kohm tap switch or a Cf 10% small fails outright.
-     - A switched load of 14.7 pF per output (two 70 x 70 um plates in ``sense_gain_load``) on
-       top of the core's 12.6 pF, and a 20 um square Cf for each low-gain tap, sized from loop
+     - A load of 14.7 pF per output (two 70 x 70 um plates in ``sense_gain_load``, switched at
+       first and connected in both gains since GR1) on top of the core's 12.6 pF, and a 20 um square Cf for each low-gain tap, sized from loop
        runs with the real switches and with no external load (design note "Low gain's output
        load and its plates"). Tap switches of 16/0.45 um, at most 151 ohm. At least 60 degrees
        on the schematic with no load in both gains (60.96 in the low gain, 61.81 in the high).
@@ -207,10 +207,11 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        constant of the RTL. With two settle cycles, ready rises with 6% of full scale still to go.
      - ``mode_change`` prints each change's settling time in the step bench's 0.1% band and the
        error at the first sample after ready. SETTLE_CYCLES is the worst measured settling with
-       50% margin, and a planted cut of it must fail. The channel's slowest change takes 464 ns
-       (slow, 105 C, 3.6 V), so SETTLE_CYCLES is 15 (750 ns).
-     - Project rows ``mode_change`` and ``ready_margin`` (typical, slow and fs at 105 C, 3.6 V)
-       and ``mode_change_fast_sf`` and ``ready_margin_fast_sf`` (fast and sf at 105 C, 3.0 V),
+       50% margin, and a planted cut of it must fail. With the load in both gains and the common
+       mode counted (GR1), the slowest change takes 420 ns (slow, 105 C, 3.0 V), so
+       SETTLE_CYCLES is 13 (650 ns).
+     - Project rows ``mode_change`` and ``ready_margin`` (typical, slow and fs) and
+       ``mode_change_fast_sf`` and ``ready_margin_fast_sf`` (fast and sf), all at 105 C, 3.0 V,
        each corner at the slowest point of a first run over every point (design note
        "Mode-change timing"). The planted fault ``settle_cycles_cut`` (SETTLE_CYCLES 2) fails
        ``ready_margin_fast_sf``.
@@ -252,9 +253,8 @@ row or run that covers it. Where coverage is still missing, the entry says so an
        loop bench's operating point fails because the plates behind the off switches float.
      - Every capacitor plate behind an off switch has a DC path, and every bench converges at
        every point in both gains before a row depends on it.
-     - Each Cf plate of the gain not in force goes to vss through its own switch, and each
-       switched load plate goes to vss through the load switch or, in the high gain, to its own
-       output through a transmission gate. The loop runs over every point in both gains converge
+     - Each Cf plate of the gain not in force goes to vss through its own switch, and the low
+       gain's load plates are tied to vss in both gains (GR1). The loop runs over every point in both gains converge
        on the schematic and the extracted core (design notes "Low gain's output load and its
        plates" and "Low gain's worst points"), and every row runs in both gains where the plan
        names one.

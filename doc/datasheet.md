@@ -6,7 +6,7 @@ The channel measures the current in a power amplifier's ground return from the v
 
 It is a fully differential inverting amplifier. Each side has a string of eleven identical 10 kohm rppd units, and a switch connects each core input to one of two taps on it. In the high gain the tap leaves one unit as Rin and ten as Rf. In the low gain the tap sits one unit further along, so Rin is two units and Rf nine. The gain is set by a ratio of identical units in both cases. The core's inputs are gates, so the tap switches carry no DC current and their on-resistance costs no gain accuracy. Each tap has its own MIM feedback capacitor to the opposite output (15 um square in the high gain, 20 um square in the low gain), and a switch at the tap end connects the one of the gain in force.
 
-The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so each output carries a further 14.7 pF (two 70 um x 70 um cmim plates to vss). These plates stay connected in both gains, so a gain change moves no charge on the outputs and leaves their common mode where it was. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 7.8 to 11.2 MHz with the ADC's 5 pF and up to 15.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
+The amplifier core is a self-biased cross-coupled class-AB stage (Chen and Chang, "Self-biased cross-coupled low-cost fully-differential CMOS operational amplifier", Electronics Letters 41(9), 2005). PMOS followers lift the summing nodes from about 0.14 V into the cross-coupled quad's range, and the quad's currents are mirrored with a gain of about 6 into cascode outputs that bias themselves. The loop is compensated by its output load alone. 12.6 pF of MIM capacitance from each output to vss, drawn over the core, sets the dominant pole. Near the crossover the low gain's feedback factor is about 1.5 times the high gain's, so each output carries a further 14.7 pF (two 70 um x 70 um cmim plates to vss). These plates stay connected in both gains, so a gain change moves no charge on the outputs and leaves their common mode where it was. The ADC's sampling capacitor is connected only while it tracks, so the loop holds its margin in both gains with anything from no load to the ADC's 5 pF. In the high gain the crossover is 4.2 to 6.7 MHz with the ADC's 5 pF and up to 8.0 MHz with none, and in the low gain up to 13.5 MHz with none. The output common mode is sensed by two 2 Mohm resistors with an undivided cmim bypass and servoed to vcmref by a single PMOS pair, and a cascode mirror fans the 10 uA reference out to the core and the CMFB.
 
 The gain is selected by three logic inputs in a 1.2 V domain (tap_high, tap_low and comp_low), and a fourth, power_on, powers the channel up. A level shifter per input turns each into vdd levels and their complements for the switches. The logic that drives them, sense_gain_ctrl, is delivered as synthesisable SystemVerilog for the radio's own digital flow. It switches the taps make-before-break, powers the channel up and down on the radio's request, and raises ready once the output has settled in the gain in force.
 
@@ -16,7 +16,7 @@ The gain error is mostly the finite loop gain, about 1% of the 10 V/V and about 
 
 ![Layout of the amplifier core](img/sense_amp_core_layout.png)
 
-The core is 148.6 um x 218.4 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half. The core's power-down switches are drawn with it. The gain network, the switches, the switched load, the level shifters, the vddd detector, the CMFB and the bias are not drawn yet.
+The core is 148.6 um x 218.4 um, drawn by one gdstk script with the quad NMOS as a common-centroid array and the quad PMOS and lift followers in four cross-quad wells. The four output cmim plates, two per output and mirrored about the core's axis, cover its upper half. The core's power-down switches are drawn with it. The gain network, the switches, the low gain's load, the level shifters, the vddd detector, the CMFB and the bias are not drawn yet.
 
 ## Pins
 
@@ -132,7 +132,7 @@ The start-up, staircase, output common-mode, supply rejection, THD, quiescent co
 
 ## Load range
 
-The ADC connects its sampling capacitor to the outputs only while it tracks, so the loop must hold with anything from no load to the ADC's 5 pF on each output. The core's own 12.6 pF per output sets the crossover in the high gain, with the switched 14.7 pF on top of it in the low gain, and the ADC's load only lowers it. The table gives each end of the range at its worst point over every corner, from the sign-off run.
+The ADC connects its sampling capacitor to the outputs only while it tracks, so the loop must hold with anything from no load to the ADC's 5 pF on each output. The core's own 12.6 pF per output and the low gain's 14.7 pF, connected in both gains, set the crossover, and the ADC's load only lowers it. The table gives each end of the range at its worst point over every corner, from the sign-off run.
 
 <!-- generated by make datasheet: load_range -->
 | Gain | Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
