@@ -45,7 +45,7 @@ Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out bui
 | network_ratio (%) | <= 0.01 | 0.0005151 | 0.0005152 | 0.0005151 | 0.0005149 | 0.0005151 | 0.0005152 | 0.0005153 | met |
 | core_gain (V/V) | >= 800 | 806.4 | 1497 | 844.9 | 1140 | 831 | 1361 | 1005 | met |
 | cmfb_pull_high (uA) | >= 50 | 52.12 | 62.94 | 52.75 | 62.56 | 52.59 | 62.1 | 52.28 | met |
-| cmfb_pull_floor (uA) | <= 0.5 | 0.0001279 | 8.364e-09 | 0.0006987 | 1.265e-09 | 0.000192 | 4.124e-09 | 0.0004493 | met |
+| cmfb_pull_floor (uA) | <= 0.5 | 0.0001279 | 8.363e-09 | 0.0006987 | 1.265e-09 | 0.000192 | 4.125e-09 | 0.0004493 | met |
 | bias_core (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0035 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
 | bias_cmfb (%) | >= -10 and <= 10 | 0.0016 | 0.0094 | 0.0035 | 0.0013 | 0.0023 | 0.0018 | 0.0028 | met |
 | gain (V/V) | >= 9.8 and <= 10.2 | 9.862 | 9.925 | 9.868 | 9.901 | 9.866 | 9.917 | 9.889 | met |
@@ -58,8 +58,8 @@ Made by `signoff run crossings/channel_crossings.toml --only spec -j 3 --out bui
 | Row | Limit | Cf -10% | Cf nominal | Cf +10% |
 |---|---|---|---|---|
 | phase_margin (deg) | >= 55 | 73.54 (fast temp=-40 vdd=3.6) | 75.87 (fast temp=-40 vdd=3.6) | 77.75 (fast temp=-40 vdd=3.6) |
-| cm_phase_margin (deg) | >= 55 | 61.61 (fast temp=105 vdd=3.0) | 61.61 (fast temp=105 vdd=3.0) | 61.6 (fast temp=105 vdd=3.0) |
-| settling (ns) | <= 1000 | 360.3 (slow temp=105 vdd=3.0) | 405.3 (slow temp=105 vdd=3.0) | 446 (slow temp=105 vdd=3.0) |
+| cm_phase_margin (deg) | >= 55 | 68.65 (fast temp=105 vdd=3.0) | 68.65 (fast temp=105 vdd=3.0) | 68.64 (fast temp=105 vdd=3.6) |
+| settling (ns) | <= 1000 | 360.4 (slow temp=105 vdd=3.0) | 405.4 (slow temp=105 vdd=3.0) | 446 (slow temp=105 vdd=3.0) |
 
 Made by:
 
