@@ -76,30 +76,30 @@ The first table is the high gain (10 V/V), which every row of the specification 
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Closed-loop gain, end points of the +-80 mV input | 9.866 | 9.899 | 9.922 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.893 | V/V | at least 9.8 and at most 10.2 | extracted core |
-| Differential loop phase margin with the gain network and 5 pF loads | 67.4 | 71.19 | 74.54 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the gain network and 5 pF loads | 65.9 | 74.03 | 79.36 | deg | at least 55 | extracted core |
-| Differential loop phase margin with the ADC's loads removed | 61.19 | 63.06 | 64.29 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin with the ADC's loads removed | 68.28 | 73.19 | 76.35 | deg | at least 55 | extracted core |
-| 1 V differential output step to 0.1% | 186.6 | 253 | 329.5 | ns | at most 1000 | extracted core |
-| 1 V differential output step to 0.1% with 10 pF on each output | 206.9 | 279.5 | 350.1 | ns | at most 1000 | extracted core |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.283 | 0.254 | 2.791 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
-| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -2.619 | 0.05801 | 2.735 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
-| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.308 | 0.254 | 2.834 | mV | at least -6 and at most 6 | extracted core |
-| Input offset from the model, mean and 3 sigma of 30 samples | -2.615 | 0.2022 | 3.02 | mV | at least -6 and at most 6 | model |
+| Closed-loop gain with mismatch, mean and 3 sigma of 30 samples, where the gain is lowest | 9.846 | not run at typical | 9.894 | V/V | at least 9.8 and at most 10.2 | extracted core |
+| Differential loop phase margin with the gain network and 5 pF loads | 75.87 | 80.78 | 85.01 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the gain network and 5 pF loads | 68.65 | 75.22 | 80.04 | deg | at least 55 | extracted core |
+| Differential loop phase margin with the ADC's loads removed | 73.49 | 77.06 | 79.94 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin with the ADC's loads removed | 69.45 | 73.78 | 76.86 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% | 203.2 | 299.4 | 405.4 | ns | at most 1000 | extracted core |
+| 1 V differential output step to 0.1% with 10 pF on each output | 259.7 | 348.6 | 433.9 | ns | at most 1000 | extracted core |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples | -2.284 | 0.2539 | 2.792 | mV | at least -6 and at most 6 | extracted core (the specification holds it on the schematic) |
+| Input offset, untrimmed, mean and 3 sigma of 300 samples at typical | -2.619 | 0.058 | 2.735 | mV | at least -6 and at most 6 | core schematic, `make crossings` |
+| Input offset, untrimmed, mean and 3 sigma of 30 samples, every corner | -2.309 | 0.2539 | 2.835 | mV | at least -6 and at most 6 | extracted core |
+| Input offset from the model, mean and 3 sigma of 30 samples | -2.615 | 0.2023 | 3.02 | mV | at least -6 and at most 6 | model |
 | Input-referred noise, 1 kHz to 1 MHz, at 105 C | 23.89 | 24.99 | 26.06 | uVrms | at most 60 | extracted core (the specification holds it on the schematic) |
 | Supply current at 3.3 V and 27 C | 0.9338 | 0.9464 | 0.959 | mA | at most 1.2 | extracted core (the specification holds it on the schematic) |
 | Change of the idle supply current at -50 and +100 mV input common mode against 0 mV, the larger one | 0.2756 | 0.5765 | 0.955 | % | at most 10 | extracted core |
 | Input common-mode margin beyond -50 and +100 mV before the end-point gain falls 0.5%, outputs at both extremes, 3.0 V | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.78 | 2.295 | us | at most 20 | extracted core |
-| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.305 | 1.667 | 2.303 | us | at most 20 | extracted core |
-| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.6144 | 0.9811 | 1.623 | us | at most 20 | extracted core |
+| Time from the end of the supply ramp until output common mode, differential output and supply current hold, clipped at zero | 0 | 0.8375 | 2.059 | us | at most 20 | extracted core |
+| Start-up with iref arriving 10 us after a 1 us supply ramp, timed from its arrival | 1.317 | 1.698 | 2.045 | us | at most 20 | extracted core |
+| Start-up with vcmref arriving 10 us after a 1 us supply ramp, timed from its arrival | 0.6119 | 1.054 | 1.381 | us | at most 20 | extracted core |
 | Whole channel on transistors, worst settled error of a full-scale staircase | 0.7772 | 1.029 | 1.335 | % of full scale | at most 2 | extracted core |
-| Worst settled output common-mode error against vcmref | 0.4594 | 9.128 | 26.67 | mV | at most 50 | extracted core |
-| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 72.66 | 77.83 | 83.01 | dB | at least 50 | extracted core |
+| Worst settled output common-mode error against vcmref | 0.4559 | 9.127 | 26.67 | mV | at most 50 | extracted core |
+| Supply rejection at 1 MHz, input-referred, mean - 3 sigma of 30 samples | 72.95 | 77.68 | 82.4 | dB | at least 50 | extracted core |
 | THD at 1.6 Vpp differential and 10 kHz, on the model | -108.2 | -106.3 | -101.4 | dB | at most -60 | model |
-| Model gain error against the transistors | 1.523e-06 | 4.32e-05 | 6.623e-05 | percentage points | at most 0.2 | model |
-| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 1.523e-06 | 2.504e-05 | 0.0002145 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors | 1.396e-06 | 4.466e-05 | 4.678e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors at the supply and temperature ends, where the loop gain is lowest | 2.062e-08 | 1.715e-05 | 0.0002169 | percentage points | at most 0.2 | model |
 <!-- end of generated table -->
 
 The specification holds the offset, the noise and the supply current on the schematic. The offset is lower on the extracted core, because the kit draws its fixed width and length mismatch once per device instance and the extracted netlist has one instance per finger. With the whole core as its schematic, 30 samples at typical give mean - 3 sigma and mean + 3 sigma of -3.27 and 3.23 mV in the high gain and -3.76 and 3.61 mV in the low gain (`signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 8`, with the circuits of 6a5fbed; the same figures as on the circuits before the power-down switches). The noise and the supply current agree between the schematic and the extracted core within 0.4% in both gains (the same run, every corner).
@@ -112,17 +112,17 @@ The low gain (4.5 V/V) has the project's own rows, with the specification's limi
 | Parameter | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|
 | Closed-loop gain in the low gain, end points of the +-177.8 mV input | 4.466 | 4.474 | 4.48 | V/V | at least 4.41 and at most 4.59 | extracted core |
-| Differential loop phase margin in the low gain with the gain network and 5 pF loads | 62.67 | 63.91 | 64.74 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin in the low gain with the gain network and 5 pF loads | 62.17 | 66.58 | 70.18 | deg | at least 55 | extracted core |
-| Differential loop phase margin in the low gain with the ADC's loads removed | 59.42 | 60.72 | 61.67 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin in the low gain with the ADC's loads removed | 63.56 | 68.15 | 71.69 | deg | at least 55 | extracted core |
-| 1 V differential output step to 0.1% in the low gain | 309.9 | 397 | 491.2 | ns | at most 1000 | extracted core |
+| Differential loop phase margin in the low gain with the gain network and 5 pF loads | 62.37 | 63.55 | 64.32 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the gain network and 5 pF loads | 69.2 | 73.45 | 76.64 | deg | at least 55 | extracted core |
+| Differential loop phase margin in the low gain with the ADC's loads removed | 59 | 60.24 | 61.13 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin in the low gain with the ADC's loads removed | 70.1 | 74.36 | 77.38 | deg | at least 55 | extracted core |
+| 1 V differential output step to 0.1% in the low gain | 310 | 397 | 491.1 | ns | at most 1000 | extracted core |
 | 1 V differential output step to 0.1% in the low gain with 10 pF on each output | 311.2 | 401.5 | 497.9 | ns | at most 1000 | extracted core |
-| Input offset in the low gain, untrimmed, mean and 3 sigma of 30 samples | -2.769 | 0.2355 | 3.24 | mV | at least -6 and at most 6 | extracted core |
+| Input offset in the low gain, untrimmed, mean and 3 sigma of 30 samples | -2.77 | 0.2354 | 3.24 | mV | at least -6 and at most 6 | extracted core |
 | Input-referred noise in the low gain, 1 kHz to 1 MHz | 33.51 | 35.16 | 36.76 | uVrms | at most 60 | extracted core |
 | Idle supply current in the low gain | 0.9248 | 0.9378 | 0.9509 | mA | at most 1.2 | extracted core |
 | Input common-mode margin beyond -50 to +100 mV in the low gain | 250 | 250 | 250 | mV | at least 50 | extracted core |
-| Model gain error against the transistors in the low gain, every corner at its own supply and temperature | 5.278e-07 | 1.93e-05 | 2.17e-05 | percentage points | at most 0.2 | model |
+| Model gain error against the transistors in the low gain, every corner at its own supply and temperature | 1.567e-06 | 2.035e-05 | 2.278e-05 | percentage points | at most 0.2 | model |
 | On-resistance of the tap switches, summing node at 0.1 and 0.4 V, both gains | 67.9 | 100.9 | 150.7 | ohm | at most 250 | sense_gain_select schematic |
 | Leakage of an off tap switch with 0.1 V across it, both gains | 0.0122 | 0.05264 | 0.2336 | nA | at most 1 | sense_gain_select schematic |
 | Level shifter delay, input at vddd/2 to each output at vdd/2, both edges, 0.3 pF per output | 3.072 | 4.468 | 6.753 | ns | at most 50 | sense_level_shift schematic |
@@ -137,11 +137,11 @@ The ADC connects its sampling capacitor to the outputs only while it tracks, so 
 <!-- generated by make datasheet: load_range -->
 | Gain | Load on each output | Least differential margin | Least common-mode margin | Slowest 1 V step to 0.1% |
 |---|---|---|---|---|
-| 10 V/V | none | 61.19 deg (fast, -40 C, 3.6 V) | 68.28 deg (sf, 105 C, 3.0 V) |  |
-| 10 V/V | 5 pF | 67.4 deg (fast, -40 C, 3.6 V) | 65.9 deg (sf, 105 C, 3.0 V) | 329.5 ns (slow, 105 C, 3.0 V) |
-| 10 V/V | 10 pF |  |  | 350.1 ns (slow, 105 C, 3.0 V) |
-| 4.5 V/V | none | 59.42 deg (fast, -40 C, 3.6 V) | 63.56 deg (sf, 105 C, 3.0 V) |  |
-| 4.5 V/V | 5 pF | 62.67 deg (fast, -40 C, 3.6 V) | 62.17 deg (sf, 105 C, 3.0 V) | 491.2 ns (slow, 105 C, 3.0 V) |
+| 10 V/V | none | 73.49 deg (fast, -40 C, 3.6 V) | 69.45 deg (fast, 105 C, 3.0 V) |  |
+| 10 V/V | 5 pF | 75.87 deg (fast, -40 C, 3.6 V) | 68.65 deg (fast, 105 C, 3.0 V) | 405.4 ns (slow, 105 C, 3.0 V) |
+| 10 V/V | 10 pF |  |  | 433.9 ns (slow, 105 C, 3.0 V) |
+| 4.5 V/V | none | 59 deg (fast, -40 C, 3.6 V) | 70.1 deg (fast, 105 C, 3.0 V) |  |
+| 4.5 V/V | 5 pF | 62.37 deg (fast, -40 C, 3.6 V) | 69.2 deg (fast, 105 C, 3.0 V) | 491.1 ns (slow, 105 C, 3.0 V) |
 | 4.5 V/V | 10 pF |  |  | 497.9 ns (slow, 105 C, 3.0 V) |
 <!-- end of generated table -->
 
@@ -170,11 +170,11 @@ The model takes the core's open-loop curve, the network's resistances and the co
 <!-- generated by make datasheet: split -->
 | Corner | Gain error, model | Gain error, transistors | Offset 3 sigma, model | Offset 3 sigma, transistors | Noise, model | Noise, transistors | Sum, model |
 |---|---|---|---|---|---|---|---|
-| typical | 1.011% | 1.011% | 3.717% | 3.489% | 0.027% | 0.027% | 4.808% |
-| slow | 0.854% | 0.854% | 3.751% | 3.473% | 0.024% | 0.025% | 4.678% |
-| fast | 1.271% | 1.272% | 3.661% | 3.543% | 0.030% | 0.030% | 5.021% |
-| sf | 1.117% | 1.117% | 3.655% | 3.460% | 0.026% | 0.026% | 4.850% |
-| fs | 0.928% | 0.928% | 3.775% | 3.522% | 0.028% | 0.028% | 4.788% |
+| typical | 1.011% | 1.011% | 3.717% | 3.489% | 0.027% | 0.027% | 4.809% |
+| slow | 0.854% | 0.854% | 3.751% | 3.474% | 0.024% | 0.025% | 4.678% |
+| fast | 1.271% | 1.271% | 3.661% | 3.543% | 0.030% | 0.030% | 5.022% |
+| sf | 1.117% | 1.117% | 3.656% | 3.460% | 0.026% | 0.026% | 4.850% |
+| fs | 0.928% | 0.928% | 3.776% | 3.522% | 0.028% | 0.028% | 4.788% |
 <!-- end of generated table -->
 
 The gain error is systematic and always low, so a one-point gain calibration removes most of it, and a reading at zero current removes the offset. Noise is negligible at full scale.
@@ -186,11 +186,11 @@ The model's gain error agrees with the transistors' to within a small fraction o
 <!-- generated by make datasheet: agreement -->
 | Corner | At its own supply and temperature | Worst at 3.0 and 3.6 V, -40 and 105 C | Single small-signal T against the end points |
 |---|---|---|---|
-| typical | 4.3e-05 pp | 0.00021 pp | 0.009 pp |
-| slow | 1.5e-06 pp | 3.2e-05 pp | 0.014 pp |
-| fast | 6.6e-05 pp | 0.00018 pp | 0.007 pp |
-| sf | 4.3e-05 pp | 0.00019 pp | 0.010 pp |
-| fs | 4.5e-05 pp | 3.7e-05 pp | 0.009 pp |
+| typical | 4.5e-05 pp | 0.00022 pp | 0.009 pp |
+| slow | 1.4e-06 pp | 3.4e-05 pp | 0.014 pp |
+| fast | 1e-05 pp | 0.00018 pp | 0.007 pp |
+| sf | 4.4e-05 pp | 0.00019 pp | 0.010 pp |
+| fs | 4.7e-05 pp | 3.2e-05 pp | 0.009 pp |
 <!-- end of generated table -->
 
 ### Low gain
@@ -278,10 +278,10 @@ The module's own benches check it once, since no analog corner bears on it. A se
 | Gain-select logic against its reference model, self-checking bench, failures | 0 | failures | at most 0 | RTL in Icarus |
 | Gain-select logic after reset in Icarus, unknown outputs | 0 | outputs | at most 0 | RTL in Icarus |
 | Gain-select logic through the kit's OpenROAD flow, routed, violations | 0 | violations | at most 0 | routed design, OpenROAD |
-| Setup slack of the routed logic at the slow corner with a 5% derate | 38.71 | ns | at least 0 | routed design, OpenROAD |
+| Setup slack of the routed logic at the slow corner with a 5% derate | 38.7 | ns | at least 0 | routed design, OpenROAD |
 | Setup slack of the routed logic at the fast corner with a 5% derate | 39.32 | ns | at least 0 | routed design, OpenROAD |
-| Hold slack of the routed logic at the slow corner with a 5% derate | 0.5763 | ns | at least 0 | routed design, OpenROAD |
-| Hold slack of the routed logic at the fast corner with a 5% derate | 0.0945 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the slow corner with a 5% derate | 0.5927 | ns | at least 0 | routed design, OpenROAD |
+| Hold slack of the routed logic at the fast corner with a 5% derate | 0.1027 | ns | at least 0 | routed design, OpenROAD |
 <!-- end of generated table -->
 
 ## Mode change
@@ -291,13 +291,13 @@ The mode-change bench runs sense_gain_ctrl in Icarus inside the channel's own tr
 Each corner runs at its slowest gain change, which a first run over every point found at 105 C and 3.0 V for every corner (design note "Mode-change timing"). The figures are from the sign-off run, with the limits of the rows mode_change, ready_margin and mode_change_common_mode (at most 2% of full scale, a margin of at least 0, and at most 50 mV).
 
 <!-- generated by make datasheet: mode_change -->
-| Corner | Point | Settling: wake, to 4.5 V/V, to 10 V/V | Ready margin: wake, to 4.5 V/V, to 10 V/V | Error at the first sample after ready: wake, 4.5 V/V, 10 V/V |
-|---|---|---|---|---|
-| typical | 105 C, 3.6 V | 804.1 / 369.8 / 200.2 ns | 18.70 us / 380.2 / 549.8 ns | 1.017 / 0.205 / 1.018 % |
-| slow | 105 C, 3.6 V | 871.7 / 465.1 / 256.9 ns | 18.63 us / 284.9 / 493.1 ns | 0.947 / 0.182 / 0.948 % |
-| fast | 105 C, 3.0 V | 760.8 / 280.9 / 150.0 ns | 18.74 us / 469.1 / 600.0 ns | 1.147 / 0.246 / 1.148 % |
-| sf | 105 C, 3.0 V | 795.2 / 282.1 / 152.4 ns | 18.70 us / 467.9 / 597.5 ns | 1.167 / 0.253 / 1.167 % |
-| fs | 105 C, 3.6 V | 845.0 / 464.7 / 254.0 ns | 18.66 us / 285.2 / 496.1 ns | 0.932 / 0.177 / 0.933 % |
+| Corner | Point | Settling to 4.5 V/V, differential / common mode | Settling to 10 V/V, differential / common mode | Ready margin, to 4.5 / to 10 V/V | Largest error with ready high | Largest common-mode offset with ready high |
+|---|---|---|---|---|---|---|
+| typical | 105 C, 3.0 V | 338.0 / 0.0 ns | 256.3 / 0.0 ns | 312.0 / 393.7 ns | 1.055% | 17.92 mV |
+| slow | 105 C, 3.0 V | 419.8 / 0.0 ns | 326.7 / 0.0 ns | 230.2 / 323.3 ns | 0.985% | 13.90 mV |
+| fast | 105 C, 3.0 V | 262.6 / 0.0 ns | 187.2 / 0.0 ns | 387.4 / 462.8 ns | 1.147% | 23.44 mV |
+| sf | 105 C, 3.0 V | 265.2 / 0.0 ns | 192.0 / 0.0 ns | 384.8 / 458.0 ns | 1.167% | 26.69 mV |
+| fs | 105 C, 3.0 V | 416.5 / 0.0 ns | 321.4 / 0.0 ns | 233.5 / 328.6 ns | 0.968% | 11.82 mV |
 <!-- end of generated table -->
 
 The change to the low gain is the slowest event, because the low gain's loop is slower to settle its last millivolt. The output load is the same in both gains, so a change moves no charge on the outputs and the common mode stays within a few tens of millivolts of vcmref. The error while ready is high is the static gain error of the gain in force, at 70 mV on the shunt.
@@ -327,24 +327,24 @@ The rows supply_current_off (vdd and iref pin currents, mean of the last microse
 <!-- generated by make datasheet: power_down -->
 | Corner | Supply current, powered down | Supply current, vddd absent | Safe state after the vdd ramp, vddd absent | Output level, powered down | Wake, 10 V/V | Wake, 4.5 V/V |
 |---|---|---|---|---|---|---|
-| typical | 0.08775 uA | 0.003265 uA | 0 us | within 0.1308 mV of vss | 2.095 to 2.401 us | 2.75 to 2.981 us |
-| slow | 0.09045 uA | 0.001458 uA | 0 us | within 0.1675 mV of vss | 2.443 to 2.954 us | 3.206 to 3.533 us |
-| fast | 0.08464 uA | 0.009621 uA | 0 us | within 0.1081 mV of vss | 1.841 to 1.988 us | 2.411 to 2.556 us |
-| sf | 0.0919 uA | 0.00455 uA | 0 us | within 0.04528 mV of vss | 1.894 to 2.015 us | 2.481 to 2.583 us |
-| fs | 0.0835 uA | 0.002981 uA | 0 us | within 0.1481 mV of vss | 2.39 to 2.938 us | 3.053 to 3.494 us |
+| typical | 0.08777 uA | 0.00324 uA | 0 us | within 0.5618 mV of vss | 2.057 to 2.26 us | 2.03 to 2.145 us |
+| slow | 0.09051 uA | 0.001435 uA | 0 us | within 2.066 mV of vss | 2.253 to 2.47 us | 2.191 to 2.566 us |
+| fast | 0.08465 uA | 0.009594 uA | 0 us | within 0.2056 mV of vss | 1.613 to 1.953 us | 1.583 to 1.869 us |
+| sf | 0.09193 uA | 0.004524 uA | 0 us | within 0.2178 mV of vss | 1.566 to 1.913 us | 1.53 to 1.909 us |
+| fs | 0.08356 uA | 0.002957 uA | 0 us | within 2.018 mV of vss | 2.224 to 2.535 us | 2.174 to 2.404 us |
 <!-- end of generated table -->
 
 The rows wake_ready and wake_ready_slow hold enable_req to ready in the mode-change bench with iref arriving 10 us after power_on, at each corner's slowest wake in the high gain (-40 C, 3.0 V, and at slow 3.0 and 3.6 V). At the same points ready_margin_late_iref holds ready after the settled output, and startup_cover holds the time from power_on to ready at 1.5 times the wake or more. The figures are from the sign-off run.
 
 <!-- generated by make datasheet: wake_ready -->
-| Corner | Point | Wake from power_on | ready from enable_req | Ready margin of the wake | Count over wake |
+| Corner | Point | Wake from power_on, differential / common mode | ready from enable_req | Ready margin of the wake | Count over wake |
 |---|---|---|---|---|---|
-| typical | -40 C, 3.0 V | 11.37 us | 19.62 us | 8.13 us | 1.72 |
-| slow | -40 C, 3.0 V | 11.43 us | 19.62 us | 8.07 us | 1.71 |
-| slow | -40 C, 3.6 V | 11.44 us | 19.62 us | 8.06 us | 1.70 |
-| fast | -40 C, 3.0 V | 11.29 us | 19.62 us | 8.21 us | 1.73 |
-| sf | -40 C, 3.0 V | 11.30 us | 19.62 us | 8.20 us | 1.73 |
-| fs | -40 C, 3.0 V | 11.44 us | 19.62 us | 8.06 us | 1.71 |
+| typical | -40 C, 3.0 V | 11.45 / 12.57 us | 19.62 us | 6.93 us | 1.55 |
+| slow | -40 C, 3.0 V | 11.56 / 12.75 us | 19.62 us | 6.75 us | 1.53 |
+| slow | -40 C, 3.6 V | 11.54 / 12.69 us | 19.62 us | 6.81 us | 1.54 |
+| fast | -40 C, 3.0 V | 11.35 / 12.36 us | 19.62 us | 7.14 us | 1.58 |
+| sf | -40 C, 3.0 V | 11.37 / 12.39 us | 19.62 us | 7.11 us | 1.57 |
+| fs | -40 C, 3.0 V | 11.54 / 12.73 us | 19.62 us | 6.77 us | 1.53 |
 <!-- end of generated table -->
 
 ![Wake with iref 10 us late](img/wake.png)
@@ -369,6 +369,11 @@ ready is therefore high only while vdd is good, vddd is present and the output h
 The supply record of the mode-change bench runs both orders at once at slow, -40 C, 3.0 V, the least margin of a first run at every corner: vddd and the logic come up first, vdd arrives 25 us after enable_req, and after the change to 4.5 V/V vdd dips to 2.0 V for 5 us with 1 us edges. supply_good comes from a bench source through 1 kohm that follows vdd through 3.0 V. The rows ready_margin_supply, mode_change_supply and mode_change_common_mode_supply hold it to the same limits as the gain changes. The figures are from the sign-off run.
 
 <!-- generated by make datasheet: supply -->
+| Corner | Point | Event | Settling, differential / common mode | Ready margin | Largest error with ready high | Largest common-mode offset with ready high |
+|---|---|---|---|---|---|---|
+| slow | -40 C, 3.0 V | Wake after vdd arrives, from power_on | 1.07 / 2.21 us | 17.29 us | 0.739% | 2.98 mV |
+| slow | -40 C, 3.0 V | Change to 4.5 V/V, from the last switch change | 398.6 / 0.0 ns | 251.4 ns | 0.190% | 7.08 mV |
+| slow | -40 C, 3.0 V | Wake after the dip, from power_on | 0.89 / 2.53 us | 16.97 us | 0.188% | 3.97 mV |
 <!-- end of generated table -->
 
 ![Supply record](img/supply_good.png)
@@ -422,10 +427,10 @@ After a fast supply ramp the output common mode rises through vcmref and oversho
 <!-- generated by make datasheet: startup_peak -->
 | Start-up case | Worst peak output common-mode excursion | Where |
 |---|---|---|
-| 1 us supply ramp | +545 mV | fs, -40 C |
-| iref 10 us after a 1 us ramp | +561 mV | fs, -40 C |
-| vcmref 10 us after a 1 us ramp | +573 mV | slow, -40 C |
-| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | sf, 105 C |
+| 1 us supply ramp | +108 mV | typical, -40 C |
+| iref 10 us after a 1 us ramp | +112 mV | typical, -40 C |
+| vcmref 10 us after a 1 us ramp | +131 mV | fs, -40 C |
+| 1 ms supply ramp | -50 mV, no overshoot beyond the 50 mV band | fast, 105 C |
 <!-- end of generated table -->
 
 The figure's window opens when the common mode first enters the 50 mV band, so it misses an overshoot that comes before that. With vcmref arriving late, the common mode follows vcmref's 1.5 V/us ramp with the CMFB's pull cut off, and when the ramp ends it overshoots vcmref by about 0.55 V for about 1 us while the pull returns (slow, -40 C). The channel before the second gain did the same (0.553 V above vcmref 0.5 us after the ramp), but its common mode first entered the band after the overshoot, so its figure read +48 mV (design note "Common-mode overshoot after a late vcmref").
