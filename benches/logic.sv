@@ -430,15 +430,29 @@ module logic_tb;
         enable_req = value;
     endtask
 
-    // Both requests between two edges, in the order given, a few nanoseconds apart.
-    task automatic both_requests(input bit gain, input bit power, input bit power_first);
+    typedef enum {GAIN_LOW_REQ, ENABLE_REQ, SUPPLY_GOOD} bench_input;
+
+    task automatic drive(input bench_input which, input bit value);
+        case (which)
+            GAIN_LOW_REQ: gain_low_req = value;
+            ENABLE_REQ: enable_req = value;
+            SUPPLY_GOOD: supply_good = value;
+        endcase
+    endtask
+
+    // Two inputs between two edges, in the order given, a few nanoseconds apart.
+    task automatic in_order(input bench_input first, input bit first_value,
+                            input bench_input second, input bit second_value);
         @(posedge clk);
         #(3 + $unsigned($random(seed)) % 20);
-        if (power_first) enable_req = power;
-        else gain_low_req = gain;
+        drive(first, first_value);
         #(1 + $unsigned($random(seed)) % 20);
-        if (power_first) gain_low_req = gain;
-        else enable_req = power;
+        drive(second, second_value);
+    endtask
+
+    task automatic both_requests(input bit gain, input bit power, input bit power_first);
+        if (power_first) in_order(ENABLE_REQ, power, GAIN_LOW_REQ, gain);
+        else in_order(GAIN_LOW_REQ, gain, ENABLE_REQ, power);
     endtask
 
     task automatic supply(input bit value);
@@ -446,25 +460,14 @@ module logic_tb;
         supply_good = value;
     endtask
 
-    // supply_good and one request between two edges, in the order given.
     task automatic supply_with_enable(input bit good, input bit power, input bit supply_first);
-        @(posedge clk);
-        #(3 + $unsigned($random(seed)) % 20);
-        if (supply_first) supply_good = good;
-        else enable_req = power;
-        #(1 + $unsigned($random(seed)) % 20);
-        if (supply_first) enable_req = power;
-        else supply_good = good;
+        if (supply_first) in_order(SUPPLY_GOOD, good, ENABLE_REQ, power);
+        else in_order(ENABLE_REQ, power, SUPPLY_GOOD, good);
     endtask
 
     task automatic supply_with_gain(input bit good, input bit gain, input bit supply_first);
-        @(posedge clk);
-        #(3 + $unsigned($random(seed)) % 20);
-        if (supply_first) supply_good = good;
-        else gain_low_req = gain;
-        #(1 + $unsigned($random(seed)) % 20);
-        if (supply_first) gain_low_req = gain;
-        else supply_good = good;
+        if (supply_first) in_order(SUPPLY_GOOD, good, GAIN_LOW_REQ, gain);
+        else in_order(GAIN_LOW_REQ, gain, SUPPLY_GOOD, good);
     endtask
 
     // A pulse of enable_req shorter than a clock, between two edges, which no flip-flop samples.

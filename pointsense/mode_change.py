@@ -140,8 +140,7 @@ def events(data, threshold, supply_case=False):
             raise ValueError("the supply record requests the high gain again")
         changes = [(falls[0], rises[1])]
     else:
-        good_rises = exactly(crossings(time, data["supply_good"], threshold, True), 1,
-                             "supply_good rises")
+        good_rises = exactly(good_rises, 1, "supply_good rises")
         if len(good_falls):
             raise ValueError("supply_good falls in the gain-change record")
         power_ups = [single(power_ups, "rises of power_on after reset")]
