@@ -45,7 +45,7 @@ The amplifier core is a self-biased cross-coupled class-AB stage after Chen and 
 
 ## Results
 
-The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit f06794a, which ended `SIGNOFF PASS` (66 of 66 rows, 7 of 7 faults) and whose circuits, benches and channel configuration this commit carries unchanged. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 5` on the circuits of f06794a, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
+The channel's figures are from the run of `signoff run signoff/sense_channel.toml` in `.ci/run` on a clean clone of commit f06794a, which ended `SIGNOFF PASS` (66 of 66 rows, 7 of 7 faults) and whose circuits, decks and channel configuration this commit carries unchanged. Two scripts were tidied after that run with their output unchanged: the logic bench (`benches/logic.sv`), which printed the same counts and failures, and `pointsense/mode_change.py`, which printed the same figures on every mode-change run folder of that run. The core in that run is extracted from its layout (capacitance only), and the other leaf cells are their schematics with estimated wire loads; signoff labels such a mixed run "on the schematic" because not every block is drawn. The specification holds the offset, noise and supply current on the schematic, so those three rows are also given from `signoff sim signoff/sense_channel.toml offset noise supply --schematic -j 5` on the circuits of f06794a, with the whole core as its schematic. The typical column covers the typical corner at the supply and temperature points of each row, and the last column is the worst over the typical, slow, fast, sf and fs corners.
 
 | Row | Limit | Netlist | Typical corner | Worst corner |
 |---|---|---|---|---|
