@@ -151,15 +151,17 @@ The rows with no load and with 10 pF, and every loop and step row of the low gai
 
 These figures come from runs of the channel with the ADC's 5 pF on each output, core extracted, with the circuits and benches of 56b12e3.
 
-| Corner | -3 dB bandwidth, 10 V/V | -3 dB bandwidth, 4.5 V/V | Slew rate of the differential output, 10 V/V | Output swing with the gain within 9.8 to 10.2 V/V |
-|---|---|---|---|---|
-| typical | 4.40 to 4.84 MHz | 2.93 to 3.08 MHz | 16.4 to 19.2 V/us | 4.01 to 5.15 Vpp |
-| slow | 3.52 to 3.86 MHz | 2.35 to 2.48 MHz | 14.3 to 16.7 V/us | 4.01 to 5.16 Vpp |
-| fast | 5.67 to 6.30 MHz | 3.79 to 3.95 MHz | 18.9 to 22.4 V/us | 3.98 to 5.14 Vpp |
-| sf | 5.62 to 6.23 MHz | 3.76 to 3.93 MHz | 18.9 to 22.3 V/us | 3.93 to 5.09 Vpp |
-| fs | 3.55 to 3.89 MHz | 2.36 to 2.49 MHz | 14.3 to 16.8 V/us | 4.04 to 5.19 Vpp |
+| Corner | -3 dB bandwidth, 4.5 V/V | Output swing with the gain within 9.8 to 10.2 V/V |
+|---|---|---|
+| typical | 2.93 to 3.08 MHz | 4.01 to 5.15 Vpp |
+| slow | 2.35 to 2.48 MHz | 4.01 to 5.16 Vpp |
+| fast | 3.79 to 3.95 MHz | 3.98 to 5.14 Vpp |
+| sf | 3.76 to 3.93 MHz | 3.93 to 5.09 Vpp |
+| fs | 2.36 to 2.49 MHz | 4.04 to 5.19 Vpp |
 
-Each range covers 3.0 and 3.6 V and -40 and 105 C. The bandwidth is that of the differential output against the shunt voltage, from an AC run of the whole channel. It is set mostly by the pole of Rf and Cf, at about 4.7 MHz in the high gain and about 2.9 MHz in the low gain, so it follows the passives' corner. The slew rate is the steepest slope of the differential output during the 1 V step of the settling row. That step may not drive the output stage to its current limit, so the figure is a lower bound. In the low gain the step runs only at 105 C and 3.0 V, where it slews at 10.7 to 14.7 V/us. The swing is the differential output swing at the largest symmetric input at which the end-point gain stays within the specification's limit, the least of -50, 0 and +100 mV input common mode. It is lowest hot and at 3.0 V, 3.93 Vpp at sf, well beyond the 1.6 Vpp full scale. The swing bench runs in the high gain only.
+The 10 V/V bandwidth and slew rate were measured before the low gain's 14.7 pF load was connected in both gains. That load lowers both, so they are not given for the present circuit.
+
+Each range covers 3.0 and 3.6 V and -40 and 105 C. The bandwidth is that of the differential output against the shunt voltage, from an AC run of the whole channel. In the low gain it is set mostly by the pole of Rf and Cf, at about 2.9 MHz, so it follows the passives' corner. In the high gain the loop's crossover lies close to that pole (about 4.7 MHz) and lowers the bandwidth below it. The slew rate is the steepest slope of the differential output during the 1 V step of the settling row. That step may not drive the output stage to its current limit, so the figure is a lower bound. In the low gain the step runs only at 105 C and 3.0 V, where it slews at 10.7 to 14.7 V/us. The swing is the differential output swing at the largest symmetric input at which the end-point gain stays within the specification's limit, the least of -50, 0 and +100 mV input common mode. It is lowest hot and at 3.0 V, 3.93 Vpp at sf, well beyond the 1.6 Vpp full scale. The swing bench runs in the high gain only.
 
 Runs: `signoff sim signoff/sense_channel.toml noise swing --corner typical,slow,fast,sf,fs --at vdd=3.0,3.6 --at temp=-40,105 -j 2` for the bandwidth and swing, both gains in the noise bench, and the step runs of the sign-off run for the slew rate.
 
@@ -261,7 +263,7 @@ The request is synchronised by two flip-flops. When it differs from the gain in 
 
 enable_req is synchronised by two flip-flops as well. When it rises, power_on rises on the next clock, and ready rises STARTUP_CYCLES clocks after power_on, or later if a gain change is still settling. When it falls, ready falls on the next clock and power_on one clock after that, so the ADC never samples a channel that is already shutting down while ready is high. A shut-down once begun runs to power_on falling, and a request that returns meanwhile waits for the next power_on rise and its full start-up count. A gain request while powered down switches the taps make-before-break as usual and runs its settle count, but ready waits for power-up.
 
-supply_good is synchronised by two flip-flops and acts as a second enable. While it is low, power_on and ready are low, and ready falls within three clocks of its fall, with power_on one clock later. Each rise of supply_good with enable_req high starts the power-up afresh with the full STARTUP_CYCLES, so the 20 us to ready counts from the later of enable_req and supply_good.
+supply_good is synchronised by two flip-flops and acts as a second enable. While it is low, power_on and ready are low. Both fall together on the third clock after its fall. Each rise of supply_good with enable_req high starts the power-up afresh with the full STARTUP_CYCLES, so the 20 us to ready counts from the later of enable_req and supply_good.
 
 Reset is synchronised so that it asserts at once and releases on the clock. On reset tap_high sets and ready and power_on clear at once, while tap_low, comp_low and gain_low clear on the first clock with reset held, so a reset in the low gain is make-before-break as well. The clock must therefore run during reset. After reset the channel is powered down until enable_req is seen high.
 
@@ -361,10 +363,10 @@ The channel has two supplies, vdd and the logic's vddd, and the radio may bring 
 |---|---|
 | vdd first, vddd later | Below the vddd detector's threshold the detector forces every shifter to the safe word. Between the threshold and 0.9 V the logic is in reset, and above 0.9 V the shifters follow its reset word. The channel stays powered down until enable_req and supply_good are both high. |
 | vddd first, vdd later | The logic runs, but power_on and ready stay low while supply_good is low. supply_good rises when vdd passes 3.0 V, power_on follows, and ready rises STARTUP_CYCLES clocks after power_on. |
-| vdd dips while powered up | supply_good falls as vdd passes 3.0 V, ready falls within three clocks and power_on one clock later. When vdd returns the power-up starts afresh with the full count. |
+| vdd dips while powered up | supply_good falls as vdd passes 3.0 V, and ready and power_on fall together on the third clock. When vdd returns the power-up starts afresh with the full count. |
 | vddd sags or falls | Below 0.9 V the logic is in reset, so the shifters take the safe word while they still follow. Below the detector's threshold the detector holds it. |
 
-ready is therefore high only while vdd is good, vddd is present and the output has settled in the gain in force.
+ready is therefore high only while vddd is present and the output has settled in the gain in force, and it falls within three clocks of supply_good falling.
 
 The supply record of the mode-change bench runs both orders at once at slow, -40 C, 3.0 V, the least margin of a first run at every corner: vddd and the logic come up first, vdd arrives 25 us after enable_req, and after the change to 4.5 V/V vdd dips to 2.0 V for 5 us with 1 us edges. supply_good comes from a bench source through 1 kohm that follows vdd through 3.0 V. The rows ready_margin_supply, mode_change_supply and mode_change_common_mode_supply hold it to the same limits as the gain changes. The figures are from the sign-off run.
 
