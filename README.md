@@ -219,7 +219,7 @@ make drift     # outside CI: the untrimmed offset's drift from -40 to 105 C, 30 
 
 The specification asks for an own script that measures rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. signoff's DRC runs the kit's deck with those rules (LU.b, M1.e, M1.f, the Metal2 to 5 and TopMetal2 spacing), and the project writes no check that signoff makes, so no such script is written. The item stays on the pending list with that reason.
 
-CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores, and machines of one kind differ about twofold, so it is compared only against another commit on the same machine. A `.ci/run` on a clean clone of commit f06794a, with an empty HOME on an 8-core machine with nothing else running, took 30.3 minutes and 209.3 CPU minutes, and one of 82e3ba9 just before it on the same machine took 32.4 minutes and 211.2 CPU minutes. The ratio is 0.99, against the plan's 0.85 with the supply, common-mode and vddd-follow rows in, so the budget is not met and stands on the pending list as ci_budget. The start-up bench's 1 ms ramps and the gain-change runs with a compiled start-up count saved about 21 CPU minutes, and the new rows (mostly the 80 us supply record, the wake's longer hold and the follow search) took about as much. The design note "Bench cost" gives the time of each step and of each bench, and the cuts tried and not kept.
+CI's cost is counted in wall time and in CPU time (user plus system), because a later machine may have only two cores, and machines of one kind differ about twofold, so it is compared only against another commit on the same machine. A `.ci/run` on a clean clone of commit f06794a, with an empty HOME on an 8-core machine with nothing else running, took 30.3 minutes and 209.3 CPU minutes, and one of 82e3ba9 just before it on the same machine took 32.4 minutes and 211.2 CPU minutes. The ratio is 0.99, against the plan's 0.85 with the supply, common-mode and vddd-follow rows in, so the budget is not met and stands on the pending list as ci_budget. The start-up bench's 1 ms ramps and the gain-change runs with a compiled start-up count saved about 21 CPU minutes, and the new rows (mostly the 80 us supply record, the wake's longer hold and the follow search) took about as much. The design note "Bench cost" gives the time of each step and of each bench, and the cuts tried and not kept. A later `.ci/run` on a clean clone of commit 050bf4a, which changes the datasheet only, with an empty HOME on an 8-core machine, ended green (526 tests, `SIGNOFF PASS` on both configurations, 66 of 66 rows and 7 of 7 faults) in 49.2 minutes and 337.9 CPU minutes. No run of 82e3ba9 was made beside it on that machine, so it gives no ratio, and the budget row keeps the pair above.
 
 ## Layout of the repository
 
